@@ -1,0 +1,225 @@
+from dataclasses import dataclass
+
+from . import GeneratorError
+from .geometry import Rect
+
+SOURCE = 0
+
+
+@dataclass
+class Arc:
+    tail: int
+    head: int
+    weight: int
+    why: str
+
+
+def node(shape, edge):
+    return 1 + 2 * shape.id + edge
+
+
+def margin(layer, table):
+    """Half the largest spacing of a layer to itself, rounded up: room at each cell edge."""
+    values = [r.value for r in table.of_kind("spacing") if layer in r.a and layer in r.b]
+    return -(-max(values) // 2) if values else 0
+
+
+def _x_neighbours(sketch, shape):
+    for pair in sketch.touches:
+        if shape.id in pair:
+            (other_id,) = pair - {shape.id}
+            yield sketch.shapes[other_id]
+
+
+def _disjoint(a, b):
+    return a.high < b.low or b.high < a.low
+
+
+def regions(sketch, layers):
+    """Connected regions of the shapes on the given layers, through the sketch's joins."""
+    parent = {shape.id: shape.id for shape in sketch.shapes if shape.layer in layers}
+
+    def find(item):
+        while parent[item] != item:
+            parent[item] = parent[parent[item]]
+            item = parent[item]
+        return item
+
+    for pair in sketch.touches:
+        a, b = tuple(pair)
+        if a in parent and b in parent:
+            parent[find(a)] = find(b)
+    return {item: find(item) for item in parent}
+
+
+def build_arcs(sketch, table):
+    """One arc for each rule that two vertical edges meet, plus the sketch's own joins."""
+    arcs = []
+    shapes = sketch.shapes
+
+    def arc(tail, head, weight, why):
+        arcs.append(Arc(tail, head, weight, why))
+
+    # CELL EDGE
+    for shape in shapes:
+        arc(SOURCE, node(shape, 0), margin(shape.layer, table),
+            "left edge margin of %s" % shape.layer)
+        arc(node(shape, 0), node(shape, 1), 0, "%s has no negative width" % shape.name)
+
+    # JOINS OF THE SKETCH
+    for a, edge_a, b, edge_b, offset in sketch.equal:
+        arc(node(shapes[a], edge_a), node(shapes[b], edge_b), offset, "join")
+        arc(node(shapes[b], edge_b), node(shapes[a], edge_a), -offset, "join")
+    for shape_id, width in sketch.exact.items():
+        shape = shapes[shape_id]
+        arc(node(shape, 0), node(shape, 1), width, "contact size")
+        arc(node(shape, 1), node(shape, 0), -width, "contact size")
+
+    # WIDTH
+    for rule in table.of_kind("width"):
+        for shape in shapes:
+            if shape.layer in rule.a:
+                arc(node(shape, 0), node(shape, 1), rule.value, rule.id)
+
+    # EXTEND: in x where the two sets meet side by side, else a fixed check in y
+    for rule in table.of_kind("extend"):
+        for shape in shapes:
+            if shape.layer not in rule.a:
+                continue
+            for other in _x_neighbours(sketch, shape):
+                if other.layer not in rule.b:
+                    continue
+                if _disjoint(shape, other):
+                    arc(node(shape, 0), node(shape, 1), rule.value, rule.id)
+                    if rule.exact:
+                        arc(node(shape, 1), node(shape, 0), -rule.value, rule.id + " exact")
+                elif shape.y1 - shape.y0 < rule.value or (
+                        rule.exact and shape.y1 - shape.y0 != rule.value):
+                    raise GeneratorError("%s is %d tall, against %s" % (shape.name,
+                                         shape.y1 - shape.y0, rule.name),
+                                         cell=sketch.cell, step="compaction")
+
+    # ENCLOSURE
+    for outer_id, inner_id in sketch.encloses:
+        outer, inner = shapes[outer_id], shapes[inner_id]
+        arc(node(outer, 0), node(inner, 0), 0, "enclosure")
+        arc(node(inner, 1), node(outer, 1), 0, "enclosure")
+        for rule in table.of_kind("surround"):
+            if inner.layer not in rule.a or outer.layer not in rule.b:
+                continue
+            in_y = min(inner.y0 - outer.y0, outer.y1 - inner.y1)
+            if rule.mode == "directional" and in_y >= rule.value:
+                continue
+            if rule.mode == "all" and in_y < rule.value:
+                raise GeneratorError("%s encloses %s by %d in y, against %s"
+                                     % (outer.name, inner.name, in_y, rule.name),
+                                     cell=sketch.cell, step="compaction")
+            arc(node(outer, 0), node(inner, 0), rule.value, rule.id)
+            arc(node(inner, 1), node(outer, 1), rule.value, rule.id)
+
+    # OVERHANG: at a diffusion end beside a gate, in x
+    for rule in table.of_kind("overhang"):
+        for inner in shapes:
+            if inner.layer not in rule.b:
+                continue
+            for outer in _x_neighbours(sketch, inner):
+                if outer.layer not in rule.a:
+                    continue
+                if not _disjoint(inner, outer):
+                    if min(inner.y0 - outer.y0, outer.y1 - inner.y1) < rule.value:
+                        raise GeneratorError("%s overhangs %s by too little in y, against %s"
+                                             % (outer.name, inner.name, rule.name),
+                                             cell=sketch.cell, step="compaction")
+                    continue
+                beyond = [g for g in _x_neighbours(sketch, outer)
+                          if g.layer in rule.b and g.id != inner.id and _disjoint(g, outer)]
+                if beyond:
+                    continue
+                if outer.low > inner.high:
+                    arc(node(inner, 1), node(outer, 1), rule.value, rule.id)
+                else:
+                    arc(node(outer, 0), node(inner, 0), rule.value, rule.id)
+
+    # SPACING
+    # Under touching_ok, shapes of one region (joined through the rule's own
+    # layers) are one piece of material and are not spaced from each other.
+    for rule in table.of_kind("spacing"):
+        region = regions(sketch, set(rule.a) | set(rule.b)) if rule.touching == "ok" else {}
+        for i, a in enumerate(shapes):
+            for b in shapes[i + 1:]:
+                if not ((a.layer in rule.a and b.layer in rule.b)
+                        or (b.layer in rule.a and a.layer in rule.b)):
+                    continue
+                if sketch.joined(a, b):
+                    continue
+                if region and region[a.id] == region[b.id]:
+                    continue
+                gap_y = max(a.y0, b.y0) - min(a.y1, b.y1)
+                if gap_y >= rule.value:
+                    continue
+                if a.high < b.low:
+                    arc(node(a, 1), node(b, 0), rule.value, rule.id)
+                elif b.high < a.low:
+                    arc(node(b, 1), node(a, 0), rule.value, rule.id)
+                elif a.net and a.net == b.net and gap_y < 0:
+                    continue         # one piece of metal, drawn as two overlapping rects
+                else:
+                    raise GeneratorError("%s and %s share a slot and are %d apart in y, "
+                                         "against %s" % (a.name, b.name, gap_y, rule.name),
+                                         cell=sketch.cell, step="compaction")
+    return arcs
+
+
+def longest_paths(count, arcs, cell):
+    """Least positions that meet every arc, or an error naming the rules of a positive cycle."""
+    minus = float("-inf")
+    distance = [minus] * count
+    previous = [None] * count
+    distance[SOURCE] = 0
+    for _ in range(count):
+        changed = False
+        for arc in arcs:
+            if distance[arc.tail] == minus:
+                continue
+            candidate = distance[arc.tail] + arc.weight
+            if candidate > distance[arc.head]:
+                distance[arc.head] = candidate
+                previous[arc.head] = arc
+                changed = True
+        if not changed:
+            return distance
+    # still relaxing after count passes: walk back into the cycle
+    start = next(arc.head for arc in arcs
+                 if distance[arc.tail] != minus and distance[arc.tail] + arc.weight > distance[arc.head])
+    for _ in range(count):
+        start = previous[start].tail
+    cycle, here = [], start
+    while True:
+        arc = previous[here]
+        cycle.append(arc)
+        here = arc.tail
+        if here == start:
+            break
+    rules = sorted({arc.why for arc in cycle})
+    gain = sum(arc.weight for arc in cycle)
+    raise GeneratorError("positive cycle of %d arcs (gain %d) through %s"
+                         % (len(cycle), gain, ", ".join(rules)), cell=cell, step="compaction")
+
+
+def compact(sketch, table, site_width):
+    """Place every vertical edge as far left as the rules allow, then round up to whole sites."""
+    arcs = build_arcs(sketch, table)
+    count = 1 + 2 * len(sketch.shapes)
+    distance = longest_paths(count, arcs, sketch.cell)
+    for arc in arcs:
+        if distance[arc.head] < distance[arc.tail] + arc.weight:
+            raise GeneratorError("arc %s not met after longest paths" % arc.why,
+                                 cell=sketch.cell, step="compaction")
+    least = max(distance[node(s, 1)] + margin(s.layer, table) for s in sketch.shapes)
+    width = -(-least // site_width) * site_width
+    shift = (width - least) // 2
+    rects = []
+    for shape in sketch.shapes:
+        rects.append(Rect(shape.layer, distance[node(shape, 0)] + shift, shape.y0,
+                          distance[node(shape, 1)] + shift, shape.y1, shape.net, shape.name))
+    return rects, width, least

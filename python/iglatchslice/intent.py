@@ -1,0 +1,80 @@
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import GeneratorError
+
+KEYS = {"cell", "fingers", "pins"}
+PIN_KEYS = {"layer"}
+PIN_LAYERS = {"locali"}
+
+
+@dataclass
+class Intent:
+    cell: str
+    fingers: dict = field(default_factory=dict)
+    pins: dict = field(default_factory=dict)
+
+
+def parse_intent(data, circuit, source="layout intent"):
+    unknown = set(data) - KEYS
+    if unknown:
+        raise GeneratorError("%s: unknown keys %s (the intent holds no connectivity)"
+                             % (source, ", ".join(sorted(unknown))), cell=circuit.name,
+                             step="intent")
+    if data.get("cell") != circuit.name:
+        raise GeneratorError("%s names cell %r, the schematic is %s"
+                             % (source, data.get("cell"), circuit.name), cell=circuit.name,
+                             step="intent")
+    intent = Intent(circuit.name)
+    fingers = data.get("fingers", {})
+    if not isinstance(fingers, dict):
+        raise GeneratorError("%s: [fingers] must be a table" % source, cell=circuit.name,
+                             step="intent")
+    names = {device.name for device in circuit.devices}
+    for name, count in fingers.items():
+        if name not in names:
+            raise GeneratorError("%s: fingers for %s, which the schematic lacks" % (source, name),
+                                 cell=circuit.name, step="intent")
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise GeneratorError("%s: fingers of %s must be a whole number from 1" % (source, name),
+                                 cell=circuit.name, step="intent")
+    for device in circuit.devices:
+        count = fingers.get(device.name, 1)
+        if device.width % count:
+            raise GeneratorError("%s: %s W = %.3f um does not split into %d fingers on the grid"
+                                 % (source, device.name, device.width * 0.005, count),
+                                 cell=circuit.name, step="intent")
+        intent.fingers[device.name] = count
+    pins = data.get("pins", {})
+    if not isinstance(pins, dict):
+        raise GeneratorError("%s: [pins] must be a table" % source, cell=circuit.name,
+                             step="intent")
+    for pin, entry in pins.items():
+        if pin not in circuit.signal_ports():
+            raise GeneratorError("%s: pin %s is not a signal port" % (source, pin),
+                                 cell=circuit.name, step="intent")
+        if not isinstance(entry, dict) or set(entry) - PIN_KEYS:
+            raise GeneratorError("%s: pin %s takes only %s" % (source, pin, ", ".join(PIN_KEYS)),
+                                 cell=circuit.name, step="intent")
+        if entry.get("layer", "locali") not in PIN_LAYERS:
+            raise GeneratorError("%s: pin %s layer %s is not supported"
+                                 % (source, pin, entry.get("layer")), cell=circuit.name,
+                                 step="intent")
+        intent.pins[pin] = dict(entry)
+    return intent
+
+
+def read_intent(path, circuit):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise GeneratorError("cannot read layout intent %s: %s" % (path, error.strerror),
+                             cell=circuit.name, step="intent")
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise GeneratorError("layout intent %s is not valid TOML: %s" % (path, error),
+                             cell=circuit.name, step="intent")
+    return parse_intent(data, circuit, str(path))
