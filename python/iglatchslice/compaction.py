@@ -12,6 +12,7 @@ class Arc:
     head: int
     weight: int
     why: str
+    between: str = ""        # the shapes, for messages
 
 
 def node(shape, edge):
@@ -58,7 +59,8 @@ def build_arcs(sketch, table):
     shapes = sketch.shapes
 
     def arc(tail, head, weight, why):
-        arcs.append(Arc(tail, head, weight, why))
+        names = " / ".join(sorted({shapes[(n - 1) // 2].name for n in (tail, head) if n}))
+        arcs.append(Arc(tail, head, weight, why, names))
 
     # CELL EDGE
     for shape in shapes:
@@ -126,7 +128,10 @@ def build_arcs(sketch, table):
                 if outer.layer not in rule.a:
                     continue
                 if not _disjoint(inner, outer):
-                    if min(inner.y0 - outer.y0, outer.y1 - inner.y1) < rule.value:
+                    stacked = outer.y0 >= inner.y1 or outer.y1 <= inner.y0
+                    reach = (outer.y1 - outer.y0 if stacked
+                             else min(inner.y0 - outer.y0, outer.y1 - inner.y1))
+                    if reach < rule.value:
                         raise GeneratorError("%s overhangs %s by too little in y, against %s"
                                              % (outer.name, inner.name, rule.name),
                                              cell=sketch.cell, step="compaction")
@@ -145,6 +150,9 @@ def build_arcs(sketch, table):
     # layers) are one piece of material and are not spaced from each other.
     for rule in table.of_kind("spacing"):
         region = regions(sketch, set(rule.a) | set(rule.b)) if rule.touching == "ok" else {}
+        # corner_ok: Magic skips the corner checks where a transistor fills the
+        # corner, which in a row cell is where a poly end meets its gate's row
+        corner_ok = "corner_ok" in rule.magic.split()
         for i, a in enumerate(shapes):
             for b in shapes[i + 1:]:
                 if not ((a.layer in rule.a and b.layer in rule.b)
@@ -155,7 +163,7 @@ def build_arcs(sketch, table):
                 if region and region[a.id] == region[b.id]:
                     continue
                 gap_y = max(a.y0, b.y0) - min(a.y1, b.y1)
-                if gap_y >= rule.value:
+                if gap_y >= rule.value or (corner_ok and gap_y >= 0):
                     continue
                 if a.high < b.low:
                     arc(node(a, 1), node(b, 0), rule.value, rule.id)
@@ -202,8 +210,11 @@ def longest_paths(count, arcs, cell):
             break
     rules = sorted({arc.why for arc in cycle})
     gain = sum(arc.weight for arc in cycle)
-    raise GeneratorError("positive cycle of %d arcs (gain %d) through %s"
-                         % (len(cycle), gain, ", ".join(rules)), cell=cell, step="compaction")
+    detail = "; ".join("%s %+d (%s)" % (arc.why, arc.weight, arc.between)
+                       for arc in reversed(cycle))
+    raise GeneratorError("positive cycle of %d arcs (gain %d) through %s: %s"
+                         % (len(cycle), gain, ", ".join(rules), detail),
+                         cell=cell, step="compaction")
 
 
 def compact(sketch, table, site_width):

@@ -69,24 +69,42 @@ def build_sketch(placement, routing, plan, ports):
     gates = {}
 
     # GATES AND POLY COLUMNS
+    # A column is drawn as its gates and the plain poly between and beyond
+    # them, so that poly-to-diffusion rules see only poly that is no gate.
     for column, net in enumerate(placement.gates):
         key = gate_key(column)
         p, n = placement.p[column], placement.n[column]
-        bottom = plan.ndiff_bottom - plan.poly_over_gate if n else pc_low - plan.poly_over_pc_all
-        top = plan.pdiff_top + plan.poly_over_gate if p else pc_high + plan.poly_over_pc_all
-        poly = sketch.add("poly", bottom, top, key, net=net, name="gate column %d" % column)
-        gates[column] = {"poly": poly}
+        gates[column] = {}
         for placed, kind in ((n, "nfet"), (p, "pfet")):
             if not placed:
                 continue
             width = placed.finger.width
             y0, y1 = ((plan.ndiff_bottom, plan.ndiff_bottom + width) if kind == "nfet"
                       else (plan.pdiff_top - width, plan.pdiff_top))
-            gate = sketch.add(kind, y0, y1, key, net=net, name="%s %s" % (kind, placed.finger.label))
-            sketch.same(gate, 0, poly, 0)
-            sketch.same(gate, 1, poly, 1)
-            sketch.join(gate, poly)
-            gates[column][kind] = gate
+            gates[column][kind] = sketch.add(kind, y0, y1, key, net=net,
+                                             name="%s %s" % (kind, placed.finger.label))
+        low = gates[column]["nfet"].y1 if n else pc_low - plan.poly_over_pc_all
+        high = gates[column]["pfet"].y0 if p else pc_high + plan.poly_over_pc_all
+        parts = [sketch.add("poly", low, high, key, net=net, name="gate column %d" % column)]
+        if n:
+            parts.append(sketch.add("poly", plan.ndiff_bottom - plan.poly_over_gate,
+                                    plan.ndiff_bottom, key, net=net,
+                                    name="gate column %d n end" % column))
+        if p:
+            parts.append(sketch.add("poly", plan.pdiff_top, plan.pdiff_top + plan.poly_over_gate,
+                                    key, net=net, name="gate column %d p end" % column))
+        gates[column]["poly"] = parts[0]
+        gates[column]["parts"] = parts
+        for kind in ("nfet", "pfet"):
+            if kind in gates[column]:
+                for part in parts:
+                    if part.y0 == gates[column][kind].y1 or part.y1 == gates[column][kind].y0:
+                        sketch.join(part, gates[column][kind])
+                        sketch.same(part, 0, gates[column][kind], 0)
+                        sketch.same(part, 1, gates[column][kind], 1)
+        for part in parts[1:]:
+            sketch.same(part, 0, parts[0], 0)
+            sketch.same(part, 1, parts[0], 1)
 
     # DIFFUSION PIECES AND CONTACTS
     # A diffusion end is tied to its gate, so that an end with slack does not
@@ -111,7 +129,6 @@ def build_sketch(placement, routing, plan, ports):
                 else:
                     sketch.same(area, 1, gate, 0)
                 sketch.join(area, gate)
-                sketch.join(area, gates[column]["poly"])
         if piece.left_gate < 0 <= piece.right_gate:
             sketch.same(area, 0, gates[piece.right_gate][piece.kind], 0, end_reach)
         if piece.right_gate < 0 <= piece.left_gate:

@@ -21,7 +21,7 @@ def solve(model, cell, step, conflicts=CONFLICT_LIMIT, deterministic=DETERMINIST
     if status == cp_model.FEASIBLE:
         raise GeneratorError("a count limit was hit before optimality was proved "
                              "(%d conflicts, %.1f deterministic units)"
-                             % (solver.NumConflicts(), solver.DeterministicTime()),
+                             % (solver.num_conflicts, solver.deterministic_time),
                              cell=cell, step=step, solver="CP-SAT")
     raise GeneratorError("status %s" % solver.StatusName(status), cell=cell, step=step,
                          solver="CP-SAT")

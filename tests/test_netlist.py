@@ -1,0 +1,117 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from iglatchslice import GeneratorError
+from iglatchslice.netlist import parse_cdl, read_cdl
+from iglatchslice.template import load_template
+
+ROOT = Path(__file__).resolve().parents[1]
+INVERTER = """\
+.SUBCKT inv A VGND VNB VPB VPWR Y
+*.PININFO A:I VGND:B VNB:B VPB:B VPWR:B Y:O
+MN Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+MP Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
+.ENDS inv
+"""
+
+
+@pytest.fixture(scope="module")
+def template():
+    return load_template(ROOT / "spec/template.toml")
+
+
+def test_inverter_reads(template):
+    circuit = parse_cdl(INVERTER, template, expect="inv")
+    assert circuit.ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert circuit.signal_ports() == ["A", "Y"]
+    assert circuit.directions["Y"] == "output"
+    assert [(d.kind, d.width, d.length) for d in circuit.devices] == [("nfet", 84, 30),
+                                                                      ("pfet", 200, 30)]
+
+
+def test_continuation_and_units(template):
+    text = INVERTER.replace("W=1.0 L=0.15", "W=1000n\n+ L=0.15u")
+    assert parse_cdl(text, template).device("MP").width == 200
+
+
+@pytest.mark.parametrize("change, message", [
+    (("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"), "not one of the template"),
+    (("W=0.42 L=0.15", "W=0.42 L=0.18"), "allows only 0.150"),
+    (("W=0.42 L=0.15", "W=0.415 L=0.15"), "under the template"),
+    (("W=0.42 L=0.15", "W=0.4225 L=0.15"), "off the 0.005 um grid"),
+    (("W=0.42 L=0.15", "W=0.42 L=0.15 nf=2"), "fingers go in the layout intent"),
+    (("W=0.42 L=0.15", "W=0.42"), "W and L are required"),
+    (("W=0.42 L=0.15", "W=abc L=0.15"), "is not a size"),
+    (("MN Y A VGND VNB", "MN Y A VGND"), "W=0.42 is not one of the template"),
+    (("L=0.15\nMP", "L=0.15 0.2\nMP"), "is not key=value"),
+    (("VGND VNB sky130_fd_pr__nfet_01v8", "VGND VPB sky130_fd_pr__nfet_01v8"), "body of an nfet"),
+    ((".ENDS inv\n", ""), "has no .ENDS"),
+    (("*.PININFO A:I VGND:B VNB:B VPB:B VPWR:B Y:O\n", ""), "no direction"),
+    (("VPB VPWR Y\n*.PININFO A:I VGND:B VNB:B VPB:B VPWR:B", "VPB Y\n*.PININFO A:I VGND:B VNB:B VPB:B"),
+     "has no VPWR port"),
+    (("MN Y A", "RN Y A"), "only MOS devices"),
+])
+def test_bad_devices_fail(template, change, message):
+    old, new = change
+    assert old in INVERTER
+    with pytest.raises(GeneratorError, match=message):
+        parse_cdl(INVERTER.replace(old, new), template)
+
+
+def test_empty_and_doubled_text_fails(template):
+    with pytest.raises(GeneratorError, match="holds no .SUBCKT"):
+        parse_cdl("* nothing here\n", template)
+    with pytest.raises(GeneratorError, match="second .SUBCKT"):
+        parse_cdl(INVERTER.replace(".ENDS inv\n", "") + INVERTER, template)
+
+
+def test_wrong_cell_name_fails(template):
+    with pytest.raises(GeneratorError, match="expected igls_clkinv_2"):
+        parse_cdl(INVERTER, template, expect="igls_clkinv_2")
+
+
+def test_missing_file_names_the_cell(template, tmp_path):
+    with pytest.raises(GeneratorError, match="igls_clkinv_2.*cannot read"):
+        read_cdl(tmp_path / "igls_clkinv_2.cdl", template, expect="igls_clkinv_2")
+
+
+def test_committed_schematics_read(template):
+    for cell in ("igls_clkinv_2", "igls_clkinv_4"):
+        circuit = read_cdl(ROOT / "cells" / cell / ("%s.cdl" % cell), template, expect=cell)
+        assert {d.kind for d in circuit.devices} == {"nfet", "pfet"}
+
+
+def test_unknown_kit_fails(tmp_path):
+    text = (ROOT / "spec/template.toml").read_text().replace('kit = "sky130A"', 'kit = "nokit"')
+    path = tmp_path / "template.toml"
+    path.write_text(text)
+    with pytest.raises(GeneratorError, match="'nokit' is not installed"):
+        load_template(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("height = 2.72 ", "height = 2.73 ", "not a whole multiple"),
+    ("height = 2.72 ", "height = 2.7225 ", "off the 0.005 um grid"),
+    ("[rows]", "[row]", "no \\[rows\\] section"),
+    ("polycont = [1.075, 1.245]", "polycont = [1.245, 1.075]", "is empty"),
+    ('length = 0.15', 'length = "0.15"', "is not a number"),
+])
+def test_bad_template_fails(tmp_path, old, new, message):
+    text = (ROOT / "spec/template.toml").read_text()
+    assert old in text
+    path = tmp_path / "template.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(GeneratorError, match=message):
+        template = load_template(path)
+        template.span("rows", "polycont")
+
+
+def test_garbled_template_fails(tmp_path):
+    path = tmp_path / "template.toml"
+    path.write_text("kit = [\n")
+    with pytest.raises(GeneratorError, match="not valid TOML"):
+        load_template(path)
+    with pytest.raises(GeneratorError, match="cannot read template"):
+        load_template(tmp_path / "missing.toml")

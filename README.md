@@ -1,0 +1,41 @@
+# iglatchslice
+
+iglatchslice is a SKY130 cell library drawn by its own generator, and a latch register bank built from it: 8 words of 8 bits, tiled by abutment, with one integrated clock gate per word so that a word's latches see one short gated clock and idle words draw no clock power. Every cell is also an ordinary row cell on the kit's unithd site, so it abuts sky130_fd_sc_hd cells and routes beside them.
+
+The generator reads a hand-written CDL schematic and a layout intent for each cell, pairs and orders the transistors with CP-SAT, assigns tracks, compacts the rectangles in x against the design-rule table (rules/sky130A.toml), proves the result with z3 and has Magic write GDS and LEF.
+
+## Tools
+
+These must be on PATH: Magic 8.3 with the sky130A tech under $PDK_ROOT, ngspice, KLayout, netgen and `signoff`, the sign-off command of this machine. Python 3.11 with venv is needed to build the project's environment from requirements.txt.
+
+`signoff run signoff/iglatchslice.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists what is not built or not met yet.
+
+## Commands
+
+On a fresh machine, from the repository's root:
+
+    make          # builds the Python environment and every cell into build/cells
+    make check    # rebuilds the cells, runs the z3 proof on every layout and the pytest suite
+
+`make signoff` runs the sign-off on the cells just built, and `make views` copies the rebuilt LEF files over the committed ones after a layout change. `.ci/run` does all of this from a clean clone and prints each stage's time.
+
+## Cells
+
+| cell | function | sites | area (um²) | kit counterpart |
+|---|---|---|---|---|
+| igls_clkinv_2 | clock inverter X2 | 4 | 5.0048 | clkinv_2 (4 sites) |
+| igls_clkinv_4 | clock inverter X4 | 7 | 8.7584 | clkinv_4 (7 sites) |
+
+The latch, the clock gates and the tri-state read driver follow. The areas are those that `signoff run` reports for the layouts built by `make`; doc/budget.md names the run.
+
+## Layout
+
+| path | holds |
+|---|---|
+| spec/template.toml | the cell template: height, rails, wells, rows, tracks, P/N ratios |
+| rules/sky130A.toml | the design-rule table, with the Magic tech rule and SKY130 rule ID of each entry |
+| cells/CELL/ | CELL.cdl (schematic), CELL.toml (layout intent), CELL.lef, CELL.v |
+| python/iglatchslice/ | the generator |
+| benches/ | ngspice benches of the specification rows |
+| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| doc/ | the design review table, budgets and studies |
