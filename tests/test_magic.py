@@ -44,3 +44,10 @@ def test_garbled_layout_fails(tmp_path, text, message):
 def test_missing_layout_fails(tmp_path):
     with pytest.raises(GeneratorError, match="cannot read"):
         read_mag(tmp_path / "missing.mag")
+
+
+def test_reversed_box_fails(tmp_path):
+    path = tmp_path / "t.mag"
+    path.write_text("magic\n<< ndiff >>\nrect 10 0 0 10\n<< end >>\n")
+    with pytest.raises(GeneratorError, match="negative size"):
+        read_mag(path)

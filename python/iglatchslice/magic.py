@@ -110,7 +110,10 @@ def read_mag(path):
         if words[0] != "rect" or len(words) != 5:
             raise GeneratorError("%s: unexpected %r in section %s" % (where, line, section),
                                  step="magic")
-        layout.rects.append(Rect(section, *_ints(words[1:], where)))
+        try:
+            layout.rects.append(Rect(section, *_ints(words[1:], where)))
+        except ValueError as error:
+            raise GeneratorError("%s: %s" % (where, error), step="magic")
     else:
         raise GeneratorError("%s has no << end >>" % path, step="magic")
     bbox = layout.properties.get("FIXED_BBOX")

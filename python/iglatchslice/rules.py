@@ -63,7 +63,11 @@ def parse_rules(data, path="rules/sky130A.toml"):
     for key in ("kit", "tech", "unit_um"):
         if key not in data:
             raise GeneratorError("%s has no %s" % (path, key), step="rules")
-    if abs(data["unit_um"] - 0.005) > 1e-12:
+    for key in ("kit", "tech"):
+        if not isinstance(data[key], str) or not data[key].strip():
+            raise GeneratorError("%s: %s must be a name" % (path, key), step="rules")
+    if not isinstance(data["unit_um"], (int, float)) or isinstance(data["unit_um"], bool) \
+            or abs(data["unit_um"] - 0.005) > 1e-12:
         raise GeneratorError("%s: unit_um must be 0.005 (magscale 1 2)" % path, step="rules")
     entries = data.get("rule")
     if not isinstance(entries, list) or not entries:
@@ -96,6 +100,10 @@ def parse_rules(data, path="rules/sky130A.toml"):
         for key in extra:
             if key not in entry:
                 raise GeneratorError("%s: %s is missing" % (where, key), step="rules")
+        for key, owner in (("touching", "spacing"), ("mode", "surround")):
+            if key in entry and kind != owner:
+                raise GeneratorError("%s: %s belongs to %s rules" % (where, key, owner),
+                                     step="rules")
         if kind == "spacing":
             if entry["touching"] not in ("ok", "illegal"):
                 raise GeneratorError("%s: touching must be ok or illegal" % where, step="rules")
@@ -109,7 +117,13 @@ def parse_rules(data, path="rules/sky130A.toml"):
                 raise GeneratorError("%s: exact belongs to extend rules and is true or false"
                                      % where, step="rules")
             rule["exact"] = entry["exact"]
-        table.rules.append(Rule(**rule))
+        made = Rule(**rule)
+        for other in table.rules:
+            if (made.kind, made.a, made.b, made.value, made.touching, made.mode, made.exact) == \
+                    (other.kind, other.a, other.b, other.value, other.touching, other.mode,
+                     other.exact):
+                raise GeneratorError("%s repeats rule %s" % (where, other.name), step="rules")
+        table.rules.append(made)
     return table
 
 
