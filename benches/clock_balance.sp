@@ -1,0 +1,45 @@
+* clock_balance: rise and fall delay and slew mismatch of the clock inverters and the inverter pair
+
+.param vdd=1.8
+.param slew=0.1n                      $ input 20 to 80%
+.param ramp='slew/0.6'                $ input 0 to 100%
+
+* SUPPLIES AND INPUT
+Vpwr vpwr 0 {vdd}
+Vin a 0 PULSE(0 {vdd} 1n {ramp} {ramp} 2n 6n)
+
+* SINGLE STAGES
+Xinv2 a 0 0 vpwr vpwr y2 igls_clkinv_2
+Cy2 y2 0 10f
+Xinv4 a 0 0 vpwr vpwr y4 igls_clkinv_4
+Cy4 y4 0 20f
+
+* PAIR
+Xpair2 a 0 0 vpwr vpwr mid igls_clkinv_2
+Xpair4 mid 0 0 vpwr vpwr yp igls_clkinv_4
+Cyp yp 0 20f
+
+.tran 1p 5n
+
+* CLKINV_2, 10 FF
+.meas tran clkinv_2_fall_delay trig v(a) val='vdd/2' rise=1 targ v(y2) val='vdd/2' fall=1
+.meas tran clkinv_2_rise_delay trig v(a) val='vdd/2' fall=1 targ v(y2) val='vdd/2' rise=1
+.meas tran clkinv_2_fall_slew trig v(y2) val='0.8*vdd' fall=1 targ v(y2) val='0.2*vdd' fall=1
+.meas tran clkinv_2_rise_slew trig v(y2) val='0.2*vdd' rise=1 targ v(y2) val='0.8*vdd' rise=1
+.meas tran clkinv_2_delay_mismatch_pct param='200*abs(clkinv_2_rise_delay-clkinv_2_fall_delay)/(clkinv_2_rise_delay+clkinv_2_fall_delay)'
+.meas tran clkinv_2_slew_mismatch_pct param='200*abs(clkinv_2_rise_slew-clkinv_2_fall_slew)/(clkinv_2_rise_slew+clkinv_2_fall_slew)'
+
+* CLKINV_4, 20 FF
+.meas tran clkinv_4_fall_delay trig v(a) val='vdd/2' rise=1 targ v(y4) val='vdd/2' fall=1
+.meas tran clkinv_4_rise_delay trig v(a) val='vdd/2' fall=1 targ v(y4) val='vdd/2' rise=1
+.meas tran clkinv_4_fall_slew trig v(y4) val='0.8*vdd' fall=1 targ v(y4) val='0.2*vdd' fall=1
+.meas tran clkinv_4_rise_slew trig v(y4) val='0.2*vdd' rise=1 targ v(y4) val='0.8*vdd' rise=1
+.meas tran clkinv_4_delay_mismatch_pct param='200*abs(clkinv_4_rise_delay-clkinv_4_fall_delay)/(clkinv_4_rise_delay+clkinv_4_fall_delay)'
+.meas tran clkinv_4_slew_mismatch_pct param='200*abs(clkinv_4_rise_slew-clkinv_4_fall_slew)/(clkinv_4_rise_slew+clkinv_4_fall_slew)'
+
+* PAIR, 20 FF
+.meas tran clkinv_pair_rise_delay trig v(a) val='vdd/2' rise=1 targ v(yp) val='vdd/2' rise=1
+.meas tran clkinv_pair_fall_delay trig v(a) val='vdd/2' fall=1 targ v(yp) val='vdd/2' fall=1
+.meas tran clkinv_pair_delay_mismatch_pct param='200*abs(clkinv_pair_rise_delay-clkinv_pair_fall_delay)/(clkinv_pair_rise_delay+clkinv_pair_fall_delay)'
+
+.end

@@ -2,7 +2,7 @@
 
 The generator compacts igls_clkinv_2 to a least width of 1.810 um, which rounds up to 4 unithd sites (1.84 um). This note sums the same width by hand from the rule table, so that a rule that the compactor counts twice or misses shows as a difference. tests/test_build.py repeats the sum from the values in rules/sky130A.toml and compares it with the compactor's least width exactly.
 
-The cell has three pfet fingers of 0.75 um and two nfet fingers of 0.42 um on one gate net. The pfet row is the longer one: a source at each end, three gates, and a contacted source or drain between each pair of gates. The nfet row sits under the two right gates, and the polycont of A sits in the middle track over the left end, where it is narrower than the pfet row. The pfet row therefore sets the width.
+The cell has three pfet fingers of 0.92 um and two nfet fingers of 0.50 um on one gate net. The pfet row is the longer one: a source at each end, three gates, and a contacted source or drain between each pair of gates. The nfet row sits under the two right gates, and the polycont of A sits in the middle track over the left end, where it is narrower than the pfet row. The pfet row therefore sets the width.
 
 | step | rule | internal units | um |
 |---|---|---|---|
