@@ -4,12 +4,12 @@ The plan's budgets are 30 s a cell for the generator on one thread, and 110 CPU-
 
 ## Generator, per cell
 
-Measured with `/usr/bin/time` on `python -m iglatchslice.build CELL` (steps 1 to 6 and Magic's GDS and LEF) and `python -m iglatchslice.proof` (step 8), each in a fresh process. CPU includes Magic and the import of OR-Tools, which takes about 1.7 s of CPU on its own. Pinned runs used `taskset -c 0`.
+Measured with `/usr/bin/time` on `python -m iglatchslice.build CELL` (steps 1 to 6 and Magic's GDS and LEF) and `python -m iglatchslice.proof` (step 8), each in a fresh process, once on all 8 cores and once pinned to two cores with `taskset -c 0,1`. CPU includes Magic and the import of OR-Tools, which takes about 1.7 s of CPU on its own. Every solver call runs on one worker thread.
 
-| cell | build wall | build CPU | proof wall | proof CPU | build wall, one core | proof wall, one core |
-|---|---|---|---|---|---|---|
-| igls_clkinv_2 | 1.48 s | 2.40 s | 1.22 s | 1.22 s | 2.07 s | 1.22 s |
-| igls_clkinv_4 | 1.63 s | 2.57 s | 1.60 s | 1.59 s | 2.16 s | 1.58 s |
+| cell | build wall | build CPU | proof wall | proof CPU | build wall, 2 cores | build CPU, 2 cores | proof wall, 2 cores |
+|---|---|---|---|---|---|---|---|
+| igls_clkinv_2 | 1.48 s | 2.40 s | 1.22 s | 1.22 s | 1.40 s | 1.52 s | 0.87 s |
+| igls_clkinv_4 | 1.63 s | 2.57 s | 1.60 s | 1.59 s | 1.66 s | 1.79 s | 1.07 s |
 
 Inside the build, placement, tracks and compaction take under 0.1 s of CPU for either cell, and Magic about 0.6 s of wall time. Both cells are far inside the 30 s budget.
 
