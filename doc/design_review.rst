@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the plan came before any layout, and a second reading of the plan against the specification came later. This table keeps each finding with the test or run that covers it. A finding whose part is not built yet names that part and stays open.
+The plan was reviewed before any layout, and later read again against the specification. This table keeps each finding with the test or run that covers it. A finding whose part is not built yet names that part and stays open.
 
 First review
 ------------
