@@ -9,7 +9,6 @@ class RowPlan:
     """Fixed y positions of the template's rows, in internal units."""
 
     def __init__(self, template, rules):
-        rows = template.data["rows"]
         self.height = template.height
         self.ndiff_bottom = template.value("rows", "ndiff_bottom")
         self.pdiff_top = template.value("rows", "pdiff_top")
@@ -31,8 +30,6 @@ class RowPlan:
         self.diff_past_gate = self.rule("overhang", "ndiff", "nfet")
         self.poly_over_gate = self.rule("overhang", "poly", "nfet")
         self.poly_over_pc_all = self.rule("surround", "polycont", "poly", mode="all")
-        self.poly_over_pc_dir = self.rule("surround", "polycont", "poly", mode="directional")
-        self.li_over_pc = self.rule("surround", "polycont", "locali", mode="directional")
         self.limits = {"nfet": (template.width_min, self.ndiff_top_max - self.ndiff_bottom),
                        "pfet": (template.width_min, self.pdiff_top - self.pdiff_bottom_min)}
         if self.ndiff_bottom - self.poly_over_gate < self.poly_end:
