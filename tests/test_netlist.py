@@ -1,9 +1,11 @@
+import re
 import shutil
 from pathlib import Path
 
 import pytest
 
 from iglatchslice import GeneratorError
+from iglatchslice.intent import parse_intent
 from iglatchslice.netlist import parse_cdl, read_cdl
 from iglatchslice.template import load_template
 
@@ -58,6 +60,40 @@ def test_bad_devices_fail(template, change, message):
     assert old in INVERTER
     with pytest.raises(GeneratorError, match=message):
         parse_cdl(INVERTER.replace(old, new), template)
+
+
+def test_subcircuit_call_of_a_template_model_reads_as_that_device(template):
+    # The name stays as written, X and all, because the layout intent names
+    # devices exactly as the CDL does.
+    text = INVERTER.replace("MP Y A VPWR", "XMP0 Y A VPWR")
+    circuit = parse_cdl(text, template)
+    device = circuit.device("XMP0")
+    assert (device.kind, device.drain, device.gate, device.source, device.body) == \
+        ("pfet", "Y", "A", "VPWR", "VPB")
+    assert (device.width, device.length) == (200, 30)
+    intent = parse_intent({"cell": "inv", "fingers": {"XMP0": 2}}, circuit)
+    assert intent.fingers == {"MN": 1, "XMP0": 2}
+    with pytest.raises(GeneratorError, match="fingers for MP0"):
+        parse_intent({"cell": "inv", "fingers": {"MP0": 2}}, circuit)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.15",
+     "only MOS devices are allowed, not 'XMP0', which calls sky130_fd_pr__pfet_01v8_lvt"),
+    ("XI0 A Y inv_core", "only MOS devices are allowed, not 'XI0', which calls inv_core"),
+    ("XMP0 W=1.0 L=0.15", "only MOS devices are allowed, not 'XMP0', which calls nothing"),
+    ("XMP0 Y A VPWR sky130_fd_pr__pfet_01v8 W=1.0 L=0.15",
+     "needs drain gate source body model, XMP0 has 3 nodes"),
+    ("XMP0 Y A VPWR VPB VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15",
+     "needs drain gate source body model, XMP0 has 5 nodes"),
+    ("XMP0 Y A VPWR VPB W=1.0 sky130_fd_pr__pfet_01v8 L=0.15", "follows a key=value"),
+    ("XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 mult=1", "parameters mult"),
+])
+def test_bad_subcircuit_calls_fail(template, line, message):
+    old = "MP Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15"
+    assert old in INVERTER
+    with pytest.raises(GeneratorError, match="CDL line 4: .*" + re.escape(message)):
+        parse_cdl(INVERTER.replace(old, line), template)
 
 
 def test_empty_and_doubled_text_fails(template):

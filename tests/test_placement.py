@@ -8,6 +8,8 @@ from iglatchslice.intent import parse_intent
 from iglatchslice.netlist import parse_cdl
 from iglatchslice.placement import place
 from iglatchslice.solver import solve
+from iglatchslice.rules import load_rules
+from iglatchslice.sketch import RowPlan
 from iglatchslice.template import load_template
 from iglatchslice.tracks import assign, diffusion_pieces
 
@@ -48,7 +50,8 @@ def test_fingered_inverter_shares_every_diffusion(template):
     assert placement.breaks == 2                 # one diffusion strip in each row
     assert sum(x is not None for x in placement.p) == 3
     assert sum(x is not None for x in placement.n) == 2
-    routing = assign(placement, {"A", "Y"})
+    table = load_rules(ROOT / "rules/sky130A.toml", kit=template.kit)
+    routing = assign(placement, {"A", "Y"}, RowPlan(template, table))
     assert set(routing.crossings.values()) == {"Y"}
 
 

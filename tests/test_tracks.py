@@ -1,13 +1,26 @@
+from pathlib import Path
+
 import pytest
 
 from iglatchslice import GeneratorError
 from iglatchslice.placement import Finger, Placed, Placement
-from iglatchslice.tracks import assign, gate_key, poly_groups, region_key
+from iglatchslice.rules import load_rules
+from iglatchslice.sketch import RowPlan
+from iglatchslice.template import load_template
+from iglatchslice.tracks import _Model, assign, gate_key, poly_groups, region_key, routings
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
-def finger(kind, gate, drain, source, index=0):
-    return Placed(Finger("M%s%s%d" % (kind[0], gate, index), 0, kind, gate, drain, source, 84),
-                  False)
+@pytest.fixture(scope="module")
+def plan():
+    template = load_template(ROOT / "spec/template.toml")
+    return RowPlan(template, load_rules(ROOT / "rules/sky130A.toml", kit=template.kit))
+
+
+def finger(kind, gate, drain, source, index=0, width=84):
+    return Placed(Finger("M%s%s%d" % (kind[0], gate, index), 0, kind, gate, drain, source,
+                         width), False)
 
 
 def inverter_pair():
@@ -19,32 +32,110 @@ def inverter_pair():
     return Placement("pair", ["A", "B"], p, n, 2, 0)
 
 
+def split(gates, name="split"):
+    """p fingers only, on a shared drain Z, with the given gate net per column."""
+    p = [finger("pfet", g, "Z", "VPWR", i) for i, g in enumerate(gates)]
+    return Placement(name, list(gates), p, [None] * len(gates), 0, 0)
+
+
 def test_groups_are_runs_of_one_gate_net():
     placement = Placement("t", ["A", "A", "B", "A"], [None] * 4, [None] * 4, 0, 0)
     assert [(g.net, g.first, g.last) for g in poly_groups(placement)] == [
         ("A", 0, 1), ("B", 2, 2), ("A", 3, 3)]
 
 
-def test_pads_keep_off_crossing_strips():
-    routing = assign(inverter_pair(), {"A", "B", "X", "Y"})
+def test_pads_keep_off_crossing_strips(plan):
+    routing = assign(inverter_pair(), {"A", "B", "X", "Y"}, plan)
     assert routing.crossings == {region_key(0): "X", region_key(2): "Y"}
     pads = {g.net: g.pad for g in routing.groups}
     assert set(pads.values()).isdisjoint(routing.crossings)
-    assert pads["A"] in (gate_key(0), region_key(1))
+    assert routing.trunks == {}
 
 
-def test_split_gate_net_without_room_asks_for_met1():
-    # A on columns 0 and 2 must join its two pads over B's pad
-    p = [finger("pfet", g, "Z", "VPWR", i) for i, g in enumerate("ABA")]
-    n = [None] * 3
-    placement = Placement("split", ["A", "B", "A"], p, n, 0, 0)
-    with pytest.raises(GeneratorError, match="split / tracks / CP-SAT.*met1"):
-        assign(placement, {"A", "B", "Z"})
+def test_split_gate_net_goes_over_the_other_pad_on_met1(plan):
+    # A on columns 0 and 2 joins its two pads over B's pad
+    routing = assign(split("ABA"), {"A", "B", "Z"}, plan)
+    level, low, high = routing.trunks["A"]
+    assert level.layer == "metal1"
+    pad_b = [g.pad for g in routing.groups if g.net == "B"][0]
+    assert low < pad_b < high
 
 
-def test_supply_in_the_wrong_row_fails():
+def test_more_crossing_nets_than_levels_fail(plan):
+    # five nets each split around all the others need more levels than there are
+    with pytest.raises(GeneratorError, match="many / tracks / CP-SAT.*cannot hold"):
+        assign(split("ABCDEABCDE", "many"), set("ABCDEZ"), plan)
+
+
+def test_alternatives_differ_and_come_cheapest_first(plan):
+    found = routings(split("ABA"), {"A", "B", "Z"}, plan, count=4)
+    assert len(found) >= 2
+    costs = [r.counts["cost"] for r in found]
+    assert costs == sorted(costs)
+    keys = {(tuple(g.pad for g in r.groups), tuple(sorted((n, t[0].name)
+             for n, t in r.trunks.items()))) for r in found}
+    assert len(keys) == len(found)
+
+
+def test_strap_pin_gets_its_access(plan):
+    routing = assign(split("ABA"), {"A", "B", "Z"}, plan, {"B": "WD"})
+    strap, y, what, key = routing.straps["B"]
+    assert (strap, y, what) == ("WD", plan.straps["WD"], "pad")
+    assert key == [g.pad for g in routing.groups if g.net == "B"][0]
+
+
+def test_unknown_strap_fails(plan):
+    with pytest.raises(GeneratorError, match="strap nokit_track"):
+        assign(split("ABA"), {"A", "B", "Z"}, plan, {"B": "nokit_track"})
+
+
+def test_supply_in_the_wrong_row_fails(plan):
     p = [finger("pfet", "A", "Y", "VGND")]
     n = [finger("nfet", "A", "Y", "VGND")]
     placement = Placement("bad", ["A"], p, n, 2, 0)
     with pytest.raises(GeneratorError, match="carries VGND"):
-        assign(placement, {"A", "Y"})
+        assign(placement, {"A", "Y"}, plan)
+
+
+# SLOT CONFLICTS
+def solve_pair(box_a, box_b, spacing=34):
+    m = _Model(Placement("pair", [], [], [], 0, 0))
+    a, b = m.model.NewBoolVar("a"), m.model.NewBoolVar("b")
+    m.add("locali", 4, "X", box_a, a)
+    m.add("locali", 4, "Y", box_b, b)
+    m.forbid_conflicts({"locali": spacing, "metal1": 28})
+    m.model.Add(a == 1)
+    m.model.Add(b == 1)
+    from ortools.sat.python import cp_model
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    return solver.Solve(m.model) == cp_model.OPTIMAL
+
+
+def test_boxes_at_the_spacing_share_a_slot():
+    assert solve_pair((0, 100), (134, 200))
+    assert solve_pair((134, 200), (0, 100))
+
+
+def test_boxes_one_unit_closer_do_not():
+    assert not solve_pair((0, 100), (133, 200))
+    assert not solve_pair((133, 200), (0, 100))
+
+
+def test_fixed_boxes_that_clash_fail():
+    m = _Model(Placement("clash", [], [], [], 0, 0))
+    m.add("locali", 4, "X", (0, 100))
+    m.add("locali", 4, "Y", (120, 200))
+    with pytest.raises(GeneratorError, match="clash / tracks.*X and Y meet at slot 4"):
+        m.forbid_conflicts({"locali": 34, "metal1": 28})
+
+
+def test_crowding_counts_neighbours_in_either_order():
+    for first, second in ((4, 6), (6, 4)):
+        m = _Model(Placement("crowd", [], [], [], 0, 0))
+        flag = m.model.NewBoolVar("f")
+        m.add("locali", first, "X", (0, 100), flag)
+        m.add("locali", second, "Y", (120, 200))
+        assert len(m.crowding({"locali": 34, "metal1": 28})) == 1
+        m.add("locali", first + 5, "Z", (120, 200))
+        assert len(m.crowding({"locali": 34, "metal1": 28}, reach=2)) == 1

@@ -10,6 +10,7 @@ from pathlib import Path
 from . import GeneratorError
 from .compaction import compact
 from .intent import read_intent
+from .jogs import clean_jogs
 from .layout import assemble
 from .magic import write_mag
 from .netlist import read_cdl
@@ -17,7 +18,10 @@ from .placement import place
 from .rules import load_rules
 from .sketch import RowPlan, build_sketch
 from .template import load_template
-from .tracks import assign
+from .tracks import routings
+
+# Routings of one placement that compaction tries; the narrowest is kept
+ROUTING_CANDIDATES = 16
 
 MAGIC_SCRIPT = """\
 load {cell}
@@ -29,7 +33,7 @@ quit -noprompt
 
 
 def generate(cell, root=Path("."), template=None, table=None, rules=None):
-    """Steps 1 to 6: schematic to compacted layout. Returns the layout and step times."""
+    """Steps 1 to 7: schematic to compacted layout. Returns the layout and step times."""
     times = {}
     start = time.process_time()
     template = template or load_template(root / "spec/template.toml")
@@ -45,18 +49,38 @@ def generate(cell, root=Path("."), template=None, table=None, rules=None):
 
     start = time.process_time()
     ports = set(circuit.signal_ports())
-    routing = assign(placement, ports)
+    straps = {pin: entry["strap"] for pin, entry in intent.pins.items() if "strap" in entry}
+    candidates = routings(placement, ports, plan, straps, count=ROUTING_CANDIDATES)
     times["tracks"] = time.process_time() - start
 
+    # COMPACT EACH ROUTING, KEEP THE NARROWEST
     start = time.process_time()
-    sketch = build_sketch(placement, routing, plan, circuit.signal_ports())
-    rects, width, least = compact(sketch, table, template.site_width)
+    best = None
+    for rank, routing in enumerate(candidates):
+        sketch = build_sketch(placement, routing, plan, circuit.signal_ports())
+        try:
+            result = compact(sketch, table, template.site_width)
+        except GeneratorError:
+            if rank == 0 and len(candidates) == 1:
+                raise
+            continue
+        if best is None or result[2] < best[1][2]:
+            best = (sketch, result, rank)
+    if best is None:
+        compact(build_sketch(placement, candidates[0], plan, circuit.signal_ports()), table,
+                template.site_width)
+    sketch, (rects, width, least), rank = best
+    jog_start = time.process_time()
+    rects, straightened, refused = clean_jogs(rects, table, width, cell=cell)
+    times["jogs"] = time.process_time() - jog_start
     pins = {pin: next(r for r in rects if r.name == shape.name and r.layer == shape.layer
                       and r.y0 == shape.y0 and r.net == pin)
             for pin, shape in sketch.pins.items()}
     layout = assemble(cell, rects, width, template, circuit, pins)
-    times["compaction"] = time.process_time() - start
-    layout.properties_extra = {"least_width": least, "placement": placement}
+    times["compaction"] = time.process_time() - start - times["jogs"]
+    layout.properties_extra = {"least_width": least, "placement": placement,
+                               "routing": (rank, len(candidates)),
+                               "jogs": (straightened, refused)}
     return layout, times
 
 
@@ -116,10 +140,12 @@ def main(argv=None):
             continue
         cpu = time.process_time() - start
         print("%s: %d sites (least width %.3f um), %d rects; cpu %.2f s, wall %.2f s "
-              "(placement %.2f, tracks %.2f, compaction %.2f, magic %.2f wall)"
+              "(placement %.2f, tracks %.2f, compaction %.2f, jogs %.2f, magic %.2f wall); "
+              "%d jogs straightened, %d refused"
               % (cell, layout.width // 92, layout.properties_extra["least_width"] * 0.005,
                  len(layout.rects), cpu, time.perf_counter() - wall, times["placement"],
-                 times["tracks"], times["compaction"], times["magic"]))
+                 times["tracks"], times["compaction"], times["jogs"], times["magic"],
+                 *layout.properties_extra["jogs"]))
     return status
 
 

@@ -217,16 +217,71 @@ def longest_paths(count, arcs, cell):
                          cell=cell, step="compaction")
 
 
+def pull_right(sketch, arcs, distance, least, table, sweeps=None):
+    """Move the sketch's pull shapes right as far as every arc allows.
+
+    Longest paths put each edge at its least position, so a diffusion end
+    that starts a row drifts left of its gate and leaves long diffusion. Each
+    group of edges that joins hold equal moves as one, by the least slack of
+    the arcs that leave the group, and the cell does not widen.
+    """
+    pulled = {node(sketch.shapes[i], e) for i in sketch.pull for e in (0, 1)}
+    if not pulled:
+        return
+    parent = {}
+
+    def find(item):
+        parent.setdefault(item, item)
+        while parent[item] != item:
+            parent[item] = parent[parent[item]]
+            item = parent[item]
+        return item
+
+    for a, edge_a, b, edge_b, _ in sketch.equal:
+        parent[find(node(sketch.shapes[a], edge_a))] = find(node(sketch.shapes[b], edge_b))
+    for shape_id in sketch.exact:
+        shape = sketch.shapes[shape_id]
+        parent[find(node(shape, 0))] = find(node(shape, 1))
+    groups = {}
+    for item in range(1, 1 + 2 * len(sketch.shapes)):
+        groups.setdefault(find(item), set()).add(item)
+    fixed_layers = {"nfet", "pfet", "poly"}
+    movable = []
+    for members in groups.values():
+        if not members & pulled:
+            continue
+        shapes = [sketch.shapes[(n - 1) // 2] for n in members]
+        if any(shape.layer in fixed_layers for shape in shapes):
+            continue
+        movable.append(members)
+    right = {node(s, 1): least - margin(s.layer, table) for s in sketch.shapes}
+    leaving = {id(members): [a for a in arcs if a.tail in members and a.head not in members]
+               for members in movable}
+    for _ in range(sweeps or len(movable) + 1):
+        moved = False
+        for members in sorted(movable, key=lambda m: -max(distance[n] for n in m)):
+            slack = min([distance[a.head] - distance[a.tail] - a.weight
+                         for a in leaving[id(members)]]
+                        + [right[n] - distance[n] for n in members if n in right])
+            if slack > 0:
+                for n in members:
+                    distance[n] += slack
+                moved = True
+        if not moved:
+            return
+
+
 def compact(sketch, table, site_width):
     """Place every vertical edge as far left as the rules allow, then round up to whole sites."""
     arcs = build_arcs(sketch, table)
     count = 1 + 2 * len(sketch.shapes)
     distance = longest_paths(count, arcs, sketch.cell)
+    least = max(distance[node(s, 1)] + margin(s.layer, table) for s in sketch.shapes)
+    pull_right(sketch, arcs, distance, least, table)
     for arc in arcs:
         if distance[arc.head] < distance[arc.tail] + arc.weight:
             raise GeneratorError("arc %s not met after longest paths" % arc.why,
                                  cell=sketch.cell, step="compaction")
-    least = max(distance[node(s, 1)] + margin(s.layer, table) for s in sketch.shapes)
     width = -(-least // site_width) * site_width
     shift = (width - least) // 2
     rects = []

@@ -87,6 +87,7 @@ class Sketch:
     touches: set = field(default_factory=set)     # frozenset pairs joined by design
     exact: dict = field(default_factory=dict)     # shape id: fixed x width (contacts)
     pins: dict = field(default_factory=dict)      # pin: shape it is labelled on
+    pull: set = field(default_factory=set)        # shape ids that compaction moves right
 
     def add(self, layer, y0, y1, low, high=None, net="", name=""):
         shape = Shape(len(self.shapes), layer, y0, y1, low, low if high is None else high,

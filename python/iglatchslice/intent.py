@@ -5,7 +5,7 @@ from pathlib import Path
 from . import GeneratorError
 
 KEYS = {"cell", "fingers", "pins"}
-PIN_KEYS = {"layer"}
+PIN_KEYS = {"layer", "strap"}
 PIN_LAYERS = {"locali"}
 
 
@@ -55,12 +55,15 @@ def parse_intent(data, circuit, source="layout intent"):
             raise GeneratorError("%s: pin %s is not a signal port" % (source, pin),
                                  cell=circuit.name, step="intent")
         if not isinstance(entry, dict) or set(entry) - PIN_KEYS:
-            raise GeneratorError("%s: pin %s takes only %s" % (source, pin, ", ".join(PIN_KEYS)),
+            raise GeneratorError("%s: pin %s takes only %s" % (source, pin, ", ".join(sorted(PIN_KEYS))),
                                  cell=circuit.name, step="intent")
         if entry.get("layer", "locali") not in PIN_LAYERS:
             raise GeneratorError("%s: pin %s layer %s is not supported"
                                  % (source, pin, entry.get("layer")), cell=circuit.name,
                                  step="intent")
+        if "strap" in entry and not isinstance(entry["strap"], str):
+            raise GeneratorError("%s: pin %s strap must be a track name" % (source, pin),
+                                 cell=circuit.name, step="intent")
         intent.pins[pin] = dict(entry)
     return intent
 

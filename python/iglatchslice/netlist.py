@@ -101,7 +101,9 @@ def parse_cdl(text, template, expect=None, source="CDL"):
             raise GeneratorError("%s: text after .ENDS" % where, step="netlist")
         if circuit is None:
             raise GeneratorError("%s: %r outside a subcircuit" % (where, line), step="netlist")
-        if upper[0] != "M":
+        if upper[0] == "X":
+            _check_call(words, where, template)
+        elif upper[0] != "M":
             raise GeneratorError("%s: only MOS devices are allowed, not %r" % (where, words[0]),
                                  step="netlist")
         circuit.devices.append(_device(words, where, template))
@@ -133,6 +135,23 @@ def parse_cdl(text, template, expect=None, source="CDL"):
             raise GeneratorError("%s: port %s connects to no device" % (source, port),
                                  step="netlist")
     return circuit
+
+
+def _check_call(words, where, template):
+    """An X line is a MOS device only when it calls one of the template's models.
+
+    As in SPICE, the subcircuit is the last word before the first key=value."""
+    positional = [word for word in words if "=" not in word]
+    if words[:len(positional)] != positional:
+        raise GeneratorError("%s: a node or model follows a key=value parameter" % where,
+                             step="netlist")
+    called = positional[-1] if len(positional) > 1 else "nothing"
+    if called not in template.models:
+        raise GeneratorError("%s: only MOS devices are allowed, not %r, which calls %s"
+                             % (where, words[0], called), step="netlist")
+    if len(positional) != 6:
+        raise GeneratorError("%s: a MOS line needs drain gate source body model, %s has %d nodes"
+                             % (where, words[0], len(positional) - 2), step="netlist")
 
 
 def _device(words, where, template):

@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 from . import GeneratorError
 from .geometry import Sketch
 from .tracks import SUPPLY, gate_key
@@ -30,6 +32,19 @@ class RowPlan:
         self.diff_past_gate = self.rule("overhang", "ndiff", "nfet")
         self.poly_over_gate = self.rule("overhang", "poly", "nfet")
         self.poly_over_pc_all = self.rule("surround", "polycont", "poly", mode="all")
+        # Pads take the one-direction overlaps of poly and li1 in y, where the
+        # middle band has room, so that neighbouring pads sit closer in x.
+        self.poly_over_pc = max(self.poly_over_pc_all,
+                                self.rule("surround", "polycont", "poly", mode="directional"))
+        li_over_pc = self.rule("surround", "polycont", "locali", mode="directional")
+        self.li_pad = (self.polycont[0] - li_over_pc, self.polycont[1] + li_over_pc)
+        self.gate_length = template.length
+        self.met1_width = self.width("metal1")
+        self.met1_space = self.rule("spacing", "metal1", "metal1", rule_id="met1.2")
+        self.via_met1_all = self.rule("surround", "viali", "metal1", mode="all")
+        self.via_met1_side = self.rule("surround", "viali", "metal1", mode="directional")
+        self.met1_area = max(r.value for r in rules.of_kind("area") if "metal1" in r.a)
+        self.levels, self.straps = routing_levels(template, self.polycont)
         self.limits = {"nfet": (template.width_min, self.ndiff_top_max - self.ndiff_bottom),
                        "pfet": (template.width_min, self.pdiff_top - self.pdiff_bottom_min)}
         if self.ndiff_bottom - self.poly_over_gate < self.poly_end:
@@ -46,6 +61,51 @@ class RowPlan:
                                  % (kind, " " + rule_id if rule_id else "", a, b), step="sketch")
         return max(values)
 
+    def width(self, layer):
+        values = [r.value for r in self.rules.of_kind("width") if layer in r.a]
+        if not values:
+            raise GeneratorError("the rule table has no width rule of %s" % layer, step="sketch")
+        return max(values)
+
+    def via_box(self, y):
+        """li1-to-met1 via square centred on a track, and the met1 pad around it."""
+        half = CONTACT // 2
+        pad = half + self.via_met1_all
+        return (y - half, y + half), (y - pad, y + pad)
+
+    def track_box(self, level):
+        if level.layer == "locali":
+            return self.polycont
+        half = self.met1_width // 2
+        return level.y - half, level.y + half
+
+    def piece_contacts(self, piece, row):
+        """Diffusion box and contact cuts of a source/drain piece."""
+        y0, y1 = self.diffusion_box(piece, row, min)
+        if not piece.contact:
+            return (y0, y1), []
+        low, high = y0 + self.diff_over_contact, y1 - self.diff_over_contact
+        if piece.net != SUPPLY[piece.kind]:
+            if piece.kind == "nfet":
+                low = max(low, self.rail_li[0] + self.li_space + self.li_over_contact)
+            else:
+                high = min(high, self.rail_li[1] - self.li_space - self.li_over_contact)
+        cuts = self.contacts(low, high, "%s %s diffusion" % (piece.kind, piece.net))
+        return (y0, y1), cuts
+
+    def diffusion_box(self, piece, row, pick):
+        """Rows grow from the cell edges; between unequal gates the piece is the
+        narrower height, and pick=max gives the wider one."""
+        height = pick(row[c].finger.width for c in (piece.left_gate, piece.right_gate) if c >= 0)
+        if piece.kind == "nfet":
+            return self.ndiff_bottom, self.ndiff_bottom + height
+        return self.pdiff_top - height, self.pdiff_top
+
+    def strip_base(self, piece, row):
+        """li1 over a signal piece's contacts, before any reach to a track."""
+        _, cuts = self.piece_contacts(piece, row)
+        return cuts[0][0] - self.li_over_contact, cuts[-1][1] + self.li_over_contact
+
     def contacts(self, low, high, what):
         """Centre as many contacts as fit in [low, high] at the contact pitch."""
         pitch = CONTACT + self.contact_space
@@ -56,6 +116,33 @@ class RowPlan:
         used = CONTACT + (count - 1) * pitch
         start = low + (high - low - used) // 2
         return [(start + i * pitch, start + i * pitch + CONTACT) for i in range(count)]
+
+
+@dataclass(frozen=True)
+class Level:
+    """A horizontal routing level: the middle li1 track or a free met1 track."""
+    name: str
+    layer: str
+    y: int                   # centre, internal units
+
+
+def routing_levels(template, polycont):
+    """The middle li1 track and the met1 tracks that no strap reserves, low to high."""
+    section = template.data.get("tracks", {}).get("met1")
+    if not section or "inside" not in section or "reserved" not in section:
+        raise GeneratorError("%s has no [tracks.met1] inside and reserved" % template.path,
+                             step="sketch")
+    reserved = {name: template.units(y, "tracks.met1.reserved.%s" % name)
+                for name, y in section["reserved"].items()}
+    inside = [template.units(y, "tracks.met1.inside") for y in section["inside"]]
+    for name, y in reserved.items():
+        if y not in inside:
+            raise GeneratorError("%s: reserved track %s at %.3f um is not a met1 track inside "
+                                 "the cell" % (template.path, name, y * 0.005), step="sketch")
+    levels = [Level("li1", "locali", (polycont[0] + polycont[1]) // 2)]
+    levels += [Level("met1 %.2f" % (y * 0.005), "metal1", y)
+               for y in inside if y not in reserved.values()]
+    return levels, reserved
 
 
 def build_sketch(placement, routing, plan, ports):
@@ -80,8 +167,8 @@ def build_sketch(placement, routing, plan, ports):
                       else (plan.pdiff_top - width, plan.pdiff_top))
             gates[column][kind] = sketch.add(kind, y0, y1, key, net=net,
                                              name="%s %s" % (kind, placed.finger.label))
-        low = gates[column]["nfet"].y1 if n else pc_low - plan.poly_over_pc_all
-        high = gates[column]["pfet"].y0 if p else pc_high + plan.poly_over_pc_all
+        low = gates[column]["nfet"].y1 if n else pc_low - plan.poly_over_pc
+        high = gates[column]["pfet"].y0 if p else pc_high + plan.poly_over_pc
         parts = [sketch.add("poly", low, high, key, net=net, name="gate column %d" % column)]
         if n:
             parts.append(sketch.add("poly", plan.ndiff_bottom - plan.poly_over_gate,
@@ -109,13 +196,10 @@ def build_sketch(placement, routing, plan, ports):
     end_reach = max(plan.diff_past_gate,
                     plan.contact_to_gate + CONTACT + plan.diff_around_contact)
     stacks = {}
+    starts = set()           # stacks at the left end of a diffusion
     for piece in routing.pieces:
         diff = "ndiff" if piece.kind == "nfet" else "pdiff"
-        row = placement.row(piece.kind)
-        widths = [row[c].finger.width for c in (piece.left_gate, piece.right_gate) if c >= 0]
-        height = max(widths)
-        y0, y1 = ((plan.ndiff_bottom, plan.ndiff_bottom + height) if piece.kind == "nfet"
-                  else (plan.pdiff_top - height, plan.pdiff_top))
+        (y0, y1), boxes = plan.piece_contacts(piece, placement.row(piece.kind))
         area = sketch.add(diff, y0, y1, piece.key, net=piece.net,
                           name="%s diffusion %s" % (piece.kind, piece.net))
         for side, column in ((0, piece.left_gate), (1, piece.right_gate)):
@@ -126,22 +210,33 @@ def build_sketch(placement, routing, plan, ports):
                 else:
                     sketch.same(area, 1, gate, 0)
                 sketch.join(area, gate)
-        if piece.left_gate < 0 <= piece.right_gate:
+        if piece.left_gate < 0 <= piece.right_gate and not piece.contact:
             sketch.same(area, 0, gates[piece.right_gate][piece.kind], 0, end_reach)
-        if piece.right_gate < 0 <= piece.left_gate:
+        if piece.right_gate < 0 <= piece.left_gate and not piece.contact:
             sketch.same(gates[piece.left_gate][piece.kind], 1, area, 1, end_reach)
+
+        # UNEQUAL GATES
+        # The wider gate gets a diffusion shoulder of its own height, which
+        # the overhang rule sizes and poly spacing keeps off the narrower gate.
+        wide = plan.diffusion_box(piece, placement.row(piece.kind), max)
+        if wide != (y0, y1):
+            row = placement.row(piece.kind)
+            side = 0 if row[piece.left_gate].finger.width > row[piece.right_gate].finger.width else 1
+            column = piece.left_gate if side == 0 else piece.right_gate
+            gate = gates[column][piece.kind]
+            shoulder = sketch.add(diff, wide[0], wide[1], piece.key, net=piece.net,
+                                  name="%s shoulder %s" % (piece.kind, piece.net))
+            if side == 0:
+                sketch.same(gate, 1, shoulder, 0)
+            else:
+                sketch.same(shoulder, 1, gate, 0)
+            sketch.join(shoulder, gate)
+            sketch.join(shoulder, area)
         if not piece.contact:
             continue
-        low, high = y0 + plan.diff_over_contact, y1 - plan.diff_over_contact
-        supply = piece.net == SUPPLY[piece.kind]
-        if not supply:
-            if piece.kind == "nfet":
-                low = max(low, plan.rail_li[0] + plan.li_space + plan.li_over_contact)
-            else:
-                high = min(high, plan.rail_li[1] - plan.li_space - plan.li_over_contact)
         cuts = []
         contact_layer = "ndiffc" if piece.kind == "nfet" else "pdiffc"
-        for c0, c1 in plan.contacts(low, high, "%s %s diffusion" % (piece.kind, piece.net)):
+        for c0, c1 in boxes:
             cut = sketch.add(contact_layer, c0, c1, piece.key, net=piece.net,
                              name="%s contact %s" % (piece.kind, piece.net))
             sketch.exact[cut.id] = CONTACT
@@ -151,10 +246,39 @@ def build_sketch(placement, routing, plan, ports):
                 sketch.same(cuts[0], 0, cut, 0)
             cuts.append(cut)
         stacks.setdefault((piece.net, piece.key), []).append((piece, cuts))
+        if piece.left_gate < 0 <= piece.right_gate:
+            starts.add((piece.net, piece.key))
+            sketch.pull.add(area.id)
+
+    met1_pads = {}
+
+    def add_via(net, key, li_shape, anchor, y, name):
+        """A viali on a track, under a met1 pad, lined up with a contact-wide anchor."""
+        (v0, v1), (p0, p1) = plan.via_box(y)
+        via = sketch.add("viali", v0, v1, key, net=net, name="viali %s %s" % (name, net))
+        sketch.exact[via.id] = CONTACT
+        sketch.same(anchor, 0, via, 0)
+        sketch.encloses.append((li_shape.id, via.id))
+        sketch.join(via, li_shape)
+        pad = sketch.add("metal1", p0, p1, key, net=net, name="met1 %s %s" % (name, net))
+        sketch.encloses.append((pad.id, via.id))
+        sketch.join(pad, via)
+        return via, pad
+
+    def add_strap_patch(net, key, li_shape, anchor, y, strap):
+        # one via alone: widen its met1 so that the patch meets the area rule
+        via, pad = add_via(net, key, li_shape, anchor, y, "%s patch" % strap)
+        side = -(-plan.met1_area // (pad.y1 - pad.y0))
+        extra = max(0, -(-(side - CONTACT) // 2))
+        extra = max(extra, plan.via_met1_side)
+        sketch.same(pad, 0, via, 0, extra)
+        sketch.same(via, 1, pad, 1, extra)
+        return pad
 
     # LI1 STRIPS
-    # One strip per net and slot: where p and n contacts of a net share a slot,
-    # a single strip crosses the middle track and joins them.
+    # One strip per net and slot. A strip whose net has a trunk reaches the
+    # middle track or a via under the met1 trunk; a strap pin's strip may also
+    # reach down or up to its strap's via.
     strips = {}
     for (net, key), members in stacks.items():
         low, high = None, None
@@ -166,15 +290,20 @@ def build_sketch(placement, routing, plan, ports):
                     piece_low = -plan.rail_li[0]
                 else:
                     piece_high = plan.height + plan.rail_li[0]
-            if piece.to_middle:
-                if piece.kind == "nfet":
-                    piece_high = max(piece_high, middle[1])
-                else:
-                    piece_low = min(piece_low, middle[0])
             low = piece_low if low is None else min(low, piece_low)
             high = piece_high if high is None else max(high, piece_high)
+        level = routing.level(net)
+        if level is not None:
+            target = middle if level.layer == "locali" else plan.via_box(level.y)[0]
+            low, high = min(low, target[0]), max(high, target[1])
+        strap = routing.straps.get(net)
+        strap_here = strap is not None and strap[2] == "strip" and strap[3] == key
+        if strap_here:
+            target = plan.via_box(strap[1])[0]
+            low, high = min(low, target[0]), max(high, target[1])
         kinds = "/".join(sorted(piece.kind for piece, _ in members))
         strip = sketch.add("locali", low, high, key, net=net, name="%s strip %s" % (kinds, net))
+        anchor = members[0][1][0]
         for piece, cuts in members:
             sketch.same(cuts[0], 0, strip, 0)
             sketch.same(cuts[0], 1, strip, 1)
@@ -182,25 +311,42 @@ def build_sketch(placement, routing, plan, ports):
                 sketch.encloses.append((strip.id, cut.id))
                 sketch.join(cut, strip)
         strips.setdefault(net, []).append((key, strip))
+        first = len(sketch.shapes)
+        if level is not None and level.layer == "metal1":
+            met1_pads.setdefault(net, []).append(
+                (key, add_via(net, key, strip, anchor, level.y, "via")[1]))
+        if strap_here:
+            add_strap_patch(net, key, strip, anchor, strap[1], strap[0])
+        if (net, key) in starts:
+            sketch.pull.add(strip.id)
+            sketch.pull.update(cut.id for _, cuts in members for cut in cuts)
+            sketch.pull.update(range(first, len(sketch.shapes)))
 
     # POLYCONT PADS AND POLY BARS
+    # A pad reaches a via off the middle track through a contact-wide li1 drop.
     pads = {}
-    for group in routing.groups:
+    for index, group in enumerate(routing.groups):
         cut = sketch.add("polycont", pc_low, pc_high, group.pad, net=group.net,
                          name="polycont %s" % group.net)
         sketch.exact[cut.id] = CONTACT
-        poly_pad = sketch.add("poly", pc_low - plan.poly_over_pc_all,
-                              pc_high + plan.poly_over_pc_all, group.pad, net=group.net,
+        poly_pad = sketch.add("poly", pc_low - plan.poly_over_pc,
+                              pc_high + plan.poly_over_pc, group.pad, net=group.net,
                               name="poly pad %s" % group.net)
-        li_pad = sketch.add("locali", pc_low, pc_high, group.pad, net=group.net,
+        li_pad = sketch.add("locali", *plan.li_pad, group.pad, net=group.net,
                             name="li1 pad %s" % group.net)
         for outer in (poly_pad, li_pad):
             sketch.encloses.append((outer.id, cut.id))
             sketch.join(outer, cut)
         members = [(gate_key(c), gates[c]["poly"]) for c in range(group.first, group.last + 1)]
+        for c in range(group.first, group.last + 1):
+            if gate_key(c) == group.pad:
+                # a pad on a gate sits centred on the gate's poly
+                column = gates[c]["poly"]
+                sketch.same(column, 0, cut, 0, -((CONTACT - plan.gate_length) // 2))
+                sketch.join(poly_pad, column)
         members.append((group.pad, poly_pad))
         members.sort(key=lambda item: item[0])
-        bar = sketch.add("poly", pc_low - plan.poly_over_pc_all, pc_high + plan.poly_over_pc_all,
+        bar = sketch.add("poly", pc_low - plan.poly_over_pc, pc_high + plan.poly_over_pc,
                          members[0][0], members[-1][0], net=group.net, name="poly bar %s" % group.net)
         sketch.same(members[0][1], 0, bar, 0)
         sketch.same(members[-1][1], 1, bar, 1)
@@ -208,14 +354,42 @@ def build_sketch(placement, routing, plan, ports):
             sketch.join(bar, member)
         pads.setdefault(group.net, []).append((group.pad, li_pad))
 
-    # MIDDLE TRACK SEGMENTS
+        def reach(y):
+            (v0, v1), _ = plan.via_box(y)
+            if v0 >= pc_low and v1 <= pc_high:
+                return li_pad
+            low, high = min(v0, pc_low), max(v1, pc_high)
+            drop = sketch.add("locali", low, high, group.pad, net=group.net,
+                              name="li1 drop %s" % group.net)
+            sketch.same(cut, 0, drop, 0)
+            sketch.same(cut, 1, drop, 1)
+            sketch.join(drop, li_pad)
+            sketch.join(drop, cut)
+            return drop
+
+        level = routing.level(group.net)
+        if level is not None and level.layer == "metal1":
+            shape = reach(level.y)
+            met1_pads.setdefault(group.net, []).append(
+                (group.pad, add_via(group.net, group.pad, shape, cut, level.y, "via")[1]))
+        strap = routing.straps.get(group.net)
+        if strap is not None and strap[2] == "pad" and strap[3] == group.pad:
+            add_strap_patch(group.net, group.pad, reach(strap[1]), cut, strap[1], strap[0])
+
+    # TRUNKS
     segments = {}
-    for net, (low, high) in routing.segments.items():
-        items = [(key, shape) for key, shape in strips.get(net, []) + pads.get(net, [])
-                 if low <= key <= high]
-        items.sort(key=lambda item: item[0])
-        segment = sketch.add("locali", middle[0], middle[1], low, high, net=net,
-                             name="li1 track %s" % net)
+    for net, (level, low, high) in routing.trunks.items():
+        if level.layer == "locali":
+            items = strips.get(net, []) + pads.get(net, [])
+        else:
+            items = met1_pads.get(net, [])
+        items = sorted((item for item in items if low <= item[0] <= high), key=lambda i: i[0])
+        if len(items) < 2 or items[0][0] != low or items[-1][0] != high:
+            raise GeneratorError("trunk of %s on %s does not end on its terminals"
+                                 % (net, level.name), cell=placement.cell, step="sketch")
+        y0, y1 = plan.track_box(level)
+        segment = sketch.add(level.layer, y0, y1, low, high, net=net,
+                             name="%s track %s" % (level.name, net))
         sketch.same(items[0][1], 0, segment, 0)
         sketch.same(items[-1][1], 1, segment, 1)
         for _, shape in items:
@@ -226,10 +400,10 @@ def build_sketch(placement, routing, plan, ports):
     for pin in ports:
         if pin in pads:
             sketch.pins[pin] = pads[pin][0][1]
-        elif pin in segments:
-            sketch.pins[pin] = segments[pin]
         elif pin in strips:
             sketch.pins[pin] = strips[pin][0][1]
+        elif pin in segments:
+            sketch.pins[pin] = segments[pin]
         else:
             raise GeneratorError("pin %s has no li1 shape to carry its label" % pin,
                                  cell=placement.cell, step="sketch")

@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from ortools.sat.python import cp_model
 
@@ -6,6 +6,7 @@ from . import GeneratorError
 from .solver import solve
 
 SUPPLY = {"pfet": "VPWR", "nfet": "VGND"}
+CROWDING_WEIGHT = 20
 
 
 # Slot keys along x: region r at 4r, gate column c at 4c + 2, and the two
@@ -44,8 +45,13 @@ class Routing:
     cell: str
     pieces: list
     groups: list
-    segments: dict = field(default_factory=dict)    # net: (low key, high key) on the middle track
+    trunks: dict = field(default_factory=dict)      # net: (Level, low key, high key)
     crossings: dict = field(default_factory=dict)   # key: net whose p and n strips join there
+    straps: dict = field(default_factory=dict)      # pin: (strap, y, "pad" or "strip", key)
+    counts: dict = field(default_factory=dict)      # solver figures for the build report
+
+    def level(self, net):
+        return self.trunks[net][0] if net in self.trunks else None
 
 
 def diffusion_pieces(placement, ports):
@@ -90,109 +96,255 @@ def poly_groups(placement):
     return groups
 
 
-def assign(placement, ports):
-    """Put each signal net's joins and each polycont on the middle li1 track with CP-SAT."""
+def _gap(a, b):
+    return max(a[0], b[0]) - min(a[1], b[1])
+
+
+def _cover(box, target):
+    return min(box[0], target[0]), max(box[1], target[1])
+
+
+class _Model:
+    """CP-SAT model of the routing levels, with the shapes that each choice puts at each key."""
+
+    def __init__(self, placement):
+        self.model = cp_model.CpModel()
+        self.cell = placement.cell
+        self.shapes = {"locali": {}, "metal1": {}}    # layer: key: [(net, box, literal)]
+
+    def both(self, *literals):
+        literals = [x for x in literals if x is not True]
+        if not literals:
+            return True
+        if len(literals) == 1:
+            return literals[0]
+        flag = self.model.NewBoolVar("")
+        self.model.AddBoolAnd(literals).OnlyEnforceIf(flag)
+        self.model.AddBoolOr([x.Not() for x in literals] + [flag])
+        return flag
+
+    def add(self, layer, key, net, box, literal=True):
+        self.shapes[layer].setdefault(key, []).append((net, box, literal))
+
+    def crowding(self, spacing, reach=2):
+        """Pairs of boxes of two nets a slot or two apart that compaction must space in x."""
+        pairs = []
+        for layer, keys in self.shapes.items():
+            for key, items in keys.items():
+                for other in range(key + 1, key + reach + 1):
+                    for net_a, box_a, lit_a in items:
+                        for net_b, box_b, lit_b in keys.get(other, []):
+                            if net_a == net_b or _gap(box_a, box_b) >= spacing[layer]:
+                                continue
+                            if lit_a is True and lit_b is True:
+                                continue
+                            pairs.append(self.both(lit_a, lit_b))
+        return pairs
+
+    def forbid_conflicts(self, spacing):
+        for layer, keys in self.shapes.items():
+            for key, items in keys.items():
+                for i, (net_a, box_a, lit_a) in enumerate(items):
+                    for net_b, box_b, lit_b in items[i + 1:]:
+                        if net_a == net_b or _gap(box_a, box_b) >= spacing[layer]:
+                            continue
+                        literals = [x.Not() for x in (lit_a, lit_b) if x is not True]
+                        if not literals:
+                            raise GeneratorError(
+                                "%s of %s and %s meet at slot %d whatever the routing"
+                                % (layer, net_a, net_b, key), cell=self.cell, step="tracks")
+                        self.model.AddBoolOr(literals)
+
+
+def routings(placement, ports, plan, straps=None, count=1):
+    """Give each net with two or more terminals one trunk on a routing level, with CP-SAT.
+
+    The levels are the middle li1 track and the free met1 tracks of the template.
+    Every choice puts li1 and met1 boxes at slot keys, and boxes of two nets at
+    one key must keep their spacing in y, because compaction only spreads
+    different keys. Pins with a strap get an access via on the strap's track.
+    Returns up to count routings, cheapest first, each differing from the
+    ones before in a pad or a level.
+    """
+    straps = straps or {}
     pieces = diffusion_pieces(placement, ports)
     groups = poly_groups(placement)
-    routing = Routing(placement.cell, pieces, groups)
+    crossings = {}
+    levels = plan.levels
+    middle = plan.polycont
+    top = region_key(placement.columns) + 1
+    keys = range(top + 1)
+    m = _Model(placement)
+    model = m.model
 
-    # TERMINALS
-    terminals = {}
+    # STRIP TERMINALS
+    strips = {}
     for piece in pieces:
         if piece.contact and piece.net not in SUPPLY.values():
-            terminals.setdefault(piece.net, {}).setdefault(piece.key, []).append(piece)
-    for key_map in terminals.values():
-        for key, at_key in key_map.items():
-            kinds = {piece.kind for piece in at_key}
-            if kinds == {"pfet", "nfet"}:
-                routing.crossings[key] = at_key[0].net
-                for piece in at_key:
-                    piece.to_middle = True
-
-    model = cp_model.CpModel()
-    top = region_key(placement.columns) + 1
-    intervals = {}
+            strips.setdefault(piece.net, {}).setdefault(piece.key, []).append(piece)
+    bases = {}
+    for net, by_key in strips.items():
+        for key, at_key in by_key.items():
+            boxes = [plan.strip_base(piece, placement.row(piece.kind)) for piece in at_key]
+            box = (min(b[0] for b in boxes), max(b[1] for b in boxes))
+            if {piece.kind for piece in at_key} == {"pfet", "nfet"}:
+                crossings[key] = net
+            bases[net, key] = box
 
     # POLYCONT PADS
-    pad_var = {}
+    pad_at = {}
     for index, group in enumerate(groups):
         choices = [gate_key(c) for c in range(group.first, group.last + 1)]
         choices += [region_key(r) for r in range(group.first, group.last + 2)]
-        pad = model.NewIntVarFromDomain(cp_model.Domain.FromValues(sorted(choices)),
-                                        "pad_%d_%s" % (index, group.net))
-        pad_var[index] = pad
-        # a pad cannot sit over a strip of another net that reaches the middle
-        for piece in pieces:
-            if piece.net != group.net and piece.key in choices and piece.net not in SUPPLY.values():
-                if piece.key in routing.crossings:
-                    model.Add(pad != piece.key)
+        for key in choices:
+            pad_at[index, key] = model.NewBoolVar("pad_%d_%d" % (index, key))
+        model.AddExactlyOne(pad_at[index, key] for key in choices)
+    pad_key = {}
+    for index, group in enumerate(groups):
+        choices = sorted(k for (i, k) in pad_at if i == index)
+        pad_key[index] = model.NewIntVarFromDomain(cp_model.Domain.FromValues(choices),
+                                                   "padkey_%d" % index)
+        model.Add(pad_key[index] == sum(k * pad_at[index, k] for k in choices))
 
-    # NET SPANS ON THE MIDDLE TRACK
-    nets = sorted(set(terminals) | {group.net for group in groups})
+    # TRUNKS
+    nets = sorted(set(strips) | {group.net for group in groups})
+    level_of, low_of, high_of = {}, {}, {}
     for net in nets:
-        keys = sorted(terminals.get(net, {}))
-        pads = [pad_var[i] for i, group in enumerate(groups) if group.net == net]
-        count = len(keys) + len(pads)
-        low = model.NewIntVar(-1, top, "lo_%s" % net)
-        high = model.NewIntVar(-1, top, "hi_%s" % net)
-        if count >= 2:
-            model.AddMinEquality(low, [model.NewConstant(k) for k in keys] + pads)
-            model.AddMaxEquality(high, [model.NewConstant(k) for k in keys] + pads)
-        elif pads:
-            model.Add(low == pads[0])
-            model.Add(high == pads[0])
-        else:
-            key = keys[0]
-            if key in routing.crossings:
-                model.Add(low == key)
-                model.Add(high == key)
-            else:
-                continue             # one strip in its own row: nothing on the middle track
-        intervals[net] = (low, high, count >= 2)
+        fixed = sorted(strips.get(net, {}))
+        pads = [pad_key[i] for i, group in enumerate(groups) if group.net == net]
+        if len(fixed) + len(pads) < 2:
+            continue
+        choice = {level.name: model.NewBoolVar("%s_on_%s" % (net, level.name))
+                  for level in levels}
+        model.AddExactlyOne(choice.values())
+        low = model.NewIntVar(0, top, "lo_%s" % net)
+        high = model.NewIntVar(0, top, "hi_%s" % net)
+        terms = [model.NewConstant(k) for k in fixed] + pads
+        model.AddMinEquality(low, terms)
+        model.AddMaxEquality(high, terms)
+        level_of[net], low_of[net], high_of[net] = choice, low, high
 
-    # ONE NET AT A TIME ON THE TRACK
-    names = sorted(intervals)
-    for i, a in enumerate(names):
-        for b in names[i + 1:]:
-            a_low, a_high, _ = intervals[a]
-            b_low, b_high, _ = intervals[b]
-            before = model.NewBoolVar("%s_before_%s" % (a, b))
-            model.Add(a_high < b_low).OnlyEnforceIf(before)
-            model.Add(b_high < a_low).OnlyEnforceIf(before.Not())
-    for key, net in routing.crossings.items():
-        for other in names:
-            if other != net:
-                low, high, _ = intervals[other]
-                inside = model.NewBoolVar("")
-                model.Add(high < key).OnlyEnforceIf(inside)
-                model.Add(low > key).OnlyEnforceIf(inside.Not())
+    covers = {}
+    for net, choice in level_of.items():
+        for key in keys:
+            after = model.NewBoolVar("")
+            model.Add(low_of[net] <= key).OnlyEnforceIf(after)
+            model.Add(low_of[net] > key).OnlyEnforceIf(after.Not())
+            before = model.NewBoolVar("")
+            model.Add(high_of[net] >= key).OnlyEnforceIf(before)
+            model.Add(high_of[net] < key).OnlyEnforceIf(before.Not())
+            for level in levels:
+                flag = m.both(choice[level.name], after, before)
+                covers[net, level.name, key] = flag
+                m.add(level.layer, key, net, plan.track_box(level), flag)
 
-    # SHORTEST TRACK USE
-    # A pad on a gate column widens the cell more than one between gates.
-    on_gate = []
-    for index, group in enumerate(groups):
-        flag = model.NewBoolVar("")
-        gates = [gate_key(c) for c in range(group.first, group.last + 1)]
-        model.AddAllowedAssignments([pad_var[index]], [[k] for k in gates]).OnlyEnforceIf(flag)
-        model.AddForbiddenAssignments([pad_var[index]], [[k] for k in gates]).OnlyEnforceIf(flag.Not())
-        on_gate.append(flag)
-    model.Minimize(4 * sum(high - low for low, high, _ in intervals.values()) + sum(on_gate))
-    try:
-        solver = solve(model, placement.cell, "tracks")
-    except GeneratorError as error:
-        if "infeasible" in str(error):
-            raise GeneratorError("the middle li1 track cannot hold every join and polycont; "
-                                 "this cell needs met1 routing, which the generator does not "
-                                 "draw yet", cell=placement.cell, step="tracks",
-                                 solver="CP-SAT") from None
-        raise
+    def reach(net, key, base, literal, polycont=False):
+        """Boxes of a terminal for each level its net may take."""
+        if net not in level_of:
+            return
+        for level in levels:
+            chosen = m.both(literal, level_of[net][level.name])
+            if level.layer == "locali":
+                m.add("locali", key, net, _cover(base, middle), chosen)
+                continue
+            via, pad = plan.via_box(level.y)
+            if polycont and _gap(via, plan.polycont) < 0:
+                # a via over the polycont would stack two contacts
+                model.Add(level_of[net][level.name] == 0)
+                continue
+            m.add("locali", key, net, _cover(base, via), chosen)
+            m.add("metal1", key, net, pad, chosen)
 
-    for index, group in enumerate(groups):
-        group.pad = solver.Value(pad_var[index])
-    for net, (low, high, joined) in intervals.items():
-        if joined:
-            routing.segments[net] = (solver.Value(low), solver.Value(high))
     for piece in pieces:
-        if piece.net in routing.segments:
-            piece.to_middle = piece.contact
-    return routing
+        if piece.contact and piece.net == SUPPLY[piece.kind]:
+            low, high = plan.strip_base(piece, placement.row(piece.kind))
+            box = (min(low, 0), high) if piece.kind == "nfet" else (low, max(high, plan.height))
+            m.add("locali", piece.key, piece.net, box)
+    for (net, key), base in bases.items():
+        m.add("locali", key, net, base)
+        reach(net, key, base, True)
+    for (index, key), literal in pad_at.items():
+        net = groups[index].net
+        m.add("locali", key, net, plan.li_pad, literal)
+        reach(net, key, plan.li_pad, literal, polycont=True)
+
+    # STRAP ACCESS
+    chosen_strap = {}
+    for pin, strap in sorted(straps.items()):
+        if strap not in plan.straps:
+            raise GeneratorError("pin %s names strap %s, which has no reserved met1 track"
+                                 % (pin, strap), cell=placement.cell, step="tracks")
+        via, pad = plan.via_box(plan.straps[strap])
+        options = [(("strip", key), True, bases[pin, key]) for key in strips.get(pin, {})]
+        options += [(("pad", key), literal, plan.li_pad) for (index, key), literal in pad_at.items()
+                    if groups[index].net == pin]
+        if not options:
+            raise GeneratorError("pin %s has no terminal for its %s access" % (pin, strap),
+                                 cell=placement.cell, step="tracks")
+        flags = []
+        for (what, key), literal, base in options:
+            flag = model.NewBoolVar("strap_%s_%s_%d" % (pin, what, key))
+            if literal is not True:
+                model.AddImplication(flag, literal)
+            m.add("locali", key, pin, _cover(base, via), flag)
+            m.add("metal1", key, pin, pad, flag)
+            flags.append(((what, key), flag))
+        model.AddExactlyOne(flag for _, flag in flags)
+        chosen_strap[pin] = (strap, plan.straps[strap], flags)
+
+    spacing = {"locali": plan.li_space, "metal1": plan.met1_space}
+    m.forbid_conflicts(spacing)
+    crowded = m.crowding(spacing)
+
+    # COST
+    # Span on li1 and met1 alike; a met1 trunk adds its vias, and a pad on a
+    # gate column widens the cell more than one between gates.
+    cost = []
+    for net, choice in level_of.items():
+        cost.append(4 * (high_of[net] - low_of[net]))
+        for level in levels:
+            if level.layer == "metal1":
+                cost.append(6 * choice[level.name])
+    for index, group in enumerate(groups):
+        for c in range(group.first, group.last + 1):
+            cost.append(pad_at[index, gate_key(c)])
+    cost.append(CROWDING_WEIGHT * sum(crowded))
+    # ties go to the rightmost pads, so that a rebuild picks the same layout
+    model.Minimize((top + 1) * (len(groups) + 1) * sum(cost) - sum(pad_key.values()))
+    found = []
+    decisions = list(pad_at.values()) + [x for choice in level_of.values() for x in choice.values()]
+    for _ in range(count):
+        try:
+            solver = solve(model, placement.cell, "tracks")
+        except GeneratorError as error:
+            if "infeasible" not in str(error):
+                raise
+            if found:
+                break        # every routing of this placement is listed
+            raise GeneratorError("the li1 track and the free met1 tracks cannot hold every "
+                                 "join, polycont and strap access of this placement",
+                                 cell=placement.cell, step="tracks", solver="CP-SAT") from None
+        routing = Routing(placement.cell, pieces, [replace(g) for g in groups],
+                          crossings=dict(crossings))
+        for index, group in enumerate(routing.groups):
+            group.pad = solver.Value(pad_key[index])
+        for net, choice in level_of.items():
+            level = next(lv for lv in levels if solver.Value(choice[lv.name]))
+            routing.trunks[net] = (level, solver.Value(low_of[net]), solver.Value(high_of[net]))
+        for pin, (strap, y, flags) in chosen_strap.items():
+            (what, key), _ = next(item for item in flags if solver.Value(item[1]))
+            routing.straps[pin] = (strap, y, what, key)
+        routing.counts = {"conflicts": solver.num_conflicts, "time": solver.deterministic_time,
+                          "cost": solver.ObjectiveValue()}
+        found.append(routing)
+        # the next solve must differ in a pad or a level
+        chosen = [x for x in decisions if solver.Value(x)]
+        model.AddBoolOr([x.Not() for x in chosen])
+    for piece in pieces:
+        piece.to_middle = piece.contact and piece.net in found[0].trunks
+    return found
+
+
+def assign(placement, ports, plan, straps=None):
+    """The cheapest routing of a placement; see routings."""
+    return routings(placement, ports, plan, straps)[0]

@@ -1,0 +1,360 @@
+"""Transistor sizing of igls_latp_1 on the schematic, against sky130_fd_sc_hd__dlxtp_1.
+
+Every candidate and the kit latch sit side by side in one deck per corner and
+job, each copy with its own supply source. The candidates differ only in the
+W values of the CDL, so topology, names and stack order stay as drawn.
+
+    python3 benches/latch_sizing.py --workers 6 --folder /tmp/latch_sizing
+
+It prints one JSON line per candidate, corner and job, a table, and the choice.
+"""
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CDL = ROOT / "cells" / "igls_latp_1" / "igls_latp_1.cdl"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+MODELS = PDK / "libs.tech" / "combined" / "sky130.lib.spice"
+KIT_CELLS = PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+KIT = "sky130_fd_sc_hd__dlxtp_1"
+
+CORNERS = {
+    "tt_025C_1v80": ("tt", 25, 1.8),
+    "ss_100C_1v60": ("ss", 100, 1.6),
+}
+SLEW = 0.1e-9                  # 20 to 80%
+RAMP = SLEW / 0.6              # 0 to 100%
+LOADS = {"5f": (5e-15, 3e-9), "160f": (160e-15, 6e-9)}    # load, time between edges
+SETUP_OFFSETS_PS = tuple(range(0, 251, 25))
+HOLD_OFFSETS_PS = (0, 25, 50, 100)
+TIME_STEP = 10e-12
+STRETCH = 0.7                  # delay over the kit's, latp_1_delay_vs_kit_stretch
+
+NFET_RANGE = (0.42, 0.65)
+PFET_RANGE = (0.42, 1.0)
+
+# CANDIDATES
+# Widths in um by device name. The feedback stack stays at the minimum in every candidate.
+FEEDBACK = {"MPFG": 0.42, "MPF": 0.42, "MNFG": 0.42, "MNF": 0.42}
+
+
+def candidate(gate, input_stack, storage, output):
+    widths = dict(FEEDBACK)
+    widths.update(MNG=gate[0], MPG=gate[1])
+    widths.update(MND=input_stack[0], MNDG=input_stack[0], MPD=input_stack[1], MPDG=input_stack[1])
+    widths.update(MNS=storage[0], MPS=storage[1])
+    widths.update(MNQ=output[0], MPQ=output[1])
+    return widths
+
+
+CANDIDATES = {
+    "first": candidate((0.42, 0.64), (0.42, 0.64), (0.42, 0.64), (0.65, 1.0)),
+    "storage_min": candidate((0.42, 0.64), (0.42, 0.64), (0.42, 0.42), (0.65, 1.0)),
+    "small_out": candidate((0.42, 0.64), (0.42, 0.64), (0.42, 0.42), (0.42, 0.64)),
+    "out_50_76": candidate((0.42, 0.64), (0.42, 0.64), (0.42, 0.42), (0.50, 0.76)),
+    "out_52_80": candidate((0.42, 0.64), (0.42, 0.64), (0.42, 0.42), (0.52, 0.80)),
+    "out_55_85": candidate((0.42, 0.64), (0.42, 0.64), (0.42, 0.42), (0.55, 0.85)),
+    "gate_min": candidate((0.42, 0.42), (0.42, 0.64), (0.42, 0.42), (0.52, 0.80)),
+    "gate_input_min": candidate((0.42, 0.42), (0.42, 0.42), (0.42, 0.42), (0.52, 0.80)),
+    "input_p80": candidate((0.42, 0.64), (0.42, 0.80), (0.42, 0.42), (0.52, 0.80)),
+}
+
+
+def check_widths(widths):
+    for name, value in widths.items():
+        low, high = PFET_RANGE if name.startswith("MP") else NFET_RANGE
+        if not low - 1e-9 <= value <= high + 1e-9 or abs(round(value * 100) - value * 100) > 1e-6:
+            raise ValueError("%s W=%g um is off the 0.01 um grid or outside [%g, %g]" % (name, value, low, high))
+
+
+def sized_subckt(text, name, widths):
+    """The CDL with new W values, renamed, and its transistors called as the models' subcircuits."""
+    seen = set()
+    lines = []
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].upper() == ".SUBCKT":
+            line = line.replace(words[1], name, 1)
+        elif words and words[0].upper() == ".ENDS":
+            line = ".ENDS %s" % name
+        elif words and words[0][:1] in "Mm":
+            device = words[0].upper()
+            if device not in widths:
+                raise ValueError("no width for %s" % device)
+            line, count = re.subn(r"\bW=[0-9.]+", "W=%.2f" % widths[device], line)
+            if count != 1:
+                raise ValueError("%s has no single W= term" % device)
+            line = "X" + line
+            seen.add(device)
+        lines.append(line)
+    missing = set(widths) - seen
+    if missing:
+        raise ValueError("devices %s are not in the CDL" % ", ".join(sorted(missing)))
+    return "\n".join(lines)
+
+
+# STIMULUS
+
+def pwl(edges, vdd, start_high=False):
+    """Ramps starting at the given times, alternating direction."""
+    level = vdd if start_high else 0.0
+    points = ["0 %g" % level]
+    for time in edges:
+        points.append("%.6e %g" % (time, level))
+        level = 0.0 if level else vdd
+        points.append("%.6e %g" % (time + RAMP, level))
+    return "PWL(%s)" % " ".join(points)
+
+
+def arc_group(step):
+    """GATE high from the start, so Q starts low. D rises and falls through, GATE opens twice on a new D, then once on the same D."""
+    gate = [2.3 * step, 4 * step, 5 * step, 6.7 * step, 7.7 * step, 8.3 * step, 9.0 * step]
+    data = [0.3 * step, 1.3 * step, 3.0 * step, 5.7 * step]
+    return gate, data, 9.5 * step
+
+
+def instance_lines(tag, cell, load):
+    return ["V%s p_%s 0 {vdd}" % (tag, tag),
+            "X%s d_%s g_%s 0 0 p_%s p_%s q_%s %s" % (tag, tag, tag, tag, tag, tag, cell),
+            "C%s q_%s 0 %g" % (tag, tag, load)]
+
+
+def deck(corner, job, cells):
+    process, temperature, vdd = CORNERS[corner]
+    lines = ["* latch sizing, %s, %s" % (corner, job),
+             ".lib %s %s" % (MODELS, process),
+             ".temp %g" % temperature,
+             ".param vdd=%g" % vdd,
+             ".include %s" % KIT_CELLS,
+             ".include cells.spice"]
+    if job == "capture":
+        lines += capture_lines(cells, vdd)
+        end = 12e-9
+    else:
+        load, step = LOADS[job]
+        lines += arc_lines(cells, vdd, load, step)
+        end = arc_group(step)[2]
+    lines += [".tran %g %.6e" % (TIME_STEP, end), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def arc_lines(cells, vdd, load, step):
+    gate, data, end = arc_group(step)
+    lines = []
+    for name in cells:
+        tag = "a_%s" % name
+        lines += ["Vg%s g_%s 0 %s" % (tag, tag, pwl(gate, vdd, True)),
+                  "Vd%s d_%s 0 %s" % (tag, tag, pwl(data, vdd))]
+        lines += instance_lines(tag, cells[name], load)
+
+        # Delays, 50% to 50%
+        lines += [".meas tran %s_dq_rise trig v(d_%s) val='vdd/2' rise=1 targ v(q_%s) val='vdd/2' rise=1" % (name, tag, tag),
+                  ".meas tran %s_dq_fall trig v(d_%s) val='vdd/2' fall=1 targ v(q_%s) val='vdd/2' fall=1" % (name, tag, tag),
+                  ".meas tran %s_gq_rise trig v(g_%s) val='vdd/2' rise=1 targ v(q_%s) val='vdd/2' rise=2" % (name, tag, tag),
+                  ".meas tran %s_gq_fall trig v(g_%s) val='vdd/2' rise=2 targ v(q_%s) val='vdd/2' fall=2" % (name, tag, tag)]
+
+        # Held values while GATE is low
+        for label, time in (("held_low", 3.9 * step), ("held_high", 6.6 * step), ("final_low", end - 0.05 * step)):
+            lines.append(".meas tran %s_%s find v(q_%s) at=%.6e" % (name, label, tag, time))
+
+        # Supply energy per D-to-Q edge, and per GATE cycle with Q unchanged
+        windows = {"e_dq_rise": (0.2 * step, 1.2 * step), "e_dq_fall": (1.2 * step, 2.2 * step),
+                   "e_gate_cycle": (7.6 * step, 8.9 * step)}
+        for label, (start, stop) in windows.items():
+            lines.append(".meas tran %s_%s_q integ i(V%s) from=%.6e to=%.6e" % (name, label, tag, start, stop))
+            lines.append(".meas tran %s_%s param='-vdd*%s_%s_q'" % (name, label, name, label))
+    return lines
+
+
+def capture_lines(cells, vdd):
+    """D moves before GATE falls (setup) or after it (hold), one copy per offset."""
+    lines = []
+    gate = [3e-9, 6e-9, 9e-9]
+    for name in cells:
+        for offset in SETUP_OFFSETS_PS:
+            tag = "s%d_%s" % (offset, name)
+            lead = offset * 1e-12
+            data = [3e-9 - lead, 4.5e-9, 7e-9, 9e-9 - lead]
+            lines += ["Vg%s g_%s 0 %s" % (tag, tag, pwl(gate, vdd, True)),
+                      "Vd%s d_%s 0 %s" % (tag, tag, pwl(data, vdd))]
+            lines += instance_lines(tag, cells[name], LOADS["5f"][0])
+            lines.append(".meas tran %s_setup%d_one find v(q_%s) at=5.9e-9" % (name, offset, tag))
+            lines.append(".meas tran %s_setup%d_zero find v(q_%s) at=11.9e-9" % (name, offset, tag))
+        for offset in HOLD_OFFSETS_PS:
+            tag = "h%d_%s" % (offset, name)
+            lag = offset * 1e-12
+            data = [1e-9, 3e-9 + lag, 9e-9 + lag]
+            lines += ["Vg%s g_%s 0 %s" % (tag, tag, pwl(gate, vdd, True)),
+                      "Vd%s d_%s 0 %s" % (tag, tag, pwl(data, vdd))]
+            lines += instance_lines(tag, cells[name], LOADS["5f"][0])
+            lines.append(".meas tran %s_hold%d_one find v(q_%s) at=5.9e-9" % (name, offset, tag))
+            lines.append(".meas tran %s_hold%d_zero find v(q_%s) at=11.9e-9" % (name, offset, tag))
+    return lines
+
+
+# RUNNING
+
+def run(folder, corner, job, candidates):
+    folder.mkdir(parents=True, exist_ok=True)
+    text = CDL.read_text()
+    cells = {"kit": KIT}
+    blocks = []
+    for name, widths in candidates.items():
+        check_widths(widths)
+        blocks.append(sized_subckt(text, "latp_%s" % name, widths))
+        cells[name] = "latp_%s" % name
+    (folder / "cells.spice").write_text("\n".join(blocks) + "\n")
+    (folder / "sizing.sp").write_text(deck(corner, job, cells))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "sizing.sp"], cwd=folder, env=environment,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "run.log").write_text(done.stdout)
+    if done.returncode:
+        raise RuntimeError("ngspice failed at %s %s, see %s" % (corner, job, folder / "run.log"))
+    values = {}
+    for match in re.finditer(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout):
+        values[match[1].lower()] = float(match[2])
+    failed = re.findall(r"(?m)^\s*(\w+)\s*=?\s*failed", done.stdout)
+    return values, failed, cells
+
+
+def captured(values, key, vdd):
+    """True when Q holds one in the first check and zero in the second."""
+    one, zero = values.get(key + "_one"), values.get(key + "_zero")
+    return one is not None and zero is not None and one > 0.9 * vdd and zero < 0.1 * vdd
+
+
+def summarize(corner, job, values, cells, vdd):
+    rows = {}
+    for name in cells:
+        def get(key):
+            return values.get("%s_%s" % (name, key))
+        row = {"corner": corner, "job": job, "cell": name}
+        if job == "capture":
+            row["setup_ps"] = min((offset for offset in SETUP_OFFSETS_PS
+                                   if captured(values, "%s_setup%d" % (name, offset), vdd)), default=None)
+            row["setup_passes"] = [offset for offset in SETUP_OFFSETS_PS
+                                   if captured(values, "%s_setup%d" % (name, offset), vdd)]
+            row["hold_passes"] = [offset for offset in HOLD_OFFSETS_PS
+                                  if captured(values, "%s_hold%d" % (name, offset), vdd)]
+            rows[name] = row
+            continue
+        load = LOADS[job][0]
+        delays = [get(key) for key in ("dq_rise", "dq_fall", "gq_rise", "gq_fall")]
+        if None in delays:
+            row["error"] = "delay measure failed"
+        else:
+            row.update(dq_rise_ps=delays[0] * 1e12, dq_fall_ps=delays[1] * 1e12,
+                       gq_rise_ps=delays[2] * 1e12, gq_fall_ps=delays[3] * 1e12,
+                       dq_mean_ps=(delays[0] + delays[1]) * 5e11, gq_mean_ps=(delays[2] + delays[3]) * 5e11)
+        energies = [get(key) for key in ("e_dq_rise", "e_dq_fall", "e_gate_cycle")]
+        if None not in energies:
+            row["e_dq_fj"] = (energies[0] + energies[1] - load * vdd * vdd) * 0.5e15
+            row["e_gate_cycle_fj"] = energies[2] * 1e15
+        held = [get(key) for key in ("held_low", "held_high", "final_low")]
+        row["holds"] = None not in held and held[0] < 0.1 * vdd and held[1] > 0.9 * vdd and held[2] < 0.1 * vdd
+        rows[name] = row
+    return rows
+
+
+# CHOICE
+
+def kit_ratios(rows, corner, job, name):
+    ours, kit = rows[(corner, job, name)], rows[(corner, job, "kit")]
+    return {arc: ours[arc + "_mean_ps"] / kit[arc + "_mean_ps"] for arc in ("dq", "gq")}
+
+
+def choose(rows, names):
+    """Lowest energy that captures, holds, matches the kit's delay at both loads and the stretch at 5 fF."""
+    reasons = {}
+    for name in names:
+        misses = []
+        for corner in CORNERS:
+            capture = rows[(corner, "capture", name)]
+            if capture["setup_ps"] is None or not capture["hold_passes"]:
+                misses.append("capture at %s" % corner)
+            for job in LOADS:
+                if not rows[(corner, job, name)]["holds"]:
+                    misses.append("held value at %s %s" % (corner, job))
+                ratios = kit_ratios(rows, corner, job, name)
+                limit = STRETCH if job == "5f" else 1.0
+                misses += ["%s %.3f of kit at %s %s" % (arc, ratio, corner, job)
+                           for arc, ratio in ratios.items() if ratio > limit]
+        reasons[name] = misses
+    fit = [name for name in names if not reasons[name]]
+    if not fit:
+        return None, reasons
+
+    def energy(name):
+        row = rows[("tt_025C_1v80", "5f", name)]
+        return row["e_dq_fj"] + row["e_gate_cycle_fj"]
+    return min(fit, key=energy), reasons
+
+
+def table(rows, names, corner):
+    lines = ["| candidate | D to Q mean (ps) | GATE to Q mean (ps) | of kit, 5 fF | of kit, 160 fF "
+             "| E per D edge (fJ) | E per GATE cycle (fJ) | setup (ps) | hold (ps) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for name in ["kit", *names]:
+        small = rows[(corner, "5f", name)]
+        capture = rows[(corner, "capture", name)]
+        ratio_small = kit_ratios(rows, corner, "5f", name)
+        ratio_large = kit_ratios(rows, corner, "160f", name)
+        lines.append("| %s | %.1f | %.1f | %.2f / %.2f | %.2f / %.2f | %.2f | %.2f | %s | %s |" % (
+            name, small["dq_mean_ps"], small["gq_mean_ps"], ratio_small["dq"], ratio_small["gq"],
+            ratio_large["dq"], ratio_large["gq"], small["e_dq_fj"], small["e_gate_cycle_fj"],
+            capture["setup_ps"], min(capture["hold_passes"], default=None)))
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--folder", default="/tmp/latch_sizing")
+    parser.add_argument("--workers", type=int, default=6)
+    parser.add_argument("--only", nargs="*", help="candidate names")
+    args = parser.parse_args(argv)
+    candidates = {name: CANDIDATES[name] for name in (args.only or CANDIDATES)}
+    jobs = [(corner, job) for corner in CORNERS for job in (*LOADS, "capture")]
+
+    def work(item):
+        corner, job = item
+        values, failed, cells = run(Path(args.folder) / ("%s_%s" % item), corner, job, candidates)
+        return summarize(corner, job, values, cells, CORNERS[corner][2]), failed
+
+    with ThreadPoolExecutor(args.workers) as pool:
+        results = list(pool.map(work, jobs))
+    rows = {}
+    failures = []
+    for part, failed in results:
+        failures += failed
+        for row in part.values():
+            print(json.dumps(row))
+            rows[(row["corner"], row["job"], row["cell"])] = row
+            if "error" in row:
+                failures.append("%s %s %s" % (row["corner"], row["job"], row["cell"]))
+    if failures:
+        print("failed measures: %s" % ", ".join(failures[:20]), file=sys.stderr)
+        return 1
+
+    for corner in CORNERS:
+        print("\n%s\n\n%s" % (corner, table(rows, list(candidates), corner)))
+    chosen, reasons = choose(rows, list(candidates))
+    print()
+    for name, misses in reasons.items():
+        print("%s: %s" % (name, "; ".join(misses) or "fits"))
+    if chosen is None:
+        print("no candidate fits")
+        return 1
+    print("chosen: %s %s" % (chosen, json.dumps(candidates[chosen], sort_keys=True)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
