@@ -8,6 +8,7 @@ import pytest
 from iglatchslice.build import generate, main
 from iglatchslice.compaction import margin
 from iglatchslice.rules import load_rules
+from iglatchslice.template import load_template
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -36,6 +37,48 @@ def test_clkinv_2_width_matches_the_hand_sum():
 def test_clkinv_4_fits_seven_sites():
     layout, _ = generate("igls_clkinv_4", ROOT)
     assert layout.width <= 7 * 92
+
+
+def makefile_cells():
+    for line in (ROOT / "Makefile").read_text().splitlines():
+        if line.startswith("CELLS :="):
+            return line.split(":=")[1].split()
+    raise AssertionError("the Makefile names no CELLS")
+
+
+@pytest.fixture(scope="module")
+def latch():
+    return generate("igls_latp_1", ROOT)[0]
+
+
+def test_latch_fits_twelve_sites(latch):
+    assert latch.width <= 12 * 92
+
+
+def test_latch_keeps_the_strap_tracks_free_but_for_its_wd_patch(latch):
+    template = load_template(ROOT / "spec/template.toml")
+    reserved = {name: template.units(y, name)
+                for name, y in template.data["tracks"]["met1"]["reserved"].items()}
+    band = 14 + 28                   # half a strap plus met1 spacing
+    patches = []
+    for rect in latch.on("metal1"):
+        if rect.name == "rail":
+            continue
+        for name, y in reserved.items():
+            if rect.y0 < y + band and rect.y1 > y - band:
+                assert (name, rect.net) == ("WD", "D"), rect.describe()
+                assert rect.y0 <= y - 14 and rect.y1 >= y + 14
+                patches.append(rect)
+    assert len(patches) == 1
+
+
+def test_no_cell_draws_hvtp():
+    # the abutment array's hvtp findings are between kit cells; ours draw none
+    cells = makefile_cells()
+    assert "igls_latp_1" in cells
+    for cell in cells:
+        layout, _ = generate(cell, ROOT)
+        assert not {rect.layer for rect in layout.rects} & {"hvtp", "hvtr", "lvtn"}, cell
 
 
 def copy_cell(tmp_path, cell="igls_clkinv_2"):
