@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from iglatchslice import GeneratorError
 from iglatchslice.build import generate, main
 from iglatchslice.compaction import margin
 from iglatchslice.rules import load_rules
@@ -129,3 +130,27 @@ def test_build_writes_gds_and_lef(tmp_path):
                  "USE POWER ;", "USE GROUND ;", "SHAPE ABUTMENT ;"):
         assert line in lef
     assert (out / "igls_clkinv_2.gds").stat().st_size > 0
+
+
+# INTENT SWAP (design review R6)
+def swapped_root(tmp_path, intent):
+    cell = copy_cell(tmp_path, "igls_latp_1")
+    shutil.copy(ROOT / "tests/cases/latch_intent_swap" / intent, cell / "igls_latp_1.toml")
+    return tmp_path
+
+
+def test_intent_swap_of_the_straps_stops_the_build(tmp_path):
+    with pytest.raises(GeneratorError, match="pin D has one terminal"):
+        generate("igls_latp_1", swapped_root(tmp_path, "swapped.toml"))
+
+
+def test_wd_on_gate_moves_the_patch_and_keeps_every_label(tmp_path):
+    layout, _ = generate("igls_latp_1", swapped_root(tmp_path, "wd_on_gate.toml"))
+    patches = [r for r in layout.on("metal1") if "WD patch" in r.name]
+    assert [r.net for r in patches] == ["GATE"]
+    for label in layout.labels:
+        if label.text in ("D", "GATE", "Q"):
+            under = [r for r in layout.rects if r.layer == label.layer
+                     and r.x0 <= label.x0 and label.x1 <= r.x1
+                     and r.y0 <= label.y0 and label.y1 <= r.y1]
+            assert under and all(r.net == label.text for r in under), label.text

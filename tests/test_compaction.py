@@ -117,3 +117,40 @@ def test_same_slot_conflict_is_an_error():
     sketch.add("locali", 110, 200, 0, net="B", name="two")
     with pytest.raises(GeneratorError, match="share a slot"):
         compact(sketch, table(LI_SPACE, LI_WIDTH), 92)
+
+
+# PULL RIGHT
+def pulled(extra_left, pull=True):
+    """A start strip whose right neighbour is pushed far right by a wide strip above."""
+    sketch = Sketch("t")
+    start = sketch.add("locali", 0, 100, 0, net="A", name="start")
+    push = sketch.add("locali", 200, 300, 0, net="P", name="push")
+    sketch.same(push, 0, push, 1, extra_left)
+    stop = sketch.add("locali", 0, 100, 4, net="B", name="stop")
+    fence = sketch.add("locali", 200, 300, 4, net="B", name="fence")
+    sketch.same(fence, 0, stop, 0)
+    sketch.join(fence, stop)
+    if pull:
+        sketch.pull.add(start.id)
+    return compact(sketch, table(LI_SPACE, LI_WIDTH), 92)
+
+
+def test_pull_moves_a_start_up_to_its_neighbour():
+    rects, width, least = pulled(200)
+    start, push, stop, fence = rects
+    assert stop.x0 - start.x1 == 34           # moved right until the spacing binds
+    assert start.x1 - start.x0 == 34
+
+
+def test_pull_leaves_the_width_and_every_rule():
+    plain, _, plain_least = pulled(200, pull=False)
+    moved, _, least = pulled(200)
+    assert least == plain_least
+    assert moved[0].x0 > plain[0].x0
+    assert [r.box() for r in moved[1:]] == [r.box() for r in plain[1:]]
+
+
+def test_pull_without_slack_stays():
+    moved, _, _ = pulled(34)
+    plain, _, _ = pulled(34, pull=False)
+    assert moved[0].box() == plain[0].box()

@@ -151,3 +151,21 @@ def test_garbled_template_fails(tmp_path):
         load_template(path)
     with pytest.raises(GeneratorError, match="cannot read template"):
         load_template(tmp_path / "missing.toml")
+
+
+# PIN STRAPS IN THE INTENT
+def test_intent_takes_a_strap_name():
+    circuit = parse_cdl(INVERTER, load_template(ROOT / "spec/template.toml"))
+    intent = parse_intent({"cell": "inv", "pins": {"A": {"strap": "WD"}}}, circuit)
+    assert intent.pins == {"A": {"strap": "WD"}}
+
+
+@pytest.mark.parametrize("pins, message", [
+    ({"A": {"strap": 3}}, "pin A strap must be a track name"),
+    ({"A": {"track": "WD"}}, "pin A takes only layer, strap"),
+    ({"VPWR": {"strap": "WD"}}, "pin VPWR is not a signal port"),
+])
+def test_bad_strap_entries_fail(pins, message):
+    circuit = parse_cdl(INVERTER, load_template(ROOT / "spec/template.toml"))
+    with pytest.raises(GeneratorError, match=message):
+        parse_intent({"cell": "inv", "pins": pins}, circuit)

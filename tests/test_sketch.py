@@ -99,3 +99,60 @@ def test_contacts_at_an_exact_fit_and_one_unit_short(plan):
     assert plan.contacts(0, 34, "t") == [(0, 34)]
     with pytest.raises(GeneratorError, match="no room"):
         plan.contacts(0, 33, "t")
+
+
+# ROUTING LEVELS AND PADS
+def test_levels_are_the_li1_track_and_the_free_met1_tracks(plan):
+    names = [level.name for level in plan.levels]
+    assert names == ["li1", "met1 0.85", "met1 1.19", "met1 1.53"]
+    assert plan.straps == {"WD": 102, "RBL_NEAR": 374, "RBL_FAR": 442}
+
+
+def test_reserved_track_off_the_grid_fails():
+    from iglatchslice.template import Template
+    template = load_template(ROOT / "spec/template.toml")
+    data = dict(template.data)
+    data["tracks"] = {"met1": dict(template.data["tracks"]["met1"],
+                                   reserved={"WD": 0.52})}
+    with pytest.raises(GeneratorError, match="reserved track WD at 0.520 um"):
+        RowPlan(Template(data), load_rules(ROOT / "rules/sky130A.toml"))
+
+
+def test_pads_take_their_one_direction_overlap_in_y(plan):
+    low, high = plan.polycont
+    assert plan.li_pad == (low - 16, high + 16)
+    assert plan.poly_over_pc == 16
+
+
+def test_via_pad_keeps_met1_spacing_to_the_next_track(plan):
+    (v0, v1), (p0, p1) = plan.via_box(170)
+    assert (v0, v1) == (153, 187)
+    assert p1 - p0 == 34 + 2 * plan.via_met1_all
+    track_above = 170 + 68 - plan.met1_width // 2
+    assert track_above - p1 >= plan.met1_space
+
+
+def test_unequal_gates_share_a_narrow_piece_with_a_shoulder(plan):
+    from iglatchslice.placement import Finger, Placed, Placement
+    from iglatchslice.tracks import assign
+    table = load_rules(ROOT / "rules/sky130A.toml")
+    wide = Placed(Finger("MPA", 0, "pfet", "A", "Y", "VPWR", 200), False)
+    narrow = Placed(Finger("MPB", 0, "pfet", "B", "Z", "VPWR", 84), True)
+    placement = Placement("shoulder", ["A", "B"], [wide, narrow], [None, None], 2, 0)
+    routing = assign(placement, {"A", "B", "Y", "Z"}, plan)
+    shared = [p for p in routing.pieces if p.left_gate == 0 and p.right_gate == 1]
+    assert [p.net for p in shared] == ["VPWR"]
+    from iglatchslice.sketch import build_sketch
+    sketch = build_sketch(placement, routing, plan, [])
+    shoulders = [s for s in sketch.shapes if "shoulder" in s.name]
+    assert len(shoulders) == 1 and shoulders[0].y1 - shoulders[0].y0 == 200
+    piece = next(s for s in sketch.shapes if s.name == "pfet diffusion VPWR" and s.low == 4)
+    assert piece.y1 - piece.y0 == 84
+    rects, width, _ = compact(sketch, table, 92)
+    by_name = {r.name: r for r in rects}
+    gate_a = by_name["pfet MPA.0"]
+    gate_b = by_name["pfet MPB.0"]
+    shoulder = next(r for r in rects if "shoulder" in r.name)
+    assert shoulder.x0 == gate_a.x1
+    assert shoulder.x1 - gate_a.x1 >= 50                 # poly.7 overhang of the wide gate
+    assert gate_b.x0 - shoulder.x1 >= 15                 # poly.4 to the narrow gate's poly

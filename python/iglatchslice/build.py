@@ -8,6 +8,7 @@ import time
 from pathlib import Path
 
 from . import GeneratorError
+from .access import met2_patch, met2_straps
 from .compaction import compact
 from .intent import read_intent
 from .jogs import clean_jogs
@@ -50,7 +51,10 @@ def generate(cell, root=Path("."), template=None, table=None, rules=None):
     start = time.process_time()
     ports = set(circuit.signal_ports())
     straps = {pin: entry["strap"] for pin, entry in intent.pins.items() if "strap" in entry}
-    candidates = routings(placement, ports, plan, straps, count=ROUTING_CANDIDATES)
+    upper = {pin: strap for pin, strap in straps.items() if strap in met2_straps(template)}
+    straps = {pin: strap for pin, strap in straps.items() if pin not in upper}
+    candidates = routings(placement, ports, plan, straps, count=ROUTING_CANDIDATES,
+                          on_met1=sorted(upper))
     times["tracks"] = time.process_time() - start
 
     # COMPACT EACH ROUTING, KEEP THE NARROWEST
@@ -73,6 +77,17 @@ def generate(cell, root=Path("."), template=None, table=None, rules=None):
     jog_start = time.process_time()
     rects, straightened, refused = clean_jogs(rects, table, width, cell=cell)
     times["jogs"] = time.process_time() - jog_start
+
+    # MET2 STRAP ACCESS
+    # The reserved met1 straps and the rails stay clear of every patch.
+    keep_out = [(0, y - plan.met1_width // 2, width, y + plan.met1_width // 2)
+                for y in plan.straps.values()]
+    rail = template.value("rails", "metal1_width") // 2
+    keep_out += [(0, -rail, width, rail), (0, template.height - rail, width,
+                                           template.height + rail)]
+    for pin, strap in sorted(upper.items()):
+        rects.append(met2_patch(rects, pin, strap, template, plan.met1_space, width, cell,
+                                keep_out))
     pins = {pin: next(r for r in rects if r.name == shape.name and r.layer == shape.layer
                       and r.y0 == shape.y0 and r.net == pin)
             for pin, shape in sketch.pins.items()}

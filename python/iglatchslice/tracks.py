@@ -156,7 +156,7 @@ class _Model:
                         self.model.AddBoolOr(literals)
 
 
-def routings(placement, ports, plan, straps=None, count=1):
+def routings(placement, ports, plan, straps=None, count=1, on_met1=()):
     """Give each net with two or more terminals one trunk on a routing level, with CP-SAT.
 
     The levels are the middle li1 track and the free met1 tracks of the template.
@@ -164,7 +164,7 @@ def routings(placement, ports, plan, straps=None, count=1):
     one key must keep their spacing in y, because compaction only spreads
     different keys. Pins with a strap get an access via on the strap's track.
     Returns up to count routings, cheapest first, each differing from the
-    ones before in a pad or a level.
+    ones before in a pad or a level. Nets in on_met1 take a met1 level.
     """
     straps = straps or {}
     pieces = diffusion_pieces(placement, ports)
@@ -223,6 +223,16 @@ def routings(placement, ports, plan, straps=None, count=1):
         model.AddMinEquality(low, terms)
         model.AddMaxEquality(high, terms)
         level_of[net], low_of[net], high_of[net] = choice, low, high
+
+    # pins that a met2 strap reaches need met1 for its via1 patch
+    for net in on_met1:
+        if net not in level_of:
+            raise GeneratorError("pin %s has one terminal, and a met1 track for its met2 access "
+                                 "is drawn only for a net with two or more" % net,
+                                 cell=placement.cell, step="tracks")
+        for level in levels:
+            if level.layer != "metal1":
+                model.Add(level_of[net][level.name] == 0)
 
     covers = {}
     for net, choice in level_of.items():

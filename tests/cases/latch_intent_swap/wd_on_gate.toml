@@ -1,0 +1,4 @@
+cell = "igls_latp_1"
+
+[pins]
+GATE = { strap = "WD" }
