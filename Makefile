@@ -20,7 +20,7 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
-# CELLS: steps 1 to 6 and 9 of the generator, every cell from source
+# CELLS: steps 1 to 7 and 9 of the generator, every cell from source
 cells: $(VENV)/installed
 	$(PY) -m iglatchslice.build --out $(BUILD) $(CELLS)
 

@@ -72,7 +72,7 @@ def test_alternatives_differ_and_come_cheapest_first(plan):
     assert len(found) >= 2
     costs = [r.counts["cost"] for r in found]
     assert costs == sorted(costs)
-    keys = {(tuple(g.pad for g in r.groups), tuple(sorted((n, t[0].name)
+    keys = {(tuple((g.pad, g.tall) for g in r.groups), tuple(sorted((n, t[0].name)
              for n, t in r.trunks.items()))) for r in found}
     assert len(keys) == len(found)
 
@@ -103,7 +103,7 @@ def solve_pair(box_a, box_b, spacing=34):
     a, b = m.model.NewBoolVar("a"), m.model.NewBoolVar("b")
     m.add("locali", 4, "X", box_a, a)
     m.add("locali", 4, "Y", box_b, b)
-    m.forbid_conflicts({"locali": spacing, "metal1": 28})
+    m.forbid_conflicts({"locali": spacing, "metal1": 28, "viali": 38})
     m.model.Add(a == 1)
     m.model.Add(b == 1)
     from ortools.sat.python import cp_model
@@ -127,7 +127,7 @@ def test_fixed_boxes_that_clash_fail():
     m.add("locali", 4, "X", (0, 100))
     m.add("locali", 4, "Y", (120, 200))
     with pytest.raises(GeneratorError, match="clash / tracks.*X and Y meet at slot 4"):
-        m.forbid_conflicts({"locali": 34, "metal1": 28})
+        m.forbid_conflicts({"locali": 34, "metal1": 28, "viali": 38})
 
 
 def test_crowding_counts_neighbours_in_either_order():
@@ -136,6 +136,18 @@ def test_crowding_counts_neighbours_in_either_order():
         flag = m.model.NewBoolVar("f")
         m.add("locali", first, "X", (0, 100), flag)
         m.add("locali", second, "Y", (120, 200))
-        assert len(m.crowding({"locali": 34, "metal1": 28})) == 1
+        assert len(m.crowding({"locali": 34, "metal1": 28, "viali": 38})) == 1
         m.add("locali", first + 5, "Z", (120, 200))
-        assert len(m.crowding({"locali": 34, "metal1": 28}, reach=2)) == 1
+        assert len(m.crowding({"locali": 34, "metal1": 28, "viali": 38}, reach=2)) == 1
+
+
+def test_two_vias_of_one_net_in_a_slot_keep_their_spacing():
+    m = _Model(Placement("vias", [], [], [], 0, 0))
+    m.add("viali", 4, "X", (85, 119))
+    m.add("viali", 4, "X", (153, 187))
+    with pytest.raises(GeneratorError, match="viali of X and X meet at slot 4"):
+        m.forbid_conflicts({"locali": 34, "metal1": 28, "viali": 38})
+    apart = _Model(Placement("vias", [], [], [], 0, 0))
+    apart.add("viali", 4, "X", (85, 119))
+    apart.add("viali", 4, "X", (157, 191))
+    apart.forbid_conflicts({"locali": 34, "metal1": 28, "viali": 38})

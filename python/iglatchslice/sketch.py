@@ -41,6 +41,7 @@ class RowPlan:
         self.gate_length = template.length
         self.met1_width = self.width("metal1")
         self.met1_space = self.rule("spacing", "metal1", "metal1", rule_id="met1.2")
+        self.via_space = self.rule("spacing", "viali", "viali", rule_id="mcon.2")
         self.via_met1_all = self.rule("surround", "viali", "metal1", mode="all")
         self.via_met1_side = self.rule("surround", "viali", "metal1", mode="directional")
         self.met1_area = max(r.value for r in rules.of_kind("area") if "metal1" in r.a)
@@ -332,7 +333,8 @@ def build_sketch(placement, routing, plan, ports):
         poly_pad = sketch.add("poly", pc_low - plan.poly_over_pc,
                               pc_high + plan.poly_over_pc, group.pad, net=group.net,
                               name="poly pad %s" % group.net)
-        li_pad = sketch.add("locali", *plan.li_pad, group.pad, net=group.net,
+        li_pad = sketch.add("locali", *(plan.li_pad if group.tall else plan.polycont),
+                            group.pad, net=group.net,
                             name="li1 pad %s" % group.net)
         for outer in (poly_pad, li_pad):
             sketch.encloses.append((outer.id, cut.id))

@@ -38,6 +38,7 @@ class PolyGroup:
     first: int               # first and last gate column
     last: int
     pad: int = 0             # slot key of its polycont
+    tall: bool = True        # li1 pad overlaps the polycont in y rather than in x
 
 
 @dataclass
@@ -110,7 +111,7 @@ class _Model:
     def __init__(self, placement):
         self.model = cp_model.CpModel()
         self.cell = placement.cell
-        self.shapes = {"locali": {}, "metal1": {}}    # layer: key: [(net, box, literal)]
+        self.shapes = {"locali": {}, "metal1": {}, "viali": {}}   # layer: key: [(net, box, literal)]
 
     def both(self, *literals):
         literals = [x for x in literals if x is not True]
@@ -146,7 +147,9 @@ class _Model:
             for key, items in keys.items():
                 for i, (net_a, box_a, lit_a) in enumerate(items):
                     for net_b, box_b, lit_b in items[i + 1:]:
-                        if net_a == net_b or _gap(box_a, box_b) >= spacing[layer]:
+                        # vias of one net are still separate cuts
+                        same = net_a == net_b and (layer != "viali" or box_a == box_b)
+                        if same or _gap(box_a, box_b) >= spacing[layer]:
                             continue
                         literals = [x.Not() for x in (lit_a, lit_b) if x is not True]
                         if not literals:
@@ -164,7 +167,7 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=()):
     one key must keep their spacing in y, because compaction only spreads
     different keys. Pins with a strap get an access via on the strap's track.
     Returns up to count routings, cheapest first, each differing from the
-    ones before in a pad or a level. Nets in on_met1 take a met1 level.
+    ones before in a pad, a pad's shape or a level. Nets in on_met1 take a met1 level.
     """
     straps = straps or {}
     pieces = diffusion_pieces(placement, ports)
@@ -263,6 +266,7 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=()):
                 model.Add(level_of[net][level.name] == 0)
                 continue
             m.add("locali", key, net, _cover(base, via), chosen)
+            m.add("viali", key, net, via, chosen)
             m.add("metal1", key, net, pad, chosen)
 
     for piece in pieces:
@@ -273,10 +277,15 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=()):
     for (net, key), base in bases.items():
         m.add("locali", key, net, base)
         reach(net, key, base, True)
+    # A tall li1 pad is narrow but reaches strips of wide devices in y; a
+    # flat one keeps clear of them in y and is wider.
+    tall = {index: model.NewBoolVar("tall_%d" % index) for index in range(len(groups))}
     for (index, key), literal in pad_at.items():
         net = groups[index].net
-        m.add("locali", key, net, plan.li_pad, literal)
-        reach(net, key, plan.li_pad, literal, polycont=True)
+        for shape, flag in ((plan.li_pad, tall[index]), (plan.polycont, tall[index].Not())):
+            chosen = m.both(literal, flag)
+            m.add("locali", key, net, shape, chosen)
+            reach(net, key, shape, chosen, polycont=True)
 
     # STRAP ACCESS
     chosen_strap = {}
@@ -297,12 +306,13 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=()):
             if literal is not True:
                 model.AddImplication(flag, literal)
             m.add("locali", key, pin, _cover(base, via), flag)
+            m.add("viali", key, pin, via, flag)
             m.add("metal1", key, pin, pad, flag)
             flags.append(((what, key), flag))
         model.AddExactlyOne(flag for _, flag in flags)
         chosen_strap[pin] = (strap, plan.straps[strap], flags)
 
-    spacing = {"locali": plan.li_space, "metal1": plan.met1_space}
+    spacing = {"locali": plan.li_space, "metal1": plan.met1_space, "viali": plan.via_space}
     m.forbid_conflicts(spacing)
     crowded = m.crowding(spacing)
 
@@ -319,10 +329,12 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=()):
         for c in range(group.first, group.last + 1):
             cost.append(pad_at[index, gate_key(c)])
     cost.append(CROWDING_WEIGHT * sum(crowded))
-    # ties go to the rightmost pads, so that a rebuild picks the same layout
-    model.Minimize((top + 1) * (len(groups) + 1) * sum(cost) - sum(pad_key.values()))
+    # ties go to tall pads, then to the rightmost, so that a rebuild picks the same layout
+    ties = (top + 1) * sum(x.Not() for x in tall.values()) - sum(pad_key.values())
+    model.Minimize(2 * (top + 1) * (len(groups) + 1) * sum(cost) + ties)
     found = []
-    decisions = list(pad_at.values()) + [x for choice in level_of.values() for x in choice.values()]
+    decisions = (list(pad_at.values()) + list(tall.values())
+                 + [x for choice in level_of.values() for x in choice.values()])
     for _ in range(count):
         try:
             solver = solve(model, placement.cell, "tracks")
@@ -338,6 +350,7 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=()):
                           crossings=dict(crossings))
         for index, group in enumerate(routing.groups):
             group.pad = solver.Value(pad_key[index])
+            group.tall = bool(solver.Value(tall[index]))
         for net, choice in level_of.items():
             level = next(lv for lv in levels if solver.Value(choice[lv.name]))
             routing.trunks[net] = (level, solver.Value(low_of[net]), solver.Value(high_of[net]))
