@@ -4,7 +4,7 @@ Every candidate and the kit latch sit side by side in one deck per corner and
 job, each copy with its own supply source. The candidates differ only in the
 W values of the CDL, so topology, names and stack order stay as drawn.
 
-    python3 benches/latch_sizing.py --workers 6 --folder /tmp/latch_sizing
+    .venv/bin/python benches/latch_sizing.py --workers 6 --folder /tmp/latch_sizing
 
 It prints one JSON line per candidate, corner and job, a table, and the choice.
 """
@@ -23,6 +23,7 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 MODELS = PDK / "libs.tech" / "combined" / "sky130.lib.spice"
 KIT_CELLS = PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 KIT = "sky130_fd_sc_hd__dlxtp_1"
+KIT_SITES = 12                 # 5.52 um in its LEF
 
 CORNERS = {
     "tt_025C_1v80": ("tt", 25, 1.8),
@@ -35,6 +36,9 @@ SETUP_OFFSETS_PS = tuple(range(0, 251, 25))
 HOLD_OFFSETS_PS = (0, 25, 50, 100)
 TIME_STEP = 10e-12
 STRETCH = 0.7                  # delay over the kit's, latp_1_delay_vs_kit_stretch
+SHIFT_MARGIN_PS = 1.8          # latp_1_capture_shift is 2 ps, the rest is left to the layout
+SITES = 12                     # latp_1_area, as sky130_fd_sc_hd__dlxtp_1
+LATCH_LOAD = ROOT / "benches" / "latch_load.sp"
 
 NFET_RANGE = (0.42, 0.65)
 PFET_RANGE = (0.42, 1.0)
@@ -55,14 +59,16 @@ def candidate(gate, input_stack, storage, output):
 
 CANDIDATES = {
     "first": candidate((0.42, 0.64), (0.42, 0.64), (0.42, 0.64), (0.65, 1.0)),
-    "storage_min": candidate((0.42, 0.64), (0.42, 0.64), (0.42, 0.42), (0.65, 1.0)),
-    "small_out": candidate((0.42, 0.64), (0.42, 0.64), (0.42, 0.42), (0.42, 0.64)),
-    "out_50_76": candidate((0.42, 0.64), (0.42, 0.64), (0.42, 0.42), (0.50, 0.76)),
-    "out_52_80": candidate((0.42, 0.64), (0.42, 0.64), (0.42, 0.42), (0.52, 0.80)),
-    "out_55_85": candidate((0.42, 0.64), (0.42, 0.64), (0.42, 0.42), (0.55, 0.85)),
     "gate_min": candidate((0.42, 0.42), (0.42, 0.64), (0.42, 0.42), (0.52, 0.80)),
-    "gate_input_min": candidate((0.42, 0.42), (0.42, 0.42), (0.42, 0.42), (0.52, 0.80)),
-    "input_p80": candidate((0.42, 0.64), (0.42, 0.80), (0.42, 0.42), (0.52, 0.80)),
+    "wide_out_50": candidate((0.42, 0.42), (0.65, 1.0), (0.65, 1.0), (0.50, 0.76)),
+    "wide_out_47": candidate((0.42, 0.42), (0.65, 1.0), (0.65, 1.0), (0.47, 0.72)),
+    "wide_out_46": candidate((0.42, 0.42), (0.65, 1.0), (0.65, 1.0), (0.46, 0.70)),
+    "wide_out_44": candidate((0.42, 0.42), (0.65, 1.0), (0.65, 1.0), (0.44, 0.70)),
+    "storage_72_out_52": candidate((0.42, 0.42), (0.65, 1.0), (0.65, 0.72), (0.52, 0.80)),
+    "storage_72_out_50": candidate((0.42, 0.42), (0.65, 1.0), (0.65, 0.72), (0.50, 0.76)),
+    # a higher output trip point, so that Q moves after the loop has decided
+    "high_trip_out_90": candidate((0.42, 0.42), (0.65, 1.0), (0.65, 1.0), (0.42, 0.90)),
+    "high_trip_out_100": candidate((0.42, 0.42), (0.65, 1.0), (0.65, 1.0), (0.42, 1.0)),
 }
 
 
@@ -73,30 +79,55 @@ def check_widths(widths):
             raise ValueError("%s W=%g um is off the 0.01 um grid or outside [%g, %g]" % (name, value, low, high))
 
 
-def sized_subckt(text, name, widths):
-    """The CDL with new W values, renamed, and its transistors called as the models' subcircuits."""
+def resized(text, widths):
+    """The CDL with new W values and nothing else changed."""
     seen = set()
     lines = []
     for line in text.split("\n"):
         words = line.split()
-        if words and words[0].upper() == ".SUBCKT":
-            line = line.replace(words[1], name, 1)
-        elif words and words[0].upper() == ".ENDS":
-            line = ".ENDS %s" % name
-        elif words and words[0][:1] in "Mm":
+        if words and words[0][:1] in ("M", "m"):
             device = words[0].upper()
             if device not in widths:
                 raise ValueError("no width for %s" % device)
             line, count = re.subn(r"\bW=[0-9.]+", "W=%.2f" % widths[device], line)
             if count != 1:
                 raise ValueError("%s has no single W= term" % device)
-            line = "X" + line
             seen.add(device)
         lines.append(line)
     missing = set(widths) - seen
     if missing:
         raise ValueError("devices %s are not in the CDL" % ", ".join(sorted(missing)))
     return "\n".join(lines)
+
+
+def sized_subckt(text, name, widths):
+    """The resized CDL, renamed, with its transistors called as the models' subcircuits."""
+    lines = []
+    for line in resized(text, widths).split("\n"):
+        words = line.split()
+        if words and words[0].upper() == ".SUBCKT":
+            line = line.replace(words[1], name, 1)
+        elif words and words[0].upper() == ".ENDS":
+            line = ".ENDS %s" % name
+        elif words and words[0][:1] in ("M", "m"):
+            line = "X" + line
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def sites(folder, widths):
+    """Width in unithd sites of the layout that our generator draws from the resized CDL."""
+    subprocess.run(["rsync", "-a", "--exclude", "build", "--exclude", ".venv", "--exclude", ".git",
+                    "%s/" % ROOT, "%s/" % folder], check=True)
+    path = folder / "cells" / "igls_latp_1" / "igls_latp_1.cdl"
+    path.write_text(resized(path.read_text(), widths))
+    environment = dict(os.environ, PYTHONPATH=str(folder / "python"))
+    done = subprocess.run([sys.executable, "-m", "iglatchslice.build", "--out", "build/cells", "igls_latp_1"],
+                          cwd=folder, env=environment, capture_output=True, text=True)
+    match = re.search(r"igls_latp_1: (\d+) sites", done.stdout + done.stderr)
+    if done.returncode or not match:
+        raise RuntimeError("the generator failed in %s: %s" % (folder, (done.stdout + done.stderr).strip()[-500:]))
+    return int(match[1])
 
 
 # STIMULUS
@@ -113,7 +144,8 @@ def pwl(edges, vdd, start_high=False):
 
 
 def arc_group(step):
-    """GATE high from the start, so Q starts low. D rises and falls through, GATE opens twice on a new D, then once on the same D."""
+    """GATE is high from the start, so Q starts low. D rises and falls through, GATE opens twice
+    on a new D, then once on the same D."""
     gate = [2.3 * step, 4 * step, 5 * step, 6.7 * step, 7.7 * step, 8.3 * step, 9.0 * step]
     data = [0.3 * step, 1.3 * step, 3.0 * step, 5.7 * step]
     return gate, data, 9.5 * step
@@ -200,6 +232,28 @@ def capture_lines(cells, vdd):
 
 # RUNNING
 
+def run_shift(folder, corner, name, widths):
+    """The latch_load bench on one candidate, with the models and the sized cell put in by hand."""
+    folder.mkdir(parents=True, exist_ok=True)
+    process, temperature, vdd = CORNERS[corner]
+    check_widths(widths)
+    (folder / "cells.spice").write_text(sized_subckt(CDL.read_text(), "igls_latp_1", widths) + "\n")
+    body = LATCH_LOAD.read_text().split("\n")[1:]
+    body = [".param vdd=%g" % vdd if line.startswith(".param vdd=") else line for line in body]
+    lines = ["* latch_load, %s, %s" % (name, corner), ".lib %s %s" % (MODELS, process),
+             ".temp %g" % temperature, ".include cells.spice", *body]
+    (folder / "latch_load.sp").write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "latch_load.sp"], cwd=folder, env=environment,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "run.log").write_text(done.stdout)
+    values = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+_ps) = (\S+)$", done.stdout)}
+    if done.returncode or "capture_shift_ps" not in values:
+        raise RuntimeError("latch_load failed for %s at %s, see %s" % (name, corner, folder / "run.log"))
+    return values
+
+
 def run(folder, corner, job, candidates):
     folder.mkdir(parents=True, exist_ok=True)
     text = CDL.read_text()
@@ -254,8 +308,9 @@ def summarize(corner, job, values, cells, vdd):
             row.update(dq_rise_ps=delays[0] * 1e12, dq_fall_ps=delays[1] * 1e12,
                        gq_rise_ps=delays[2] * 1e12, gq_fall_ps=delays[3] * 1e12,
                        dq_mean_ps=(delays[0] + delays[1]) * 5e11, gq_mean_ps=(delays[2] + delays[3]) * 5e11)
+        # At 160 fF the energy is a small difference of two large figures, so it is left out.
         energies = [get(key) for key in ("e_dq_rise", "e_dq_fall", "e_gate_cycle")]
-        if None not in energies:
+        if job == "5f" and None not in energies:
             row["e_dq_fj"] = (energies[0] + energies[1] - load * vdd * vdd) * 0.5e15
             row["e_gate_cycle_fj"] = energies[2] * 1e15
         held = [get(key) for key in ("held_low", "held_high", "final_low")]
@@ -272,10 +327,13 @@ def kit_ratios(rows, corner, job, name):
 
 
 def choose(rows, names):
-    """Lowest energy that captures, holds, matches the kit's delay at both loads and the stretch at 5 fF."""
+    """Strongest drive at 160 fF among the candidates that fit the site count, capture and hold,
+    meet the stretch delay at 5 fF, and keep the latch_load shift 10% under its limit."""
     reasons = {}
     for name in names:
         misses = []
+        if rows[("layout", name)] > SITES:
+            misses.append("%d sites" % rows[("layout", name)])
         for corner in CORNERS:
             capture = rows[(corner, "capture", name)]
             if capture["setup_ps"] is None or not capture["hold_passes"]:
@@ -283,34 +341,39 @@ def choose(rows, names):
             for job in LOADS:
                 if not rows[(corner, job, name)]["holds"]:
                     misses.append("held value at %s %s" % (corner, job))
-                ratios = kit_ratios(rows, corner, job, name)
-                limit = STRETCH if job == "5f" else 1.0
-                misses += ["%s %.3f of kit at %s %s" % (arc, ratio, corner, job)
-                           for arc, ratio in ratios.items() if ratio > limit]
+            misses += ["%s %.3f of kit at %s 5f" % (arc, ratio, corner)
+                       for arc, ratio in kit_ratios(rows, corner, "5f", name).items() if ratio > STRETCH]
+            shift = rows[(corner, "shift", name)]["capture_shift_ps"]
+            if shift > SHIFT_MARGIN_PS:
+                misses.append("capture shift %.2f ps at %s" % (shift, corner))
         reasons[name] = misses
     fit = [name for name in names if not reasons[name]]
     if not fit:
         return None, reasons
 
-    def energy(name):
+    def order(name):
+        drive = max(ratio for corner in CORNERS for ratio in kit_ratios(rows, corner, "160f", name).values())
         row = rows[("tt_025C_1v80", "5f", name)]
-        return row["e_dq_fj"] + row["e_gate_cycle_fj"]
-    return min(fit, key=energy), reasons
+        return round(drive, 3), row["e_dq_fj"] + row["e_gate_cycle_fj"]
+    return min(fit, key=order), reasons
 
 
 def table(rows, names, corner):
-    lines = ["| candidate | D to Q mean (ps) | GATE to Q mean (ps) | of kit, 5 fF | of kit, 160 fF "
-             "| E per D edge (fJ) | E per GATE cycle (fJ) | setup (ps) | hold (ps) |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| candidate | sites | D to Q mean (ps) | GATE to Q mean (ps) | of kit, 5 fF | of kit, 160 fF "
+             "| E per D edge (fJ) | E per GATE cycle (fJ) | setup (ps) | hold (ps) | capture shift (ps) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for name in ["kit", *names]:
         small = rows[(corner, "5f", name)]
         capture = rows[(corner, "capture", name)]
         ratio_small = kit_ratios(rows, corner, "5f", name)
         ratio_large = kit_ratios(rows, corner, "160f", name)
-        lines.append("| %s | %.1f | %.1f | %.2f / %.2f | %.2f / %.2f | %.2f | %.2f | %s | %s |" % (
-            name, small["dq_mean_ps"], small["gq_mean_ps"], ratio_small["dq"], ratio_small["gq"],
+        shift = rows.get((corner, "shift", name))
+        lines.append("| %s | %s | %.1f | %.1f | %.2f / %.2f | %.2f / %.2f | %.2f | %.2f | %s | %s | %s |" % (
+            name, rows.get(("layout", name), KIT_SITES), small["dq_mean_ps"], small["gq_mean_ps"],
+            ratio_small["dq"], ratio_small["gq"],
             ratio_large["dq"], ratio_large["gq"], small["e_dq_fj"], small["e_gate_cycle_fj"],
-            capture["setup_ps"], min(capture["hold_passes"], default=None)))
+            capture["setup_ps"], min(capture["hold_passes"], default=None),
+            "%.2f" % shift["capture_shift_ps"] if shift else "-"))
     return "\n".join(lines)
 
 
@@ -328,8 +391,19 @@ def main(argv=None):
         values, failed, cells = run(Path(args.folder) / ("%s_%s" % item), corner, job, candidates)
         return summarize(corner, job, values, cells, CORNERS[corner][2]), failed
 
+    def shift(item):
+        corner, name = item
+        values = run_shift(Path(args.folder) / ("%s_shift_%s" % item), corner, name, candidates[name])
+        return {name: dict(corner=corner, job="shift", cell=name, **values)}, []
+
+    def layout(name):
+        return name, sites(Path(args.folder) / ("layout_%s" % name), candidates[name])
+
+    shift_jobs = [(corner, name) for corner in CORNERS for name in candidates]
     with ThreadPoolExecutor(args.workers) as pool:
-        results = list(pool.map(work, jobs))
+        pending = [pool.submit(work, item) for item in jobs] + [pool.submit(shift, item) for item in shift_jobs]
+        results = [future.result() for future in pending]
+        layouts = list(pool.map(layout, candidates))
     rows = {}
     failures = []
     for part, failed in results:
@@ -339,6 +413,8 @@ def main(argv=None):
             rows[(row["corner"], row["job"], row["cell"])] = row
             if "error" in row:
                 failures.append("%s %s %s" % (row["corner"], row["job"], row["cell"]))
+    for name, count in layouts:
+        rows[("layout", name)] = count
     if failures:
         print("failed measures: %s" % ", ".join(failures[:20]), file=sys.stderr)
         return 1

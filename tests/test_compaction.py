@@ -154,3 +154,36 @@ def test_pull_without_slack_stays():
     moved, _, _ = pulled(34)
     plain, _, _ = pulled(34, pull=False)
     assert moved[0].box() == plain[0].box()
+
+
+# PADS SHRINK TO THEIR CONTENTS
+PC_SURROUND = dict(id="licon.8", magic="surround", kind="surround", a=["polycont"],
+                   b=["poly"], value=10, mode="all")
+
+
+def test_poly_pad_left_edge_shrinks_to_its_contact():
+    sketch = Sketch("t")
+    wall = sketch.add("locali", 0, 100, 0, net="W", name="wall")
+    far = sketch.add("locali", 0, 100, 4, net="F", name="far")
+    sketch.same(wall, 0, wall, 1, 150)
+    pad = sketch.add("poly", 0, 60, 2, net="P", name="pad")
+    cut = sketch.add("polycont", 10, 44, 4, net="P", name="cut")
+    sketch.exact[cut.id] = 34
+    sketch.same(far, 0, cut, 0)
+    sketch.encloses.append((pad.id, cut.id))
+    sketch.join(pad, cut)
+    rules = table(LI_SPACE, LI_WIDTH, PC_SURROUND)
+    rects, _, _ = compact(sketch, rules, 92)
+    by = {r.name: r for r in rects}
+    assert by["cut"].x0 - by["pad"].x0 == 10
+    assert by["pad"].x1 - by["cut"].x1 == 10
+
+
+def test_joined_shapes_keep_touching():
+    sketch = Sketch("t")
+    left = sketch.add("locali", 0, 100, 0, net="A", name="left")
+    right = sketch.add("locali", 0, 100, 4, net="A", name="right")
+    other = sketch.add("locali", 0, 100, 2, net="B", name="other")
+    sketch.join(left, right)
+    with pytest.raises(GeneratorError, match="positive cycle"):
+        compact(sketch, table(LI_SPACE, LI_WIDTH), 92)

@@ -169,3 +169,19 @@ def test_bad_strap_entries_fail(pins, message):
     circuit = parse_cdl(INVERTER, load_template(ROOT / "spec/template.toml"))
     with pytest.raises(GeneratorError, match=message):
         parse_intent({"cell": "inv", "pins": pins}, circuit)
+
+
+@pytest.mark.parametrize("apart, message", [
+    ([["A", "Y"]], None),
+    ([["A", "A"]], "is not a pair of two nets"),
+    ([["A"]], "is not a pair of two nets"),
+    ([["A", "NOKIT_NET"]], "apart names NOKIT_NET"),
+    ("A Y", "apart must be a list"),
+])
+def test_apart_pairs(apart, message):
+    circuit = parse_cdl(INVERTER, load_template(ROOT / "spec/template.toml"))
+    if message is None:
+        assert parse_intent({"cell": "inv", "apart": apart}, circuit).apart == [("A", "Y")]
+        return
+    with pytest.raises(GeneratorError, match=message):
+        parse_intent({"cell": "inv", "apart": apart}, circuit)

@@ -151,3 +151,22 @@ def test_two_vias_of_one_net_in_a_slot_keep_their_spacing():
     apart.add("viali", 4, "X", (85, 119))
     apart.add("viali", 4, "X", (157, 191))
     apart.forbid_conflicts({"locali": 34, "metal1": 28, "viali": 38})
+
+
+def test_near_counts_pairs_of_the_two_nets_only():
+    m = _Model(Placement("near", [], [], [], 0, 0))
+    flag = m.model.NewBoolVar("f")
+    m.add("locali", 4, "Q", (0, 100), flag)
+    m.add("locali", 6, "STORE", (120, 200))       # two slots away, 20 apart in y
+    m.add("locali", 7, "OTHER", (0, 100), flag)
+    m.add("metal1", 9, "STORE", (0, 100))         # five slots away
+    assert len(m.near("Q", "STORE", 2, 68)) == 1
+    assert len(m.near("Q", "STORE", 1, 68)) == 0
+    assert len(m.near("Q", "STORE", 2, 20)) == 0   # exactly at the distance is not near
+
+
+def test_apart_pair_moves_a_pad_away(plan):
+    # B's pad may sit next to strip Z or a slot further; apart pays for next to
+    alone = assign(split("ABA"), {"A", "B", "Z"}, plan)
+    kept = routings(split("ABA"), {"A", "B", "Z"}, plan, apart=[("A", "B")])[0]
+    assert kept.counts["cost"] >= alone.counts["cost"]

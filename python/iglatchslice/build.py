@@ -54,7 +54,7 @@ def generate(cell, root=Path("."), template=None, table=None, rules=None):
     upper = {pin: strap for pin, strap in straps.items() if strap in met2_straps(template)}
     straps = {pin: strap for pin, strap in straps.items() if pin not in upper}
     candidates = routings(placement, ports, plan, straps, count=ROUTING_CANDIDATES,
-                          on_met1=sorted(upper))
+                          on_met1=sorted(upper), apart=intent.apart)
     times["tracks"] = time.process_time() - start
 
     # COMPACT EACH ROUTING, KEEP THE NARROWEST

@@ -72,6 +72,11 @@ def build_arcs(sketch, table):
     for a, edge_a, b, edge_b, offset in sketch.equal:
         arc(node(shapes[a], edge_a), node(shapes[b], edge_b), offset, "join")
         arc(node(shapes[b], edge_b), node(shapes[a], edge_a), -offset, "join")
+    # joined shapes keep touching in x, whatever pulls them afterwards
+    for pair in sketch.touches:
+        a, b = (shapes[i] for i in sorted(pair))
+        arc(node(a, 0), node(b, 1), 0, "join")
+        arc(node(b, 0), node(a, 1), 0, "join")
     for shape_id, width in sketch.exact.items():
         shape = shapes[shape_id]
         arc(node(shape, 0), node(shape, 1), width, "contact size")
@@ -226,7 +231,12 @@ def pull_right(sketch, arcs, distance, least, table, sweeps=None):
     the arcs that leave the group, and the cell does not widen.
     """
     pulled = {node(sketch.shapes[i], e) for i in sketch.pull for e in (0, 1)}
-    if not pulled:
+    # The left edge of a poly or met1 pad, which nothing else holds, shrinks to
+    # its contents. li1 pads stay, because one that shrinks away from a strip
+    # of its own net can leave a notch.
+    outer_left = {node(sketch.shapes[outer], 0) for outer, _ in sketch.encloses
+                  if sketch.shapes[outer].layer in ("poly", "metal1")}
+    if not pulled and not outer_left:
         return
     parent = {}
 
@@ -246,14 +256,18 @@ def pull_right(sketch, arcs, distance, least, table, sweeps=None):
     for item in range(1, 1 + 2 * len(sketch.shapes)):
         groups.setdefault(find(item), set()).add(item)
     fixed_layers = {"nfet", "pfet", "poly"}
+    cut_layers = {"ndiffc", "pdiffc", "polycont", "viali"}
     movable = []
     for members in groups.values():
-        if not members & pulled:
-            continue
         shapes = [sketch.shapes[(n - 1) // 2] for n in members]
-        if any(shape.layer in fixed_layers for shape in shapes):
-            continue
-        movable.append(members)
+        if members & pulled:
+            if not any(shape.layer in fixed_layers for shape in shapes):
+                movable.append(members)
+        elif members & outer_left:
+            held = [n for n in members if sketch.shapes[(n - 1) // 2].layer in fixed_layers
+                    and n not in outer_left]
+            if not held and not any(shape.layer in cut_layers for shape in shapes):
+                movable.append(members)
     right = {node(s, 1): least - margin(s.layer, table) for s in sketch.shapes}
     leaving = {id(members): [a for a in arcs if a.tail in members and a.head not in members]
                for members in movable}

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import GeneratorError
 
-KEYS = {"cell", "fingers", "pins"}
+KEYS = {"cell", "fingers", "pins", "apart"}
 PIN_KEYS = {"layer", "strap"}
 PIN_LAYERS = {"locali"}
 
@@ -14,6 +14,7 @@ class Intent:
     cell: str
     fingers: dict = field(default_factory=dict)
     pins: dict = field(default_factory=dict)
+    apart: list = field(default_factory=list)    # net pairs kept out of neighbouring slots
 
 
 def parse_intent(data, circuit, source="layout intent"):
@@ -65,6 +66,21 @@ def parse_intent(data, circuit, source="layout intent"):
             raise GeneratorError("%s: pin %s strap must be a track name" % (source, pin),
                                  cell=circuit.name, step="intent")
         intent.pins[pin] = dict(entry)
+    apart = data.get("apart", [])
+    nets = circuit.nets()
+    if not isinstance(apart, list):
+        raise GeneratorError("%s: apart must be a list of net pairs" % source,
+                             cell=circuit.name, step="intent")
+    for pair in apart:
+        if (not isinstance(pair, list) or len(pair) != 2 or pair[0] == pair[1]
+                or not all(isinstance(net, str) for net in pair)):
+            raise GeneratorError("%s: apart entry %r is not a pair of two nets" % (source, pair),
+                                 cell=circuit.name, step="intent")
+        for net in pair:
+            if net not in nets:
+                raise GeneratorError("%s: apart names %s, which the schematic lacks"
+                                     % (source, net), cell=circuit.name, step="intent")
+        intent.apart.append(tuple(pair))
     return intent
 
 

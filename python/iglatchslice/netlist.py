@@ -33,6 +33,12 @@ class Circuit:
     def signal_ports(self):
         return [port for port in self.ports if port not in SUPPLIES]
 
+    def nets(self):
+        found = set(self.ports)
+        for device in self.devices:
+            found.update((device.drain, device.gate, device.source, device.body))
+        return found
+
     def device(self, name):
         for device in self.devices:
             if device.name == name:

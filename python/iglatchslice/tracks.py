@@ -6,7 +6,9 @@ from . import GeneratorError
 from .solver import solve
 
 SUPPLY = {"pfet": "VPWR", "nfet": "VGND"}
-CROWDING_WEIGHT = 20
+CROWDING_WEIGHT = 20         # per pair of boxes that compaction must spread in x
+APART_WEIGHT = 40            # per pair of boxes of two nets that the intent keeps apart
+FLAT_PAD_WEIGHT = 20         # per flat li1 pad, which is 0.16 um wider than a tall one
 
 
 # Slot keys along x: region r at 4r, gate column c at 4c + 2, and the two
@@ -142,6 +144,24 @@ class _Model:
                             pairs.append(self.both(lit_a, lit_b))
         return pairs
 
+    def near(self, net_a, net_b, reach, within):
+        """Boxes of two given nets in one slot or a few slots apart, closer than within in y."""
+        pairs = []
+        for layer in ("locali", "metal1"):
+            keys = self.shapes[layer]
+            for key, items in keys.items():
+                for other in range(key - reach, key + reach + 1):
+                    for net_1, box_1, lit_1 in items:
+                        if net_1 != net_a:
+                            continue
+                        for net_2, box_2, lit_2 in keys.get(other, []):
+                            if net_2 != net_b or _gap(box_1, box_2) >= within:
+                                continue
+                            if lit_1 is True and lit_2 is True:
+                                continue
+                            pairs.append(self.both(lit_1, lit_2))
+        return pairs
+
     def forbid_conflicts(self, spacing):
         for layer, keys in self.shapes.items():
             for key, items in keys.items():
@@ -159,7 +179,7 @@ class _Model:
                         self.model.AddBoolOr(literals)
 
 
-def routings(placement, ports, plan, straps=None, count=1, on_met1=()):
+def routings(placement, ports, plan, straps=None, count=1, on_met1=(), apart=()):
     """Give each net with two or more terminals one trunk on a routing level, with CP-SAT.
 
     The levels are the middle li1 track and the free met1 tracks of the template.
@@ -167,7 +187,8 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=()):
     one key must keep their spacing in y, because compaction only spreads
     different keys. Pins with a strap get an access via on the strap's track.
     Returns up to count routings, cheapest first, each differing from the
-    ones before in a pad, a pad's shape or a level. Nets in on_met1 take a met1 level.
+    ones before in a pad, a pad's shape or a level. Nets in on_met1 take a met1 level,
+    and each pair in apart pays for its boxes in neighbouring slots.
     """
     straps = straps or {}
     pieces = diffusion_pieces(placement, ports)
@@ -315,6 +336,7 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=()):
     spacing = {"locali": plan.li_space, "metal1": plan.met1_space, "viali": plan.via_space}
     m.forbid_conflicts(spacing)
     crowded = m.crowding(spacing)
+    coupled = [pair for a, b in apart for pair in m.near(a, b, 2, 2 * plan.li_space)]
 
     # COST
     # Span on li1 and met1 alike; a met1 trunk adds its vias, and a pad on a
@@ -329,6 +351,8 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=()):
         for c in range(group.first, group.last + 1):
             cost.append(pad_at[index, gate_key(c)])
     cost.append(CROWDING_WEIGHT * sum(crowded))
+    cost.append(FLAT_PAD_WEIGHT * sum(x.Not() for x in tall.values()))
+    cost.append(APART_WEIGHT * sum(coupled))
     # ties go to tall pads, then to the rightmost, so that a rebuild picks the same layout
     ties = (top + 1) * sum(x.Not() for x in tall.values()) - sum(pad_key.values())
     model.Minimize(2 * (top + 1) * (len(groups) + 1) * sum(cost) + ties)
