@@ -38,8 +38,8 @@ First review
      - A latch that feeds its loop from Q has a load-dependent setup.
      - high
      - 14-transistor latch with its own Q inverter.
-     - The latch_load bench. Part: igls_latp_1.
-     - open
+     - The latch_load bench, row latp_1_capture_shift of signoff/iglatchslice.toml, on the extracted latch in ``signoff run``: 1.77 ps at tt_025C_1v80 and 1.93 ps at ss_100C_1v60 against 2 ps (benches/latch_load.md). The Q load still reaches STORE through the output inverter's gate-drain capacitance and the wiring between them. The first sizes missed at 2.92 ps, and an output inverter with a high trip point brought the shift under the limit (benches/latch_sizing.md).
+     - closed, with 0.07 ps to spare at ss
    * - R5
      - A single inverter balanced at tt mismatches by about 14% at ss_100C_1v60.
      - high

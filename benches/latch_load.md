@@ -24,19 +24,19 @@ The row latp_1_capture_shift holds capture_shift_ps under 2 ps at every corner. 
 
 ## Results
 
-From `signoff sim signoff/iglatchslice.toml latch_load --schematic` on 2026-12-20, run in a copy of the repository with the sizes chosen in benches/latch_sizing.md. Figures in ps.
+From `signoff sim signoff/iglatchslice.toml latch_load` on 2026-12-20, on the extracted layout of the sizes chosen in benches/latch_sizing.md (commit ae6d91e and its LEF). Figures in ps.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| small_rise / large_rise boundary | 82.259 / 81.198 | 113.88 / 112.53 |
-| small_fall / large_fall boundary | 33.797 / 32.210 | 42.540 / 40.888 |
-| rise_shift | −1.0605 | −1.3466 |
-| fall_shift | −1.5869 | −1.6518 |
-| capture_shift | 1.5869 | 1.6518 |
+| small_rise / large_rise boundary | 103.31 / 101.89 | 141.16 / 139.24 |
+| small_fall / large_fall boundary | 50.612 / 48.838 | 66.744 / 64.875 |
+| rise_shift | −1.4152 | −1.9264 |
+| fall_shift | −1.7738 | −1.8692 |
+| capture_shift | 1.7738 | 1.9264 |
 
-The row holds on the schematic. The boundary moves earlier at 160 fF on both edges. With a light load, Q swings while STORE is still deciding, and the output inverter's gate-drain capacitance couples that edge back onto STORE against its own movement.
+The row holds at both corners, with 0.07 ps to spare at ss_100C_1v60. The boundary moves earlier at 160 fF on both edges. With a light load, Q swings while STORE is still deciding, and the output inverter's gate-drain capacitance couples that edge back onto STORE against its own movement. On the schematic the same sizes give 1.30 ps (tt) and 1.65 ps (ss), from the run of benches/latch_sizing.py named there; the rest is the wiring between Q and STORE (0.074 fF in this extraction) and the other parasitics.
 
-The same command without `--schematic`, in a copy of the repository where our generator had drawn these sizes, gave 2.6436 ps at tt and 2.9182 ps at ss, so the row misses on that extraction. The extraction has 0.11 fF between Q and STORE. Adding 0.11 fF between Q and STORE to the schematic alone raised the ss figure from 1.65 to 2.28 ps. A smaller output inverter did not bring it under the limit either, giving 2.42 ps at ss with 0.42/0.64 um and 2.60 ps with 0.44/0.70 um in the same kind of copy.
+The first sizes of the study (output inverter 0.47/0.72 um) gave 2.64 ps at tt and 2.92 ps at ss after extraction, with 0.11 fF between Q and STORE. Adding 0.11 fF between Q and STORE to the schematic alone raised the ss figure from 1.65 to 2.28 ps. benches/latch_sizing.md lists the extracted runs that led to the chosen sizes.
 
 ## Second measurement
 

@@ -10,12 +10,12 @@ The latch keeps the 14-transistor topology of its CDL, and only the W values wer
 | input clocked inverter | MND, MNDG, MPD, MPDG | 0.65 | 1.00 |
 | storage inverter | MNS, MPS | 0.65 | 1.00 |
 | feedback clocked inverter | MNFG, MNF, MPFG, MPF | 0.42 | 0.42 |
-| output inverter | MNQ, MPQ | 0.47 | 0.72 |
+| output inverter | MNQ, MPQ | 0.42 | 1.00 |
 
-The capture boundary set the sizes, more than delay or energy. Every candidate is much faster than sky130_fd_sc_hd__dlxtp_1 at 5 fF, but the latch_load bench showed that the boundary moves by 2.7 to 6.2 ps between Q loads of 0.5 fF and 160 fF with the first sizes and with the minimum sizes. The output inverter's gate-drain capacitance couples the Q edge back onto STORE, and a lightly loaded Q swings fast enough to push STORE back while the loop decides. The shift shrinks when STORE is driven and loaded harder (wide input stack, wide storage inverter) and when the output inverter is smaller. A smaller output inverter is slower into 160 fF, so the output was made as large as the shift and the 12 sites allow.
+The capture boundary set the sizes, more than delay or energy. Every candidate is much faster than sky130_fd_sc_hd__dlxtp_1 at 5 fF, but the boundary moves between Q loads of 0.5 fF and 160 fF. The output inverter's gate-drain capacitance couples the Q edge back onto STORE, and a lightly loaded Q swings fast enough to push STORE back while the loop decides. The shift shrinks when STORE is driven and loaded harder (wide input stack, wide storage inverter).
 
-- The input and storage stages are at the largest one-finger widths. MPS at 1.00 um fits 12 sites only with MPQ at 0.72 um or less, and MPQ at 0.76 um needs 13 sites.
-- The output inverter at 0.47/0.72 um keeps the shift at 1.59 ps (tt) and 1.65 ps (ss) on the schematic, 10% under the limit. It is 2 to 4% slower than the kit into 160 fF.
+- The input and storage stages are at the largest one-finger widths. A narrower MPS (0.64 or 0.72 um) made the D-rise shift worse after extraction (2.55 to 2.73 ps at ss), because STORE_B then rises slowly while the loop decides.
+- The output inverter has a high trip point (0.42/1.00 um). Q then moves only once STORE is well past the storage inverter's trip point, so less of its edge reaches STORE while the loop decides. This balances the shifts of the two D edges after extraction.
 - The GATE inverter is at the minimum. It drives only MPDG and MNFG, and the minimum saves about 0.35 fJ per GATE cycle against 0.42/0.64 um for about 1 ps of GATE to Q.
 
 ## Study
@@ -40,7 +40,9 @@ The chosen sizes come from the run of 2026-12-20, `.venv/bin/python benches/latc
 | first sizes | 12 | 151.7 | 159.4 | 0.64 / 0.71 | 0.80 / 0.81 | 11.09 | 5.44 | 125 | 0 | 4.02 |
 | gate_min | 12 | 146.4 | 153.2 | 0.62 / 0.69 | 0.94 / 0.96 | 9.57 | 5.09 | 100 | 0 | 2.74 |
 | wide_out_50 | 13 | 138.2 | 147.9 | 0.59 / 0.66 | 0.97 / 0.99 | 12.12 | 6.34 | 100 | 0 | 1.70 |
-| wide_out_47, chosen | 12 | 139.0 | 148.8 | 0.59 / 0.67 | 1.02 / 1.04 | 11.94 | 6.34 | 100 | 0 | 1.59 |
+| wide_out_47 | 12 | 139.0 | 148.8 | 0.59 / 0.67 | 1.02 / 1.04 | 11.94 | 6.34 | 100 | 0 | 1.59 |
+| high_trip_out_90 | 12 | 139.1 | 148.9 | 0.59 / 0.67 | 0.96 / 0.98 | 12.17 | 6.34 | 100 | 0 | 1.32 |
+| high_trip_out_100, chosen | 12 | 139.3 | 149.0 | 0.59 / 0.67 | 0.92 / 0.94 | 12.41 | 6.35 | 100 | 0 | 1.30 |
 | wide_out_46 | 12 | 139.5 | 149.3 | 0.59 / 0.67 | 1.04 / 1.06 | 11.86 | 6.34 | 100 | 0 | 1.56 |
 | wide_out_44 | 12 | 139.9 | 149.7 | 0.59 / 0.67 | 1.06 / 1.08 | 11.80 | 6.34 | 100 | 0 | 1.46 |
 | storage_72_out_52 | 12 | 133.2 | 143.0 | 0.57 / 0.64 | 0.93 / 0.95 | 11.67 | 6.35 | 100 | 0 | 1.63 |
@@ -54,7 +56,9 @@ The chosen sizes come from the run of 2026-12-20, `.venv/bin/python benches/latc
 | first sizes | 12 | 215.1 | 237.6 | 0.59 / 0.67 | 0.76 / 0.78 | 8.81 | 4.28 | 150 | 0 | 6.18 |
 | gate_min | 12 | 207.3 | 229.0 | 0.57 / 0.65 | 0.91 / 0.93 | 7.58 | 4.02 | 150 | 0 | 3.95 |
 | wide_out_50 | 13 | 190.9 | 214.5 | 0.53 / 0.61 | 0.94 / 0.96 | 9.67 | 5.14 | 125 | 0 | 1.86 |
-| wide_out_47, chosen | 12 | 193.0 | 216.6 | 0.53 / 0.61 | 0.99 / 1.02 | 9.50 | 5.14 | 125 | 0 | 1.65 |
+| wide_out_47 | 12 | 193.0 | 216.6 | 0.53 / 0.61 | 0.99 / 1.02 | 9.50 | 5.14 | 125 | 0 | 1.65 |
+| high_trip_out_90 | 12 | 194.6 | 218.1 | 0.54 / 0.62 | 0.96 / 0.98 | 9.74 | 5.15 | 125 | 0 | 1.55 |
+| high_trip_out_100, chosen | 12 | 194.7 | 218.2 | 0.54 / 0.62 | 0.92 / 0.94 | 9.96 | 5.15 | 125 | 0 | 1.65 |
 | wide_out_46 | 12 | 194.0 | 217.6 | 0.53 / 0.61 | 1.02 / 1.05 | 9.42 | 5.14 | 125 | 0 | 1.59 |
 | wide_out_44 | 12 | 195.2 | 218.8 | 0.54 / 0.62 | 1.04 / 1.07 | 9.37 | 5.14 | 125 | 0 | 1.45 |
 | storage_72_out_52 | 12 | 182.9 | 206.5 | 0.50 / 0.58 | 0.90 / 0.92 | 9.25 | 5.14 | 125 | 0 | 1.92 |
@@ -72,12 +76,33 @@ The candidates, as nfet/pfet W in um of the GATE, input, storage and output stag
 | wide_out_44 | 0.42/0.42 | 0.65/1.00 | 0.65/1.00 | 0.44/0.70 |
 | storage_72_out_52 | 0.42/0.42 | 0.65/1.00 | 0.65/0.72 | 0.52/0.80 |
 | storage_72_out_50 | 0.42/0.42 | 0.65/1.00 | 0.65/0.72 | 0.50/0.76 |
+| high_trip_out_90 | 0.42/0.42 | 0.65/1.00 | 0.65/1.00 | 0.42/0.90 |
+| high_trip_out_100 | 0.42/0.42 | 0.65/1.00 | 0.65/1.00 | 0.42/1.00 |
 
 Earlier runs of the same day, with other candidate lists, covered minimum input and GATE stages, a minimum output inverter and a wide GATE inverter. Those showed that a 0.42/0.42 um input stack costs 40 to 75 ps on D to Q fall and misses the 0.7 stretch, that a 0.42/0.64 um output is 13 to 17% slower than the kit into 160 fF, and that a 0.65/1.00 um GATE inverter adds 1 fJ per GATE cycle to gain under 7 ps.
 
+## After extraction
+
+The schematic shift leaves out the wiring capacitance between Q and STORE. Each run below is `signoff sim signoff/iglatchslice.toml latch_load` (with `--corner ss_100C_1v60` where only ss is given) on the layout that our generator drew for those sizes, on 2026-12-20. The generator changed between runs, so the figures show the trend and not a controlled sweep.
+
+| output inverter (n/p) | storage inverter (n/p) | sites | shift tt (ps) | shift ss (ps) | Q to STORE wiring (fF) |
+|---|---|---|---|---|---|
+| 0.47/0.72 | 0.65/1.00 | 12 | 2.64 | 2.92 | 0.112 |
+| 0.47/0.72, pads shrunk to their contacts | 0.65/1.00 | 12 | 2.35 | 2.62 | 0.079 |
+| 0.42/0.64 | 0.65/1.00 | 12 | | 2.17 | |
+| 0.42/0.50 | 0.65/1.00 | 12 | | 2.25 | |
+| 0.42/0.90 | 0.65/1.00 | 13 | | 1.94 | |
+| 0.42/1.00, before the router weighed flat pads | 0.65/1.00 | 13 | | 1.75 | |
+| 0.42/0.90 | 0.65/0.64 | 12 | | 2.59 | |
+| 0.42/1.00 | 0.65/0.64 | 12 | | 2.73 | |
+| 0.42/1.00 | 0.65/0.72 | 12 | | 2.55 | |
+| 0.42/1.00, chosen | 0.65/1.00 | 12 | 1.77 | 1.93 | 0.074 |
+
+The chosen sizes meet latp_1_capture_shift after extraction with 0.07 ps to spare at ss_100C_1v60, which is little. The shift of the first layout fell by about 1 ps at ss when its 0.112 fF between Q and STORE was taken out of the extracted netlist by hand, so the wiring next to the output inverter's gate is the part to watch in any later change of the generator.
+
 ## Limits of the study
 
-- Everything above is on the schematic. On an extracted netlist (our generator's layout of the chosen sizes, built in a copy of the repository, `signoff sim signoff/iglatchslice.toml latch_load`), the shift was 2.64 ps (tt) and 2.92 ps (ss), so the row latp_1_capture_shift misses after extraction. That layout's extraction has 0.11 fF between Q and STORE, on top of the output inverter's own overlap capacitance.
+- The Study tables are on the schematic; the extracted figures are in the section before.
 - The setup and hold columns are on a 25 ps grid and are judged by Q at a fixed time. The kit's setup from this deck (150 ps at tt, 225 ps at ss) does not match the negative setup values of its Liberty, and this was not looked into.
 - The energy counts VPWR only. The D pin is now larger (0.65 + 1.00 um of gate), and its driver's energy is not in the table.
 - The 160 fF delay and the margin of 1.8 ps on the shift are our own choices and not spec rows.
