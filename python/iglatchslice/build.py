@@ -154,13 +154,17 @@ def main(argv=None):
             status = 1
             continue
         cpu = time.process_time() - start
+        placement_counts = layout.properties_extra["placement"].counts
+        rank, total = layout.properties_extra["routing"]
         print("%s: %d sites (least width %.3f um), %d rects; cpu %.2f s, wall %.2f s "
               "(placement %.2f, tracks %.2f, compaction %.2f, jogs %.2f, magic %.2f wall); "
-              "%d jogs straightened, %d refused"
+              "%d jogs straightened, %d refused; placement proved in %d conflicts and %.2f "
+              "deterministic units; routing %d of %d kept"
               % (cell, layout.width // 92, layout.properties_extra["least_width"] * 0.005,
                  len(layout.rects), cpu, time.perf_counter() - wall, times["placement"],
                  times["tracks"], times["compaction"], times["jogs"], times["magic"],
-                 *layout.properties_extra["jogs"]))
+                 *layout.properties_extra["jogs"], placement_counts["conflicts"],
+                 placement_counts["deterministic_time"], rank + 1, total))
     return status
 
 

@@ -18,7 +18,10 @@ def solve(model, cell, step, conflicts=CONFLICT_LIMIT, deterministic=DETERMINIST
         return solver
     if status == cp_model.INFEASIBLE:
         raise GeneratorError("the model is infeasible", cell=cell, step=step, solver="CP-SAT")
-    if status == cp_model.FEASIBLE:
+    # UNKNOWN is also what a count limit gives when it stops the search before any solution
+    limited = (solver.num_conflicts >= conflicts
+               or solver.deterministic_time >= deterministic)
+    if status == cp_model.FEASIBLE or (status == cp_model.UNKNOWN and limited):
         raise GeneratorError("a count limit was hit before optimality was proved "
                              "(%d conflicts, %.1f deterministic units)"
                              % (solver.num_conflicts, solver.deterministic_time),

@@ -1,4 +1,4 @@
-* Positive D latch with the input clocked inverter and the output inverter at twice the width
+* Positive D latch at the first sizes of igls_latp_1, the input clocked inverter and the output inverter at twice the width
 * Placement case: MPD MPDG MND MNDG MPQ MNQ are folded into two fingers each (latp_folded.toml)
 .SUBCKT latp_folded D GATE VGND VNB VPB VPWR Q
 *.PININFO D:I GATE:I VGND:B VNB:B VPB:B VPWR:B Q:O

@@ -26,3 +26,20 @@ Each run was `.ci/run` on a clean clone with an empty HOME and shared/ beside it
 | total | 56.2 s | 72.1 s | 68.0 s | 75.9 s |
 
 Both runs ended with SIGNOFF OPEN, every failing item on signoff/pending. The whole of CI takes about 1.3 CPU-minutes now. Characterisation, the routed block, the bank and the faults are not in CI yet, and they hold most of the 110 CPU-minute budget.
+
+## Placement solver
+
+Placement proves its optimum with CP-SAT on one worker with seed 1. The limits of 200000 conflicts and 20 deterministic units hold for a cell as a whole, and each run gets what the earlier runs left. The first run finds the fewest diffusion breaks and the second the best alignment and span at that count. A third run over higher break counts follows only when a placement with more breaks could still score better, which none of the cells below needs. A hit limit fails the cell.
+
+The figures below are from `PYTHONPATH=python .venv/bin/python -m iglatchslice.placement` on the six CDL files, on OR-Tools 9.15.6755. The earlier figures are from the single model of commit 3657f1d on the same inputs. The folded cases are in tests/cases/placement: the latch at its first sizes and at its committed sizes with its six widest devices folded into two fingers each, and a 22-transistor clock gate with scan enable whose NAND and output inverter are folded.
+
+| cell | fingers | columns | breaks | conflicts before | units before | conflicts now (two runs) | units now (two runs) | CPU now |
+|---|---|---|---|---|---|---|---|---|
+| igls_clkinv_2 | 5 | 3 | 2 | 8 | 0.000 | 5 (0 + 5) | 0.001 | 0.02 s |
+| igls_clkinv_4 | 10 | 6 | 2 | 35 | 0.003 | 29 (8 + 21) | 0.005 | 0.07 s |
+| igls_latp_1 | 14 | 7 | 5 | 2543 | 0.156 | 1902 (270 + 1632) | 0.199 | 0.78 s |
+| latp_folded | 20 | 11 | 4 | 76448 | 10.6 | 11542 (630 + 10912) | 1.54 | 5.2 s |
+| latp_wide_folded | 20 | 12 | 4 | limit hit at 147318 | 20.0 | 34233 (5459 + 28774) | 5.20 | 10.2 s |
+| icg_folded | 28 | 14 | 5 | limit hit at 126042 | 20.0 | 13484 (4157 + 9327) | 2.74 | 8.3 s |
+
+The three cells keep the columns they had, and their Magic and LEF views built with either placement are byte-identical. The committed latch costs about 0.5 s more CPU than before, because it is solved twice. CP-SAT's search depends on the limits it is given, so a cell can prove with a smaller limit than the count it reports here (the committed latch proves with a limit of 936 conflicts).
