@@ -185,3 +185,13 @@ def test_apart_pairs(apart, message):
         return
     with pytest.raises(GeneratorError, match=message):
         parse_intent({"cell": "inv", "apart": apart}, circuit)
+
+
+def test_family_ratios_match_the_schematics(template):
+    for family, entry in template.data["families"].items():
+        for cell, ratio in entry["pn_ratio"].items():
+            circuit = read_cdl(ROOT / "cells" / cell / ("%s.cdl" % cell), template, expect=cell)
+            widths = {"pfet": 0, "nfet": 0}
+            for device in circuit.devices:
+                widths[device.kind] += device.width
+            assert round(widths["pfet"] / widths["nfet"], 2) == ratio, (family, cell)
