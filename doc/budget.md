@@ -1,21 +1,36 @@
 # Budgets
 
-The plan's budgets are 30 s a cell for the generator on one thread, and 110 CPU-minutes for the whole of CI once every cell exists (60 minutes on two cores). These figures are from runs of 2026-12-20 on commit fa7b62f, on this machine (8 cores), with the two clock inverters as the only cells.
+The plan's budgets are 30 s a cell for the generator on one thread, and 110 CPU-minutes for the whole of CI once every cell exists (60 minutes on two cores). These figures are from runs of 2026-12-20 on this machine (8 cores); each section names its commit.
 
 ## Generator, per cell
 
-Measured with `/usr/bin/time` on `python -m iglatchslice.build CELL` (steps 1 to 6 and Magic's GDS and LEF) and `python -m iglatchslice.proof` (step 8), each in a fresh process, once on all 8 cores and once pinned to two cores with `taskset -c 0,1`. CPU includes Magic and the import of OR-Tools, which takes about 1.7 s of CPU on its own. Every solver call runs on one worker thread.
+Measured with `/usr/bin/time` on `python -m iglatchslice.build CELL` (steps 1 to 7 and Magic's GDS and LEF) and `python -m iglatchslice.proof` (step 8), each in a fresh process, once on all 8 cores and once pinned to two cores with `taskset -c 0,1`, at commit 53c02ee. CPU includes Magic and the import of OR-Tools, which takes about 1.7 s of CPU on its own. Every solver call runs on one worker thread, so the build of one cell is one thread apart from Magic.
 
 | cell | build wall | build CPU | proof wall | proof CPU | build wall, 2 cores | build CPU, 2 cores | proof wall, 2 cores |
 |---|---|---|---|---|---|---|---|
-| igls_clkinv_2 | 1.48 s | 2.40 s | 1.22 s | 1.22 s | 1.40 s | 1.52 s | 0.87 s |
-| igls_clkinv_4 | 1.63 s | 2.57 s | 1.60 s | 1.59 s | 1.66 s | 1.79 s | 1.07 s |
+| igls_clkinv_2 | 3.09 s | 3.55 s | 1.37 s | 1.34 s | 2.00 s | 2.11 s | 1.26 s |
+| igls_clkinv_4 | 3.07 s | 3.80 s | 1.28 s | 1.27 s | 3.22 s | 3.32 s | 1.68 s |
+| igls_latp_1 | 17.72 s | 18.19 s | 2.29 s | 2.26 s | 14.79 s | 14.84 s | 1.77 s |
 
-Inside the build, placement, tracks and compaction take under 0.1 s of CPU for either cell, and Magic about 0.6 s of wall time. Both cells are far inside the 30 s budget.
+Track assignment takes most of the latch's time (about 11 s): it solves 16 routings of the placement, each differing from the ones before, and compaction keeps the narrowest. Placement takes under 1 s. Every cell is inside the 30 s budget, the latch with about 12 s to spare.
 
 ## CI stages
 
-Each run was `.ci/run` on a clean clone with an empty HOME and shared/ beside it, as CI runs it. The second run was pinned to two cores with `taskset -c 0,1`. `cells` is `make cells`, `check` is `make check` (the cells again, the z3 proof and pytest), and `signoff` is `signoff run signoff/iglatchslice.toml`.
+Each run was `.ci/run` on a clean clone with an empty HOME and shared/ beside it, as CI runs it. `cells` is `make cells`, `check` is `make check` (the cells again, the z3 proof and pytest), and `signoff` is `signoff run signoff/iglatchslice.toml`.
+
+The run of commit 117d0c1, on 8 cores, with the latch:
+
+| stage | wall | CPU |
+|---|---|---|
+| setup (Python environment) | 45.3 s | 43.0 s |
+| cells | 24.9 s | 24.8 s |
+| check | 254.3 s | 253.6 s |
+| signoff | 91.2 s | 185.9 s |
+| total | 415.7 s | 507.3 s |
+
+It ended with SIGNOFF OPEN, every failing item on signoff/pending. pytest takes most of the check stage, and tests/test_latch_load.py alone about 170 s of it, because it runs the latch_load bench and its second measurement in ngspice. signoff now simulates latch_load at both corners and plants two faults. The whole of CI takes about 8.5 CPU-minutes of the 110 budgeted. It was not run pinned to two cores with the latch.
+
+The earlier runs of commit fa7b62f, with the two clock inverters only:
 
 | stage | wall, 8 cores | CPU, 8 cores | wall, 2 cores | CPU, 2 cores |
 |---|---|---|---|---|
@@ -25,7 +40,7 @@ Each run was `.ci/run` on a clean clone with an empty HOME and shared/ beside it
 | signoff | 8.6 s | 22.4 s | 14.5 s | 23.0 s |
 | total | 56.2 s | 72.1 s | 68.0 s | 75.9 s |
 
-Both runs ended with SIGNOFF OPEN, every failing item on signoff/pending. The whole of CI takes about 1.3 CPU-minutes now. Characterisation, the routed block, the bank and the faults are not in CI yet, and they hold most of the 110 CPU-minute budget.
+Characterisation, the routed block and the bank are not in CI yet, and they hold most of the budget.
 
 ## Placement solver
 
