@@ -69,3 +69,12 @@ def test_template_without_via1_sizes_fails(template):
     data["pin_access"] = {"patch": "text only"}
     with pytest.raises(GeneratorError, match="via1 and via1_met1_enclosure"):
         met2_patch([track()], "GATE", "GCLK", Template(data), 28, 400)
+
+
+def test_patch_reaches_over_a_short_gap_to_its_own_met1(template):
+    # the middle line patch spans 198 to 262; the own via pad starts 7 further
+    own = Rect("metal1", 269, 147, 327, 193, "GATE", "met1 via GATE")
+    patch = met2_patch([track(), own], "GATE", "GCLK", template, 28, 400)
+    assert patch.x1 == 269 and patch.x0 == 198
+    far = Rect("metal1", 262 + 28, 147, 348, 193, "GATE", "met1 via GATE")
+    assert met2_patch([track(), far], "GATE", "GCLK", template, 28, 400).x1 == 262

@@ -187,3 +187,38 @@ def test_joined_shapes_keep_touching():
     sketch.join(left, right)
     with pytest.raises(GeneratorError, match="positive cycle"):
         compact(sketch, table(LI_SPACE, LI_WIDTH), 92)
+
+
+# NOTCH FILL
+def notch_table():
+    met1 = dict(id="met1.2", magic="spacing", kind="spacing", a=["metal1"], b=["metal1"],
+                value=28, touching="ok")
+    return table(LI_SPACE, met1)
+
+
+@pytest.mark.parametrize("gap, filled", [(1, 1), (33, 1), (34, 0), (0, 0)])
+def test_notch_under_the_spacing_is_filled(gap, filled):
+    from iglatchslice.compaction import fill_notches
+    from iglatchslice.geometry import Rect
+    left = Rect("locali", 0, 0, 34, 100, "A", "left")
+    right = Rect("locali", 34 + gap, 50, 68 + gap, 300, "A", "right")
+    for order in ([left, right], [right, left]):
+        rects, count = fill_notches(order, notch_table())
+        assert count == filled
+        if filled:
+            filler = rects[-1]
+            assert filler.box() == (34, 50, 34 + gap, 100) and filler.net == "A"
+
+
+def test_other_nets_and_apart_heights_are_left_alone():
+    from iglatchslice.compaction import fill_notches
+    from iglatchslice.geometry import Rect
+    rects = [Rect("metal1", 0, 0, 34, 100, "A"), Rect("metal1", 40, 0, 74, 100, "B"),
+             Rect("metal1", 80, 101, 114, 200, "B")]
+    assert fill_notches(rects, notch_table())[1] == 0
+
+
+def test_notch_fill_needs_the_spacing_rules():
+    from iglatchslice.compaction import fill_notches
+    with pytest.raises(GeneratorError, match="no spacing of metal1"):
+        fill_notches([], table(LI_SPACE))

@@ -170,3 +170,20 @@ def test_apart_pair_moves_a_pad_away(plan):
     alone = assign(split("ABA"), {"A", "B", "Z"}, plan)
     kept = routings(split("ABA"), {"A", "B", "Z"}, plan, apart=[("A", "B")])[0]
     assert kept.counts["cost"] >= alone.counts["cost"]
+
+
+def test_a_via_never_stacks_on_a_contact():
+    m = _Model(Placement("stack", [], [], [], 0, 0))
+    flag = m.model.NewBoolVar("via")
+    m.add("cut", 4, "Z", (342, 376))
+    m.add("cut", 4, "Z", (357, 391), flag)
+    m.forbid_conflicts({"locali": 34, "metal1": 28, "viali": 38, "cut": 0})
+    m.model.Add(flag == 1)
+    from ortools.sat.python import cp_model
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    assert solver.Solve(m.model) == cp_model.INFEASIBLE
+    touching = _Model(Placement("stack", [], [], [], 0, 0))
+    touching.add("cut", 4, "Z", (342, 376))
+    touching.add("cut", 4, "Z", (376, 410))
+    touching.forbid_conflicts({"locali": 34, "metal1": 28, "viali": 38, "cut": 0})

@@ -28,9 +28,20 @@ def patch_size(template):
     return via // 2 + high, via // 2 + low
 
 
+def _gaps(box, other):
+    return (max(box[0], other[0]) - min(box[2], other[2]),
+            max(box[1], other[1]) - min(box[3], other[3]))
+
+
 def _clear(box, other, space):
-    gap_x = max(box[0], other[0]) - min(box[2], other[2])
-    gap_y = max(box[1], other[1]) - min(box[3], other[3])
+    return max(_gaps(box, other)) >= space
+
+
+def _no_notch(box, other, space):
+    """A shape of the pin's own net either meets the patch or keeps the spacing."""
+    gap_x, gap_y = _gaps(box, other)
+    if gap_x <= 0 and gap_y <= 0:
+        return True
     return max(gap_x, gap_y) >= space
 
 
@@ -39,8 +50,9 @@ def met2_patch(rects, pin, strap, template, space, width, cell=None, keep_out=()
 
     The patch is centred on the grid line and on the track, holds via1 with
     its enclosures, and keeps met1 spacing to every met1 shape of another net
-    and to the keep-out boxes (the reserved met1 straps). The grid line
-    nearest the track's middle wins.
+    and to the keep-out boxes (the reserved met1 straps). Met1 of the pin's
+    own net either meets the patch or keeps the spacing, so that no notch is
+    left. The grid line nearest the track's middle wins.
     """
     tracks = [r for r in rects if r.layer == "metal1" and r.net == pin and "track" in r.name]
     if not tracks:
@@ -50,6 +62,7 @@ def met2_patch(rects, pin, strap, template, space, width, cell=None, keep_out=()
     half_x, half_y = patch_size(template)
     others = [r.box() for r in rects if r.layer in ("metal1", "viali") and r.net != pin]
     others += list(keep_out)
+    own = [r.box() for r in rects if r.layer == "metal1" and r.net == pin]
     options = []
     for track in tracks:
         y = (track.y0 + track.y1) // 2
@@ -61,7 +74,13 @@ def met2_patch(rects, pin, strap, template, space, width, cell=None, keep_out=()
             x += pitch
     for _, x, y in sorted(options):
         box = (x - half_x, y - half_y, x + half_x, y + half_y)
-        if all(_clear(box, other, space) for other in others):
+        # reach over a short gap in x to the pin's own met1 beside the patch
+        for other in own:
+            gap_x, gap_y = _gaps(box, other)
+            if 0 < gap_x < space and gap_y < 0:
+                box = (min(box[0], other[2]), box[1], max(box[2], other[0]), box[3])
+        if (all(_clear(box, other, space) for other in others)
+                and all(_no_notch(box, other, space) for other in own)):
             return Rect("metal1", *box, net=pin, name="%s access %s" % (strap, pin))
     raise GeneratorError("no met2 track crosses the met1 of %s with room for a %s via1 patch"
                          % (pin, strap), cell=cell, step="access")

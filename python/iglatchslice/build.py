@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import GeneratorError
 from .access import met2_patch, met2_straps
-from .compaction import compact
+from .compaction import compact, fill_notches
 from .intent import read_intent
 from .jogs import clean_jogs
 from .layout import assemble
@@ -76,6 +76,7 @@ def generate(cell, root=Path("."), template=None, table=None, rules=None):
     sketch, (rects, width, least), rank = best
     jog_start = time.process_time()
     rects, straightened, refused = clean_jogs(rects, table, width, cell=cell)
+    rects, filled = fill_notches(rects, table)
     times["jogs"] = time.process_time() - jog_start
 
     # MET2 STRAP ACCESS
@@ -95,7 +96,7 @@ def generate(cell, root=Path("."), template=None, table=None, rules=None):
     times["compaction"] = time.process_time() - start - times["jogs"]
     layout.properties_extra = {"least_width": least, "placement": placement,
                                "routing": (rank, len(candidates)),
-                               "jogs": (straightened, refused)}
+                               "jogs": (straightened, refused), "notches": filled}
     return layout, times
 
 

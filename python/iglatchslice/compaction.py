@@ -303,3 +303,30 @@ def compact(sketch, table, site_width):
         rects.append(Rect(shape.layer, distance[node(shape, 0)] + shift, shape.y0,
                           distance[node(shape, 1)] + shift, shape.y1, shape.net, shape.name))
     return rects, width, least
+
+
+def fill_notches(rects, table):
+    """Fill each gap narrower than the spacing between two wiring shapes of one net.
+
+    Compaction leaves shapes of one net free to overlap, so two of them that face
+    each other across a gap under the layer's spacing would make a notch. The
+    filler covers exactly the gap over the height where they face.
+    """
+    spacing = {}
+    for layer in ("locali", "metal1"):
+        values = [r.value for r in table.of_kind("spacing") if layer in r.a and layer in r.b]
+        if not values:
+            raise GeneratorError("the rule table has no spacing of %s" % layer, step="notches")
+        spacing[layer] = max(values)
+    fillers = []
+    for layer, space in spacing.items():
+        shapes = [r for r in rects if r.layer == layer and r.net]
+        for a in shapes:
+            for b in shapes:
+                if a is b or a.net != b.net or not 0 < b.x0 - a.x1 < space:
+                    continue
+                low, high = max(a.y0, b.y0), min(a.y1, b.y1)
+                if low < high:
+                    fillers.append(Rect(layer, a.x1, low, b.x0, high, a.net,
+                                        "notch fill %s" % a.net))
+    return rects + fillers, len(fillers)

@@ -113,7 +113,9 @@ class _Model:
     def __init__(self, placement):
         self.model = cp_model.CpModel()
         self.cell = placement.cell
-        self.shapes = {"locali": {}, "metal1": {}, "viali": {}}   # layer: key: [(net, box, literal)]
+        # layer: key: [(net, box, literal)]; "cut" holds contacts and vias, which
+        # must not stack whatever their nets
+        self.shapes = {"locali": {}, "metal1": {}, "viali": {}, "cut": {}}
 
     def both(self, *literals):
         literals = [x for x in literals if x is not True]
@@ -133,6 +135,8 @@ class _Model:
         """Pairs of boxes of two nets a slot or two apart that compaction must space in x."""
         pairs = []
         for layer, keys in self.shapes.items():
+            if layer == "cut":
+                continue
             for key, items in keys.items():
                 for other in range(key + 1, key + reach + 1):
                     for net_a, box_a, lit_a in items:
@@ -168,7 +172,8 @@ class _Model:
                 for i, (net_a, box_a, lit_a) in enumerate(items):
                     for net_b, box_b, lit_b in items[i + 1:]:
                         # vias of one net are still separate cuts
-                        same = net_a == net_b and (layer != "viali" or box_a == box_b)
+                        same = net_a == net_b and (layer not in ("viali", "cut")
+                                                   or box_a == box_b)
                         if same or _gap(box_a, box_b) >= spacing[layer]:
                             continue
                         literals = [x.Not() for x in (lit_a, lit_b) if x is not True]
@@ -288,6 +293,7 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=(), apart=())
                 continue
             m.add("locali", key, net, _cover(base, via), chosen)
             m.add("viali", key, net, via, chosen)
+            m.add("cut", key, net, via, chosen)
             m.add("metal1", key, net, pad, chosen)
 
     for piece in pieces:
@@ -295,6 +301,10 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=(), apart=())
             low, high = plan.strip_base(piece, placement.row(piece.kind))
             box = (min(low, 0), high) if piece.kind == "nfet" else (low, max(high, plan.height))
             m.add("locali", piece.key, piece.net, box)
+    for piece in pieces:
+        if piece.contact:
+            for cut in plan.piece_contacts(piece, placement.row(piece.kind))[1]:
+                m.add("cut", piece.key, piece.net, cut)
     for (net, key), base in bases.items():
         m.add("locali", key, net, base)
         reach(net, key, base, True)
@@ -328,12 +338,14 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=(), apart=())
                 model.AddImplication(flag, literal)
             m.add("locali", key, pin, _cover(base, via), flag)
             m.add("viali", key, pin, via, flag)
+            m.add("cut", key, pin, via, flag)
             m.add("metal1", key, pin, pad, flag)
             flags.append(((what, key), flag))
         model.AddExactlyOne(flag for _, flag in flags)
         chosen_strap[pin] = (strap, plan.straps[strap], flags)
 
-    spacing = {"locali": plan.li_space, "metal1": plan.met1_space, "viali": plan.via_space}
+    spacing = {"locali": plan.li_space, "metal1": plan.met1_space, "viali": plan.via_space,
+               "cut": 0}
     m.forbid_conflicts(spacing)
     crowded = m.crowding(spacing)
     coupled = [pair for a, b in apart for pair in m.near(a, b, 2, 2 * plan.li_space)]
