@@ -2,11 +2,11 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
+from corners import corner_conditions
 
 from iglatchslice import waveform
 from iglatchslice.waveform import WaveformError
@@ -236,14 +236,6 @@ PAIRS = {
     "clkinv_4": ("v(y4)", True),
     "clkinv_pair": ("v(yp)", False),
 }
-
-
-def corner_conditions(name):
-    limits = tomllib.loads((ROOT / "signoff" / "iglatchslice.limits.toml").read_text())
-    for corner in limits["corner"]:
-        if corner["name"] == name:
-            return corner
-    pytest.fail("corner %s is not in the limits file" % name)
 
 
 def schematic_cells():

@@ -2,10 +2,10 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
+from corners import corner_conditions
 
 from iglatchslice import capture, waveform
 from iglatchslice.capture import CaptureError
@@ -143,14 +143,6 @@ XN2 Q N VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XP2 Q N VPWR VPB sky130_fd_pr__pfet_01v8 W=0.64 L=0.15
 .ENDS igls_latp_1
 """
-
-
-def corner_conditions(name):
-    limits = tomllib.loads((ROOT / "signoff" / "iglatchslice.limits.toml").read_text())
-    for corner in limits["corner"]:
-        if corner["name"] == name:
-            return corner
-    pytest.fail("corner %s is not in the limits file" % name)
 
 
 def schematic_cell():
