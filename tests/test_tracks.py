@@ -187,3 +187,17 @@ def test_a_via_never_stacks_on_a_contact():
     touching.add("cut", 4, "Z", (342, 376))
     touching.add("cut", 4, "Z", (376, 410))
     touching.forbid_conflicts({"locali": 34, "metal1": 28, "viali": 38, "cut": 0})
+
+
+def test_distinct_levels_differ_in_some_level(plan):
+    found = routings(split("ABA"), {"A", "B", "Z"}, plan, count=4, distinct_levels=True)
+    levels = [tuple(sorted((n, t[0].name) for n, t in r.trunks.items())) for r in found]
+    assert len(set(levels)) == len(found) >= 2
+
+
+def test_fixed_levels_hold(plan):
+    found = routings(split("ABA"), {"A", "B", "Z"}, plan, count=3,
+                     levels_of={"A": "met1 1.53"})
+    assert found and all(r.trunks["A"][0].name == "met1 1.53" for r in found)
+    with pytest.raises(GeneratorError, match="cannot hold"):
+        routings(split("ABA"), {"A", "B", "Z"}, plan, levels_of={"A": "li1"})

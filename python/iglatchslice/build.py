@@ -22,7 +22,8 @@ from .template import load_template
 from .tracks import routings
 
 # Routings of one placement that compaction tries; the narrowest is kept
-ROUTING_CANDIDATES = 16
+LEVEL_CANDIDATES = 8          # level assignments, each with its cheapest pads
+PAD_CANDIDATES = 8            # further pads and pad shapes under the narrowest
 
 MAGIC_SCRIPT = """\
 load {cell}
@@ -53,26 +54,46 @@ def generate(cell, root=Path("."), template=None, table=None, rules=None):
     straps = {pin: entry["strap"] for pin, entry in intent.pins.items() if "strap" in entry}
     upper = {pin: strap for pin, strap in straps.items() if strap in met2_straps(template)}
     straps = {pin: strap for pin, strap in straps.items() if pin not in upper}
-    candidates = routings(placement, ports, plan, straps, count=ROUTING_CANDIDATES,
-                          on_met1=sorted(upper), apart=intent.apart)
-    times["tracks"] = time.process_time() - start
 
-    # COMPACT EACH ROUTING, KEEP THE NARROWEST
-    start = time.process_time()
-    best = None
-    for rank, routing in enumerate(candidates):
-        sketch = build_sketch(placement, routing, plan, circuit.signal_ports())
-        try:
-            result = compact(sketch, table, template.site_width)
-        except GeneratorError:
-            if rank == 0 and len(candidates) == 1:
-                raise
-            continue
-        if best is None or result[2] < best[1][2]:
-            best = (sketch, result, rank)
+    # ROUTINGS, EACH COMPACTED; THE NARROWEST IS KEPT
+    # First one routing for each of several level assignments, then more pads
+    # and pad shapes under the level assignment of the narrowest.
+    tracks_time, compact_time = 0.0, 0.0
+    candidates, best = [], None
+
+    def try_all(found):
+        nonlocal best, compact_time
+        clock = time.process_time()
+        for routing in found:
+            rank = len(candidates)
+            candidates.append(routing)
+            sketch = build_sketch(placement, routing, plan, circuit.signal_ports())
+            try:
+                result = compact(sketch, table, template.site_width)
+            except GeneratorError:
+                continue
+            if best is None or result[2] < best[1][2]:
+                best = (sketch, result, rank)
+        compact_time += time.process_time() - clock
+
+    options = dict(on_met1=sorted(upper), apart=intent.apart)
+    clock = time.process_time()
+    first = routings(placement, ports, plan, straps, count=LEVEL_CANDIDATES,
+                     distinct_levels=True, **options)
+    tracks_time += time.process_time() - clock
+    try_all(first)
+    if best is not None:
+        chosen = {net: trunk[0].name for net, trunk in candidates[best[2]].trunks.items()}
+        clock = time.process_time()
+        more = routings(placement, ports, plan, straps, count=PAD_CANDIDATES + 1,
+                        levels_of=chosen, **options)[1:]
+        tracks_time += time.process_time() - clock
+        try_all(more)
     if best is None:
         compact(build_sketch(placement, candidates[0], plan, circuit.signal_ports()), table,
                 template.site_width)
+    times["tracks"] = tracks_time
+    start = time.process_time() - compact_time
     sketch, (rects, width, least), rank = best
     jog_start = time.process_time()
     rects, straightened, refused = clean_jogs(rects, table, width, cell=cell)

@@ -184,7 +184,8 @@ class _Model:
                         self.model.AddBoolOr(literals)
 
 
-def routings(placement, ports, plan, straps=None, count=1, on_met1=(), apart=()):
+def routings(placement, ports, plan, straps=None, count=1, on_met1=(), apart=(),
+             distinct_levels=False, levels_of=None):
     """Give each net with two or more terminals one trunk on a routing level, with CP-SAT.
 
     The levels are the middle li1 track and the free met1 tracks of the template.
@@ -192,8 +193,10 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=(), apart=())
     one key must keep their spacing in y, because compaction only spreads
     different keys. Pins with a strap get an access via on the strap's track.
     Returns up to count routings, cheapest first, each differing from the
-    ones before in a pad, a pad's shape or a level. Nets in on_met1 take a met1 level,
-    and each pair in apart pays for its boxes in neighbouring slots.
+    ones before in a pad, a pad's shape or a level, or with distinct_levels in
+    the level of some net. levels_of fixes the level of each net it names. Nets
+    in on_met1 take a met1 level, and each pair in apart pays for its boxes in
+    neighbouring slots.
     """
     straps = straps or {}
     pieces = diffusion_pieces(placement, ports)
@@ -368,9 +371,13 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=(), apart=())
     # ties go to tall pads, then to the rightmost, so that a rebuild picks the same layout
     ties = (top + 1) * sum(x.Not() for x in tall.values()) - sum(pad_key.values())
     model.Minimize(2 * (top + 1) * (len(groups) + 1) * sum(cost) + ties)
+    for net, name in (levels_of or {}).items():
+        if net in level_of:
+            model.Add(level_of[net][name] == 1)
     found = []
-    decisions = (list(pad_at.values()) + list(tall.values())
-                 + [x for choice in level_of.values() for x in choice.values()])
+    level_decisions = [x for choice in level_of.values() for x in choice.values()]
+    decisions = level_decisions if distinct_levels else (
+        list(pad_at.values()) + list(tall.values()) + level_decisions)
     for _ in range(count):
         try:
             solver = solve(model, placement.cell, "tracks")
@@ -396,7 +403,7 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=(), apart=())
         routing.counts = {"conflicts": solver.num_conflicts, "time": solver.deterministic_time,
                           "cost": solver.ObjectiveValue()}
         found.append(routing)
-        # the next solve must differ in a pad or a level
+        # the next solve must differ in a decision
         chosen = [x for x in decisions if solver.Value(x)]
         model.AddBoolOr([x.Not() for x in chosen])
     for piece in pieces:

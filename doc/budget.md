@@ -4,15 +4,15 @@ The plan's budgets are 30 s a cell for the generator on one thread, and 110 CPU-
 
 ## Generator, per cell
 
-Measured with `/usr/bin/time` on `python -m iglatchslice.build CELL` (steps 1 to 7 and Magic's GDS and LEF) and `python -m iglatchslice.proof` (step 8), each in a fresh process, once on all 8 cores and once pinned to two cores with `taskset -c 0,1`, at commit 53c02ee. CPU includes Magic and the import of OR-Tools, which takes about 1.7 s of CPU on its own. Every solver call runs on one worker thread, so the build of one cell is one thread apart from Magic.
+Measured with `/usr/bin/time` on `python -m iglatchslice.build CELL` (steps 1 to 7 and Magic's GDS and LEF) and `python -m iglatchslice.proof` (step 8), each in a fresh process, once on all 8 cores and once pinned to two cores with `taskset -c 0,1`. The proof columns are from commit 53c02ee; the layouts they proved are the same as now. CPU includes Magic and the import of OR-Tools, which takes about 1.7 s of CPU on its own. Every solver call runs on one worker thread, so the build of one cell is one thread apart from Magic.
 
 | cell | build wall | build CPU | proof wall | proof CPU | build wall, 2 cores | build CPU, 2 cores | proof wall, 2 cores |
 |---|---|---|---|---|---|---|---|
-| igls_clkinv_2 | 3.09 s | 3.55 s | 1.37 s | 1.34 s | 2.00 s | 2.11 s | 1.26 s |
-| igls_clkinv_4 | 3.07 s | 3.80 s | 1.28 s | 1.27 s | 3.22 s | 3.32 s | 1.68 s |
-| igls_latp_1 | 17.72 s | 18.19 s | 2.29 s | 2.26 s | 14.79 s | 14.84 s | 1.77 s |
+| igls_clkinv_2 | 2.32 s | 2.70 s | 1.37 s | 1.34 s | 1.91 s | 1.87 s | 1.26 s |
+| igls_clkinv_4 | 2.44 s | 2.83 s | 1.28 s | 1.27 s | 2.78 s | 2.89 s | 1.68 s |
+| igls_latp_1 | 9.53 s | 9.88 s | 2.29 s | 2.26 s | 10.40 s | 10.45 s | 1.77 s |
 
-Track assignment takes most of the latch's time (about 11 s): it solves 16 routings of the placement, each differing from the ones before, and compaction keeps the narrowest. Placement takes under 1 s. Every cell is inside the 30 s budget, the latch with about 12 s to spare.
+The build columns are from the generator as it was after the proof columns were taken: it routes each placement once for each of up to 8 level assignments, then up to 8 more pad variants under the narrowest, and compaction keeps the narrowest of them. Track assignment takes most of the latch's time (about 6 s for 12 routings), placement under 1 s. Every cell is inside the 30 s budget, the latch with about 20 s to spare.
 
 ## CI stages
 
