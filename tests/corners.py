@@ -1,3 +1,5 @@
+import os
+import shutil
 import tomllib
 from pathlib import Path
 
@@ -12,3 +14,13 @@ def corner_conditions(name):
         if corner["name"] == name:
             return corner
     pytest.fail("corner %s is not in the limits file" % name)
+
+
+def kit_models():
+    """The kit's combined model library, after checking that ngspice is there to read it."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not models.is_file():
+        pytest.fail("kit models %s are missing" % models)
+    return models

@@ -1,12 +1,11 @@
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
-from corners import corner_conditions
+from corners import corner_conditions, kit_models
 
 from iglatchslice import waveform
 from iglatchslice.waveform import WaveformError
@@ -249,12 +248,8 @@ def schematic_cells():
 
 @pytest.fixture(scope="module")
 def bench_run(tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     corner = corner_conditions(CORNER)
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not models.is_file():
-        pytest.fail("kit models %s are missing" % models)
+    models = kit_models()
 
     folder = tmp_path_factory.mktemp("clock_balance")
     (folder / "cells.spice").write_text(schematic_cells())

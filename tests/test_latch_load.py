@@ -1,11 +1,10 @@
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
-from corners import corner_conditions
+from corners import corner_conditions, kit_models
 
 from iglatchslice import capture, waveform
 from iglatchslice.capture import CaptureError
@@ -151,12 +150,8 @@ def schematic_cell():
 
 
 def run_ngspice(folder, name, lines, cells):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     corner = corner_conditions(CORNER)
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not models.is_file():
-        pytest.fail("kit models %s are missing" % models)
+    models = kit_models()
     (folder / "cells.spice").write_text(cells)
     deck = ["* %s at %s, schematic" % (name, CORNER),
             ".lib %s %s" % (models, corner["process"]),
