@@ -47,7 +47,7 @@ An earlier sweep on the schematic, with one wide device for each transistor, cho
 
 ## Results on the extracted netlists
 
-From `signoff sim signoff/iglatchslice.toml clock_balance` on 2026-12-20, at the chosen sizes, rerun after the polycont pads took their one-direction overlaps in y (the A pad of both inverters changed shape; the widths did not). Delays and slews in ps.
+From the `signoff run` of CI on a clean clone of commit 7291ca3, 2026-12-20, at the chosen sizes. Since the sweep below, the polycont pads of both inverters changed shape (one-direction overlaps in y, poly pads shrunk to their contacts); the cell widths did not. Delays and slews in ps.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
@@ -55,11 +55,11 @@ From `signoff sim signoff/iglatchslice.toml clock_balance` on 2026-12-20, at the
 | clkinv_2 delay mismatch | 3.51% | 18.07% |
 | clkinv_2 rise / fall slew | 50.92 / 45.76 | 57.52 / 59.76 |
 | clkinv_2 slew mismatch | 10.68% | 3.81% |
-| clkinv_4 rise / fall delay | 69.41 / 67.10 | 82.65 / 92.36 |
-| clkinv_4 delay mismatch | 3.37% | 11.09% |
+| clkinv_4 rise / fall delay | 69.40 / 67.09 | 82.64 / 92.35 |
+| clkinv_4 delay mismatch | 3.37% | 11.10% |
 | clkinv_4 rise / fall slew | 52.76 / 45.09 | 60.83 / 58.04 |
-| clkinv_4 slew mismatch | 15.67% | 4.69% |
-| pair rise / fall delay | 113.96 / 116.29 | 157.48 / 155.18 |
-| pair delay mismatch | 2.02% | 1.47% |
+| clkinv_4 slew mismatch | 15.67% | 4.70% |
+| pair rise / fall delay | 113.74 / 116.08 | 157.15 / 154.90 |
+| pair delay mismatch | 2.03% | 1.44% |
 
-Every binding row holds: clkinv_2_balance 3.51 (5), clkinv_4_balance 3.37 (5), clkinv_2_balance_corners 18.07 (20), clkinv_4_balance_corners 11.09 (20) and clkinv_pair_balance 2.02 and 1.47 (3). The stretch rows miss: delay mismatch 3.51 and 3.37 against 2, slew mismatch 10.68 and 15.67 against 5. The signed drift from tt to ss_100C_1v60 is −14.6 points for igls_clkinv_2, −14.5 for igls_clkinv_4 and +3.5 for the pair.
+Every binding row holds: clkinv_2_balance 3.51 (5), clkinv_4_balance 3.37 (5), clkinv_2_balance_corners 18.07 (20), clkinv_4_balance_corners 11.10 (20) and clkinv_pair_balance 2.03 and 1.44 (3). The stretch rows miss: delay mismatch 3.51 and 3.37 against 2, slew mismatch 10.68 and 15.67 against 5. The signed drift from tt to ss_100C_1v60 is −14.6 points for igls_clkinv_2, −14.5 for igls_clkinv_4 and +3.5 for the pair (the pair's mismatch changes sign between the corners).
