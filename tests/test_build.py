@@ -154,3 +154,31 @@ def test_wd_on_gate_moves_the_patch_and_keeps_every_label(tmp_path):
                      and r.x0 <= label.x0 and label.x1 <= r.x1
                      and r.y0 <= label.y0 and label.y1 <= r.y1]
             assert under and all(r.net == label.text for r in under), label.text
+
+
+# THE NARROWEST ROUTING
+def test_narrower_keeps_the_least_width_in_either_order():
+    from iglatchslice.build import narrower
+    wide = ("wide", ([], 184, 150), 0)
+    thin = ("thin", ([], 184, 149), 1)
+    assert narrower(narrower(None, wide), thin) is thin
+    assert narrower(narrower(None, thin), wide) is thin
+
+
+def test_narrower_keeps_the_first_on_a_tie():
+    from iglatchslice.build import narrower
+    first = ("first", ([], 184, 150), 0)
+    later = ("later", ([], 184, 150), 1)
+    assert narrower(narrower(None, first), later) is first
+
+
+def test_no_routing_that_compacts_fails_and_says_why(monkeypatch):
+    from iglatchslice import build
+
+    def refuse(sketch, table, site_width):
+        raise GeneratorError("positive cycle of 2 arcs", cell=sketch.cell, step="compaction")
+
+    monkeypatch.setattr(build, "compact", refuse)
+    with pytest.raises(GeneratorError, match="igls_clkinv_2 / compaction: no routing of \\d+ "
+                                             "compacts; the first failed with: .*positive cycle"):
+        generate("igls_clkinv_2", ROOT)

@@ -34,6 +34,14 @@ quit -noprompt
 """
 
 
+def narrower(best, candidate):
+    """The candidate (sketch, (rects, width, least), rank) of smaller least width;
+    on a tie the one kept first stays."""
+    if best is None or candidate[1][2] < best[1][2]:
+        return candidate
+    return best
+
+
 def generate(cell, root=Path("."), template=None, table=None, rules=None):
     """Steps 1 to 7: schematic to compacted layout. Returns the layout and step times."""
     times = {}
@@ -59,7 +67,7 @@ def generate(cell, root=Path("."), template=None, table=None, rules=None):
     # First one routing for each of several level assignments, then more pads
     # and pad shapes under the level assignment of the narrowest.
     tracks_time, compact_time = 0.0, 0.0
-    candidates, best = [], None
+    candidates, failures, best = [], [], None
 
     def try_all(found):
         nonlocal best, compact_time
@@ -70,10 +78,10 @@ def generate(cell, root=Path("."), template=None, table=None, rules=None):
             sketch = build_sketch(placement, routing, plan, circuit.signal_ports())
             try:
                 result = compact(sketch, table, template.site_width)
-            except GeneratorError:
+            except GeneratorError as error:
+                failures.append(error)
                 continue
-            if best is None or result[2] < best[1][2]:
-                best = (sketch, result, rank)
+            best = narrower(best, (sketch, result, rank))
         compact_time += time.process_time() - clock
 
     options = dict(on_met1=sorted(upper), apart=intent.apart)
@@ -90,8 +98,8 @@ def generate(cell, root=Path("."), template=None, table=None, rules=None):
         tracks_time += time.process_time() - clock
         try_all(more)
     if best is None:
-        compact(build_sketch(placement, candidates[0], plan, circuit.signal_ports()), table,
-                template.site_width)
+        raise GeneratorError("no routing of %d compacts; the first failed with: %s"
+                             % (len(candidates), failures[0]), cell=cell, step="compaction")
     times["tracks"] = tracks_time
     start = time.process_time() - compact_time
     sketch, (rects, width, least), rank = best

@@ -222,7 +222,7 @@ def longest_paths(count, arcs, cell):
                          cell=cell, step="compaction")
 
 
-def pull_right(sketch, arcs, distance, least, table, sweeps=None):
+def pull_right(sketch, arcs, distance, least, table):
     """Move the sketch's pull shapes right as far as every arc allows.
 
     Longest paths put each edge at its least position, so a diffusion end
@@ -271,7 +271,7 @@ def pull_right(sketch, arcs, distance, least, table, sweeps=None):
     right = {node(s, 1): least - margin(s.layer, table) for s in sketch.shapes}
     leaving = {id(members): [a for a in arcs if a.tail in members and a.head not in members]
                for members in movable}
-    for _ in range(sweeps or len(movable) + 1):
+    for _ in range(len(movable) + 1):
         moved = False
         for members in sorted(movable, key=lambda m: -max(distance[n] for n in m)):
             slack = min([distance[a.head] - distance[a.tail] - a.weight

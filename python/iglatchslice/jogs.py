@@ -165,13 +165,13 @@ def _beyond_x(outer, inner):
 
 
 def _component(rects, index, layers):
-    found, todo = {index}, [index]
-    while todo:
-        here = rects[todo.pop()]
+    found, frontier = {index}, [index]
+    while frontier:
+        here = rects[frontier.pop()]
         for other, rect in enumerate(rects):
             if other not in found and rect.layer in layers and _touch(here, rect):
                 found.add(other)
-                todo.append(other)
+                frontier.append(other)
     return sorted(found)
 
 
