@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/python
 
-CELLS := igls_clkinv_2 igls_clkinv_4 igls_latp_1
+CELLS := igls_clkinv_2 igls_clkinv_4 igls_latp_1 igls_tbuf_1
 BUILD := build/cells
 RULES := rules/sky130A.toml
 SIGNOFF := signoff/iglatchslice.toml

@@ -8,29 +8,19 @@ W values of the CDL, so topology, names and stack order stay as drawn.
 
 It prints one JSON line per candidate, corner and job, a table, and the choice.
 """
-import argparse
-import json
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from sizing import (CORNERS, MODELS, ROOT, arguments, check_widths, conclude, copy_repository,  # noqa: E402
+                    deck_head, draw, ngspice, pwl, record, simulate, sized_subckt)
+
 CDL = ROOT / "cells" / "igls_latp_1" / "igls_latp_1.cdl"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-MODELS = PDK / "libs.tech" / "combined" / "sky130.lib.spice"
-KIT_CELLS = PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 KIT = "sky130_fd_sc_hd__dlxtp_1"
 KIT_SITES = 12                 # 5.52 um in its LEF
 
-CORNERS = {
-    "tt_025C_1v80": ("tt", 25, 1.8),
-    "ss_100C_1v60": ("ss", 100, 1.6),
-}
-SLEW = 0.1e-9                  # 20 to 80%
-RAMP = SLEW / 0.6              # 0 to 100%
 LOADS = {"5f": (5e-15, 3e-9), "160f": (160e-15, 6e-9)}    # load, time between edges
 SETUP_OFFSETS_PS = tuple(range(0, 251, 25))
 HOLD_OFFSETS_PS = (0, 25, 50, 100)
@@ -39,9 +29,6 @@ STRETCH = 0.7                  # delay over the kit's, latp_1_delay_vs_kit_stret
 SHIFT_MARGIN_PS = 1.8          # latp_1_capture_shift is 2 ps, the rest is left to the layout
 SITES = 12                     # latp_1_area, as sky130_fd_sc_hd__dlxtp_1
 LATCH_LOAD = ROOT / "benches" / "latch_load.sp"
-
-NFET_RANGE = (0.42, 0.65)
-PFET_RANGE = (0.42, 1.0)
 
 # CANDIDATES
 # Widths in um by device name. The feedback stack stays at the minimum in every candidate.
@@ -72,76 +59,13 @@ CANDIDATES = {
 }
 
 
-def check_widths(widths):
-    for name, value in widths.items():
-        low, high = PFET_RANGE if name.startswith("MP") else NFET_RANGE
-        if not low - 1e-9 <= value <= high + 1e-9 or abs(round(value * 100) - value * 100) > 1e-6:
-            raise ValueError("%s W=%g um is off the 0.01 um grid or outside [%g, %g]" % (name, value, low, high))
-
-
-def resized(text, widths):
-    """The CDL with new W values and nothing else changed."""
-    seen = set()
-    lines = []
-    for line in text.split("\n"):
-        words = line.split()
-        if words and words[0][:1] in ("M", "m"):
-            device = words[0].upper()
-            if device not in widths:
-                raise ValueError("no width for %s" % device)
-            line, count = re.subn(r"\bW=[0-9.]+", "W=%.2f" % widths[device], line)
-            if count != 1:
-                raise ValueError("%s has no single W= term" % device)
-            seen.add(device)
-        lines.append(line)
-    missing = set(widths) - seen
-    if missing:
-        raise ValueError("devices %s are not in the CDL" % ", ".join(sorted(missing)))
-    return "\n".join(lines)
-
-
-def sized_subckt(text, name, widths):
-    """The resized CDL, renamed, with its transistors called as the models' subcircuits."""
-    lines = []
-    for line in resized(text, widths).split("\n"):
-        words = line.split()
-        if words and words[0].upper() == ".SUBCKT":
-            line = line.replace(words[1], name, 1)
-        elif words and words[0].upper() == ".ENDS":
-            line = ".ENDS %s" % name
-        elif words and words[0][:1] in ("M", "m"):
-            line = "X" + line
-        lines.append(line)
-    return "\n".join(lines)
-
-
 def sites(folder, widths):
     """Width in unithd sites of the layout that our generator draws from the resized CDL."""
-    subprocess.run(["rsync", "-a", "--exclude", "build", "--exclude", ".venv", "--exclude", ".git",
-                    "%s/" % ROOT, "%s/" % folder], check=True)
-    path = folder / "cells" / "igls_latp_1" / "igls_latp_1.cdl"
-    path.write_text(resized(path.read_text(), widths))
-    environment = dict(os.environ, PYTHONPATH=str(folder / "python"))
-    done = subprocess.run([sys.executable, "-m", "iglatchslice.build", "--out", "build/cells", "igls_latp_1"],
-                          cwd=folder, env=environment, capture_output=True, text=True)
-    match = re.search(r"igls_latp_1: (\d+) sites", done.stdout + done.stderr)
-    if done.returncode or not match:
-        raise RuntimeError("the generator failed in %s: %s" % (folder, (done.stdout + done.stderr).strip()[-500:]))
-    return int(match[1])
+    copy_repository(folder)
+    return draw(folder, "igls_latp_1", widths, folder / "build" / "cells")[0]
 
 
 # STIMULUS
-
-def pwl(edges, vdd, start_high=False):
-    """Ramps starting at the given times, alternating direction."""
-    level = vdd if start_high else 0.0
-    points = ["0 %g" % level]
-    for time in edges:
-        points.append("%.6e %g" % (time, level))
-        level = 0.0 if level else vdd
-        points.append("%.6e %g" % (time + RAMP, level))
-    return "PWL(%s)" % " ".join(points)
-
 
 def arc_group(step):
     """GATE is high from the start, so Q starts low. D rises and falls through, GATE opens twice
@@ -158,13 +82,8 @@ def instance_lines(tag, cell, load):
 
 
 def deck(corner, job, cells):
-    process, temperature, vdd = CORNERS[corner]
-    lines = ["* latch sizing, %s, %s" % (corner, job),
-             ".lib %s %s" % (MODELS, process),
-             ".temp %g" % temperature,
-             ".param vdd=%g" % vdd,
-             ".include %s" % KIT_CELLS,
-             ".include cells.spice"]
+    vdd = CORNERS[corner][2]
+    lines = deck_head("latch sizing, %s, %s" % (corner, job), corner)
     if job == "capture":
         lines += capture_lines(cells, vdd)
         end = 12e-9
@@ -243,40 +162,16 @@ def run_shift(folder, corner, name, widths):
     lines = ["* latch_load, %s, %s" % (name, corner), ".lib %s %s" % (MODELS, process),
              ".temp %g" % temperature, ".include cells.spice", *body]
     (folder / "latch_load.sp").write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "latch_load.sp"], cwd=folder, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "run.log").write_text(done.stdout)
-    values = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+_ps) = (\S+)$", done.stdout)}
-    if done.returncode or "capture_shift_ps" not in values:
+    output = ngspice(folder, "latch_load.sp")
+    values = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+_ps) = (\S+)$", output)}
+    if "capture_shift_ps" not in values:
         raise RuntimeError("latch_load failed for %s at %s, see %s" % (name, corner, folder / "run.log"))
     return values
 
 
 def run(folder, corner, job, candidates):
-    folder.mkdir(parents=True, exist_ok=True)
-    text = CDL.read_text()
-    cells = {"kit": KIT}
-    blocks = []
-    for name, widths in candidates.items():
-        check_widths(widths)
-        blocks.append(sized_subckt(text, "latp_%s" % name, widths))
-        cells[name] = "latp_%s" % name
-    (folder / "cells.spice").write_text("\n".join(blocks) + "\n")
-    (folder / "sizing.sp").write_text(deck(corner, job, cells))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "sizing.sp"], cwd=folder, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "run.log").write_text(done.stdout)
-    if done.returncode:
-        raise RuntimeError("ngspice failed at %s %s, see %s" % (corner, job, folder / "run.log"))
-    values = {}
-    for match in re.finditer(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout):
-        values[match[1].lower()] = float(match[2])
-    failed = re.findall(r"(?m)^\s*(\w+)\s*=?\s*failed", done.stdout)
-    return values, failed, cells
+    return simulate(folder, CDL.read_text(), "latp_", candidates, KIT,
+                    lambda cells: deck(corner, job, cells), failed_ok=True)
 
 
 def captured(values, key, vdd):
@@ -378,11 +273,7 @@ def table(rows, names, corner):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--folder", default="/tmp/latch_sizing")
-    parser.add_argument("--workers", type=int, default=6)
-    parser.add_argument("--only", nargs="*", help="candidate names")
-    args = parser.parse_args(argv)
+    args = arguments(__doc__, "/tmp/latch_sizing").parse_args(argv)
     candidates = {name: CANDIDATES[name] for name in (args.only or CANDIDATES)}
     jobs = [(corner, job) for corner in CORNERS for job in (*LOADS, "capture")]
 
@@ -408,28 +299,14 @@ def main(argv=None):
     failures = []
     for part, failed in results:
         failures += failed
-        for row in part.values():
-            print(json.dumps(row))
-            rows[(row["corner"], row["job"], row["cell"])] = row
-            if "error" in row:
-                failures.append("%s %s %s" % (row["corner"], row["job"], row["cell"]))
+        record(rows, part)
+        failures += ["%s %s %s" % (row["corner"], row["job"], row["cell"]) for row in part.values() if "error" in row]
     for name, count in layouts:
         rows[("layout", name)] = count
     if failures:
         print("failed measures: %s" % ", ".join(failures[:20]), file=sys.stderr)
         return 1
-
-    for corner in CORNERS:
-        print("\n%s\n\n%s" % (corner, table(rows, list(candidates), corner)))
-    chosen, reasons = choose(rows, list(candidates))
-    print()
-    for name, misses in reasons.items():
-        print("%s: %s" % (name, "; ".join(misses) or "fits"))
-    if chosen is None:
-        print("no candidate fits")
-        return 1
-    print("chosen: %s %s" % (chosen, json.dumps(candidates[chosen], sort_keys=True)))
-    return 0
+    return conclude(rows, candidates, table, choose)
 
 
 if __name__ == "__main__":

@@ -50,7 +50,7 @@ First review
      - Swapping D and GATE in the layout intent leaves LVS clean.
      - high
      - The latch_d_gate_swap patch goes into the label writer.
-     - The latch_d_gate_swap fault in ``signoff run`` (faults check) is caught by lvs of igls_latp_1, where port D gains the gates of GATE. The intent-swap variant is kept in tests/cases/latch_intent_swap and built by tests/test_build.py. Swapping the two straps stops the build in track assignment, because D has one polycont and no met1 track for the GCLK patch. Giving GATE the WD strap builds, moves the WD patch to GATE and leaves every label on its own net, so LVS has nothing to find there (LVS itself was not run on that variant).
+     - The latch_d_gate_swap fault in ``signoff run`` (faults check) is caught by lvs of igls_latp_1, where port D gains the gates of GATE. The intent-swap variant is kept in tests/cases/latch_intent_swap and built by tests/test_build.py. Swapping the two straps stops the build in track assignment, because D has one polycont, and the free tracks hold no met1 stub for its GCLK patch beside the other joins. Giving GATE the WD strap builds, moves the WD patch to GATE and leaves every label on its own net, so LVS has nothing to find there (LVS itself was not run on that variant).
      - closed
    * - R7
      - Characterisation needs about four times its first budget.

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from iglatchslice import GeneratorError
+from iglatchslice.access import met2_grid, patch_size
 from iglatchslice.build import generate, main
 from iglatchslice.compaction import margin
 from iglatchslice.rules import load_rules
@@ -71,6 +72,33 @@ def test_latch_keeps_the_strap_tracks_free_but_for_its_wd_patch(latch):
                 assert rect.y0 <= y - 14 and rect.y1 >= y + 14
                 patches.append(rect)
     assert len(patches) == 1
+
+
+@pytest.fixture(scope="module")
+def driver():
+    return generate("igls_tbuf_1", ROOT)[0]
+
+
+def test_driver_fits_the_eight_sites_of_ebufn_1(driver):
+    assert driver.width == 8 * 92
+
+
+def test_driver_te_stub_holds_its_re_patch_on_a_met2_line(driver):
+    # TE has one polycont pad, so its met1 is a stub as tall as the via1
+    # patch and one met2 pitch longer than the patch
+    template = load_template(ROOT / "spec/template.toml")
+    pitch, offset = met2_grid(template)
+    half_x, half_y = patch_size(template)
+    stubs = [r for r in driver.on("metal1") if r.net == "TE" and "track" in r.name]
+    patches = [r for r in driver.on("metal1") if r.name == "RE access TE"]
+    assert len(stubs) == 1 and len(patches) == 1
+    stub, patch = stubs[0], patches[0]
+    assert stub.width >= pitch + 2 * half_x
+    assert stub.height == 2 * half_y == patch.height
+    lines = [x for x in range(offset, driver.width, pitch)
+             if stub.x0 <= x - half_x and x + half_x <= min(stub.x1, patch.x1)
+             and patch.x0 <= x - half_x]
+    assert lines
 
 
 def test_no_cell_draws_hvtp():
@@ -139,8 +167,19 @@ def swapped_root(tmp_path, intent):
     return tmp_path
 
 
+def labels_on_their_nets(layout):
+    for label in layout.labels:
+        if label.text in ("D", "GATE", "Q"):
+            under = [r for r in layout.rects if r.layer == label.layer
+                     and r.x0 <= label.x0 and label.x1 <= r.x1
+                     and r.y0 <= label.y0 and label.y1 <= r.y1]
+            assert under and all(r.net == label.text for r in under), label.text
+
+
 def test_intent_swap_of_the_straps_stops_the_build(tmp_path):
-    with pytest.raises(GeneratorError, match="pin D has one terminal"):
+    # D's one polycont would need a met1 stub for the GCLK patch
+    with pytest.raises(GeneratorError, match="igls_latp_1 / tracks / CP-SAT: the li1 track and "
+                       "the free met1 tracks cannot hold"):
         generate("igls_latp_1", swapped_root(tmp_path, "swapped.toml"))
 
 
@@ -148,12 +187,7 @@ def test_wd_on_gate_moves_the_patch_and_keeps_every_label(tmp_path):
     layout, _ = generate("igls_latp_1", swapped_root(tmp_path, "wd_on_gate.toml"))
     patches = [r for r in layout.on("metal1") if "WD patch" in r.name]
     assert [r.net for r in patches] == ["GATE"]
-    for label in layout.labels:
-        if label.text in ("D", "GATE", "Q"):
-            under = [r for r in layout.rects if r.layer == label.layer
-                     and r.x0 <= label.x0 and label.x1 <= r.x1
-                     and r.y0 <= label.y0 and label.y1 <= r.y1]
-            assert under and all(r.net == label.text for r in under), label.text
+    labels_on_their_nets(layout)
 
 
 # THE NARROWEST ROUTING

@@ -187,3 +187,33 @@ def test_command_line(tmp_path, capsys):
     assert main([str(tmp_path / "missing.toml"),
                  "--rules", str(ROOT / "rules/sky130A.toml")]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+# CORNERS THAT MAGIC SPARES
+# poly.4 carries corner_ok: a poly end that meets the diffusion beside its gate
+# at a corner is legal, but poly pushed under the diffusion's edge is not.
+def under_gate(diff_bottom, poly_top):
+    """A p gate between two diffusions, its poly column and a wider pad below it."""
+    return [Rect("pdiff", 236, diff_bottom, 314, 497, "A", "left diffusion"),
+            Rect("pfet", 314, diff_bottom, 344, 497, "G", "gate"),
+            Rect("pdiff", 344, diff_bottom, 422, 497, "B", "right diffusion"),
+            Rect("poly", 314, 199, 344, poly_top, "G", "gate column"),
+            Rect("poly", 302, 199, 356, 265, "G", "poly pad")]
+
+
+def test_poly_under_the_diffusion_beside_its_gate_is_refused():
+    rects = under_gate(297, 297)
+    notes = []
+    cleaned, straightened, refused = clean_jogs(rects, TABLE, WIDTH, notes=notes)
+    assert (straightened, refused) == (0, 2)
+    assert boxes(cleaned) == boxes(rects)
+    assert all("poly.4" in note for note in notes)
+
+
+@pytest.mark.parametrize("diff_bottom, straightened", [(296, 0), (297, 2)])
+def test_poly_spacing_limit_below_the_diffusion(diff_bottom, straightened):
+    # a poly end 14 or 15 below two diffusions (poly.4 is 15), with no gate
+    rects = [rect for rect in under_gate(diff_bottom, 282) if rect.layer != "pfet"]
+    cleaned, done, refused = clean_jogs(rects, TABLE, WIDTH)
+    assert (done, refused) == (straightened, 2 - straightened)
+    assert cleaned[2].box() == ((302, 199, 356, 282) if straightened else (314, 199, 344, 282))

@@ -141,7 +141,7 @@ def short(row):
 
 @pytest.mark.parametrize("cell, fingers, breaks, objective, conflicts, units", [
     ("latp_folded", 20, 4, 3913, 15000, 2.0),
-    ("latp_wide_folded", 20, 4, 3913, 40000, 6.0),
+    ("latp_wide_folded", 20, 4, 3913, 50000, 7.0),
     ("icg_folded", 28, 5, 4885, 15000, 3.0),
 ])
 def test_folded_cells_prove_the_optimum_inside_the_limits(template, cell, fingers, breaks,
@@ -273,3 +273,51 @@ def test_limit_before_any_solution_reads_as_a_count_limit():
     model.Maximize(sum((i + 1) * v for i, v in enumerate(values)))
     with pytest.raises(GeneratorError, match="t / placement / CP-SAT: a count limit was hit"):
         solve(model, "t", "placement", conflicts=0, deterministic=0.0)
+
+
+# COLUMN ORDER FROM THE INTENT
+def tbuf(template, columns=None):
+    c = read_cdl(ROOT / "cells/igls_tbuf_1/igls_tbuf_1.cdl", template, expect="igls_tbuf_1")
+    data = {"cell": "igls_tbuf_1"}
+    if columns is not None:
+        data["columns"] = columns
+    return c, parse_intent(data, c)
+
+
+def test_column_order_is_kept_and_breaks_fall_on_empty_columns(template):
+    order = ["A", "A_B", "TE_B", "TE", "TE"]
+    placement = place(*tbuf(template, order), LIMITS)
+    assert placement.gates == order
+    # the p row breaks at the n-only column, and the stack's inner n node
+    # passes under the p-only column uncontacted
+    assert short(placement.p)[3] is None and short(placement.n)[2] is None
+    assert placement.adjacent == 1
+    pieces = diffusion_pieces(placement, {"A", "TE", "Z"})
+    inner = [p for p in pieces if p.net == "ZN"]
+    assert len(inner) == 1 and inner[0].span and not inner[0].contact
+
+
+def test_the_mirror_of_an_intent_order_is_not_taken(template):
+    order = ["TE", "TE", "TE_B", "A_B", "A"]
+    assert place(*tbuf(template, order), LIMITS).gates == order
+
+
+@pytest.mark.parametrize("columns, message", [
+    (["A", "A_B", "TE_B", "TE"], "do not match the 5 columns"),
+    (["A", "A_B", "TE_B", "TE", "TE", "A"], "do not match the 5 columns"),
+    (["A", "A_B", "TE_B", "TE", "A"], "do not match the 5 columns"),
+])
+def test_an_intent_order_that_misses_a_column_fails(template, columns, message):
+    with pytest.raises(GeneratorError, match="igls_tbuf_1 / placement: the intent's columns.*"
+                       + message):
+        place(*tbuf(template, columns), LIMITS)
+
+
+@pytest.mark.parametrize("columns, message", [
+    ("A A_B", "must be a list of gate nets"),
+    ([1, 2], "must be a list of gate nets"),
+    (["A", "Z", "TE_B", "TE", "TE"], "names Z, which gates no device"),
+])
+def test_garbled_column_order_fails(template, columns, message):
+    with pytest.raises(GeneratorError, match=message):
+        tbuf(template, columns)

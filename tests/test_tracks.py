@@ -7,7 +7,8 @@ from iglatchslice.placement import Finger, Placed, Placement
 from iglatchslice.rules import load_rules
 from iglatchslice.sketch import RowPlan
 from iglatchslice.template import load_template
-from iglatchslice.tracks import _Model, assign, gate_key, poly_groups, region_key, routings
+from iglatchslice.tracks import (_Model, assign, diffusion_pieces, gate_key, poly_groups,
+                                  region_key, routings)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -201,3 +202,49 @@ def test_fixed_levels_hold(plan):
     assert found and all(r.trunks["A"][0].name == "met1 1.53" for r in found)
     with pytest.raises(GeneratorError, match="cannot hold"):
         routings(split("ABA"), {"A", "B", "Z"}, plan, levels_of={"A": "li1"})
+
+
+# DIFFUSION THAT PASSES A COLUMN
+# A p gate on B sits between two n fingers on A and C that meet on net X.
+def passing(net="X", ports=("A", "B", "C", "Y", "Z"), extra=None):
+    p = [None, finger("pfet", "B", "Z", "VPWR"), None]
+    n = [Placed(Finger("MNA", 0, "nfet", "A", net, "VGND", 84), True), None,
+         Placed(Finger("MNC", 0, "nfet", "C", "Y", net, 84), True)]
+    if extra:
+        p[0] = extra
+    return Placement("pass", ["A", "B", "C"], p, n, 0, 0), set(ports)
+
+
+def test_internal_net_passes_the_column_uncontacted():
+    placement, ports = passing()
+    pieces = [p for p in diffusion_pieces(placement, ports) if p.net == "X"]
+    assert len(pieces) == 1
+    piece = pieces[0]
+    assert (piece.left_gate, piece.right_gate, piece.contact) == (0, 2, False)
+    assert piece.keys == (region_key(1), region_key(2))
+    assert piece.key == gate_key(1)
+
+
+@pytest.mark.parametrize("case", ["pin", "gate", "third terminal"])
+def test_a_net_that_needs_a_contact_does_not_pass(case):
+    if case == "pin":
+        placement, ports = passing(ports=("A", "B", "C", "X", "Y", "Z"))
+    elif case == "gate":
+        placement, ports = passing(net="B")
+    else:
+        placement, ports = passing(extra=finger("pfet", "A", "X", "VPWR"))
+    net = "B" if case == "gate" else "X"
+    pieces = [p for p in diffusion_pieces(placement, ports) if p.net == net and p.kind == "nfet"]
+    assert len(pieces) == 2
+    assert all(not p.span for p in pieces)
+    assert all(p.contact for p in pieces)
+
+
+def test_rail_does_not_pass():
+    p = [None, finger("pfet", "B", "Z", "VPWR"), None]
+    n = [finger("nfet", "A", "Y", "VGND"), None,
+         Placed(Finger("MNC", 0, "nfet", "C", "W", "VGND", 84), True)]
+    placement = Placement("rail", ["A", "B", "C"], p, n, 0, 0)
+    pieces = [p for p in diffusion_pieces(placement, {"A", "B", "C", "W", "Y", "Z"})
+              if p.net == "VGND"]
+    assert len(pieces) == 2 and all(p.contact and not p.span for p in pieces)

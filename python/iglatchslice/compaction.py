@@ -81,6 +81,9 @@ def build_arcs(sketch, table):
         shape = shapes[shape_id]
         arc(node(shape, 0), node(shape, 1), width, "contact size")
         arc(node(shape, 1), node(shape, 0), -width, "contact size")
+    for shape_id, width in sketch.least.items():
+        shape = shapes[shape_id]
+        arc(node(shape, 0), node(shape, 1), width, "met2 access stub")
 
     # WIDTH
     for rule in table.of_kind("width"):

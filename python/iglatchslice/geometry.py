@@ -86,6 +86,7 @@ class Sketch:
     encloses: list = field(default_factory=list)  # (outer, inner)
     touches: set = field(default_factory=set)     # frozenset pairs joined by design
     exact: dict = field(default_factory=dict)     # shape id: fixed x width (contacts)
+    least: dict = field(default_factory=dict)     # shape id: least x width (met1 stubs)
     pins: dict = field(default_factory=dict)      # pin: shape it is labelled on
     pull: set = field(default_factory=set)        # shape ids that compaction moves right
 

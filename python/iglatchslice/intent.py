@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import GeneratorError
 
-KEYS = {"cell", "fingers", "pins", "apart"}
+KEYS = {"cell", "fingers", "pins", "apart", "columns"}
 PIN_KEYS = {"layer", "strap"}
 PIN_LAYERS = {"locali"}
 
@@ -15,6 +15,7 @@ class Intent:
     fingers: dict = field(default_factory=dict)
     pins: dict = field(default_factory=dict)
     apart: list = field(default_factory=list)    # net pairs kept out of neighbouring slots
+    columns: list = field(default_factory=list)  # gate net of each column, left to right
 
 
 def parse_intent(data, circuit, source="layout intent"):
@@ -81,6 +82,16 @@ def parse_intent(data, circuit, source="layout intent"):
                 raise GeneratorError("%s: apart names %s, which the schematic lacks"
                                      % (source, net), cell=circuit.name, step="intent")
         intent.apart.append(tuple(pair))
+    columns = data.get("columns", [])
+    gate_nets = {device.gate for device in circuit.devices}
+    if not isinstance(columns, list) or not all(isinstance(net, str) for net in columns):
+        raise GeneratorError("%s: columns must be a list of gate nets" % source,
+                             cell=circuit.name, step="intent")
+    for net in columns:
+        if net not in gate_nets:
+            raise GeneratorError("%s: columns names %s, which gates no device" % (source, net),
+                                 cell=circuit.name, step="intent")
+    intent.columns = list(columns)
     return intent
 
 

@@ -189,7 +189,11 @@ def _readings(rule, index, before, after):
             if rule.touching == "ok" and _touch(old, shape):
                 continue
             gap_y = _gaps(old, shape)[1]
-            if gap_y >= rule.value or (corner_ok and gap_y >= 0):
+            if gap_y >= rule.value:
+                continue
+            # Magic's corner_ok spares two shapes that meet at a corner, not
+            # one that a move pushes over or under the other along an edge
+            if corner_ok and gap_y >= 0 and _gaps(new, after[other])[0] >= 0:
                 continue
             yield ("space to %s" % shape.describe(), rule.value, _gaps(old, shape)[0],
                    _gaps(new, after[other])[0])

@@ -10,9 +10,11 @@ from ortools.sat.python import cp_model
 
 from . import GeneratorError
 from .solver import CONFLICT_LIMIT, DETERMINISTIC_LIMIT, solve
+from .tracks import passable, terminal_counts
 
 BREAK_WEIGHT = 1000
 ALIGN_WEIGHT = 50
+ADJACENT_WEIGHT = 100
 RAILS = {"VPWR", "VGND"}
 KINDS = ("pfet", "nfet")
 
@@ -56,6 +58,7 @@ class Placement:
     span: int
     aligned: int = 0
     counts: dict = field(default_factory=dict)    # solver effort, summed over the runs
+    adjacent: int = 0        # breaks between two fingers side by side
 
     def row(self, kind):
         return self.p if kind == "pfet" else self.n
@@ -66,7 +69,8 @@ class Placement:
 
     @property
     def objective(self):
-        return BREAK_WEIGHT * self.breaks - ALIGN_WEIGHT * self.aligned + self.span
+        return (BREAK_WEIGHT * self.breaks - ALIGN_WEIGHT * self.aligned
+                + ADJACENT_WEIGHT * self.adjacent + self.span)
 
 
 def expand(circuit, intent, limits):
@@ -173,10 +177,15 @@ class _Model:
                     model.Add(position[after] > position[before])
             for before, after in zip(members, members[1:]):
                 model.Add(position[after[0]] > position[before[0]])
-        rare = min(problem.gate_nets, key=lambda g: (problem.gate_columns[g], g))
-        fuller = max(problem.rows.values(), key=lambda row: sum(f.gate == rare for f in row))
-        model.Add(2 * sum(position[f] for f in fuller if f.gate == rare)
-                  <= problem.gate_columns[rare] * (columns - 1))
+        # A column order from the layout intent fixes the gate nets and the mirror.
+        if problem.order:
+            for c, g in enumerate(problem.order):
+                model.Add(gate_of[c, g] == 1)
+        else:
+            rare = min(problem.gate_nets, key=lambda g: (problem.gate_columns[g], g))
+            fuller = max(problem.rows.values(), key=lambda row: sum(f.gate == rare for f in row))
+            model.Add(2 * sum(position[f] for f in fuller if f.gate == rare)
+                      <= problem.gate_columns[rare] * (columns - 1))
 
         # NET AT EACH SIDE OF A COLUMN
         side = self.side = {}
@@ -199,8 +208,9 @@ class _Model:
         # Exact, so that a fixed break count is the real one. The strip bound and
         # the sharing limit of each net are redundant, and cut the search.
         shares = []
+        direct = {}
         for kind, row in problem.rows.items():
-            row_shares = []
+            row_shares = direct[kind] = []
             per_net = defaultdict(list)
             for c in range(columns - 1):
                 options = []
@@ -215,18 +225,32 @@ class _Model:
                 share = model.NewBoolVar("share_%s_%d" % (kind, c))
                 model.Add(share == sum(options))
                 row_shares.append(share)
+            # a passable net shares across a column that has no finger in this row
+            passing = []
+            for c in range(1, columns - 1) if len(row) < columns else ():
+                empty = model.NewBoolVar("empty_%s_%d" % (kind, c))
+                model.Add(sum(at[f, c] for f in row) == 0).OnlyEnforceIf(empty)
+                model.AddBoolOr([at[f, c] for f in row] + [empty])
+                for net in problem.passable[kind]:
+                    right = side.get((kind, "right", c - 1, net))
+                    left = side.get((kind, "left", c + 1, net))
+                    if right is None or left is None:
+                        continue
+                    both = self._both(self._both(right, left), empty)
+                    per_net[net].append(both)
+                    passing.append(both)
             for net, found in per_net.items():
                 model.Add(sum(found) <= problem.degree[kind, net] // 2)
             if row:
-                model.Add(len(row) - sum(row_shares) >= strip_bound(row))
-            shares += row_shares
+                model.Add(len(row) - sum(row_shares) - sum(passing) >= strip_bound(row))
+            shares += row_shares + passing
         self.breaks = len(problem.fingers) - sum(shares)
         if breaks:
             model.Add(self.breaks >= breaks[0])
             model.Add(self.breaks <= breaks[1])
         if objective == "breaks":
             model.Minimize(self.breaks)
-            self.aligned = self.span = 0
+            self.aligned = self.span = self.adjacent = 0
             return
 
         # ALIGNED SIGNAL CONTACTS
@@ -265,7 +289,25 @@ class _Model:
                     model.Add(high >= slot)
             spans.append(high - low)
         self.span = sum(spans)
-        model.Minimize(BREAK_WEIGHT * self.breaks - ALIGN_WEIGHT * self.aligned + self.span)
+
+        # ADJACENT BREAKS
+        # A break between two fingers side by side costs two contacts and the
+        # diffusion spacing, where a break at a column empty in that row costs
+        # little more than the column. The term is counted only under a column
+        # order from the intent: with free columns it made the folded latch of
+        # tests/cases/placement run past its count limit, and with both rows
+        # full every break is adjacent and the term is a constant.
+        adjacent = []
+        if problem.order and any(len(row) < columns for row in problem.rows.values()):
+            for kind, row in problem.rows.items():
+                for c in range(columns - 1):
+                    both = model.NewBoolVar("adjacent_%s_%d" % (kind, c))
+                    model.Add(both >= sum(at[f, c] for f in row) + sum(at[f, c + 1] for f in row)
+                              - direct[kind][c] - 1)
+                    adjacent.append(both)
+        self.adjacent = sum(adjacent)
+        model.Minimize(BREAK_WEIGHT * self.breaks - ALIGN_WEIGHT * self.aligned
+                       + ADJACENT_WEIGHT * self.adjacent + self.span)
 
     def _side_literal(self, f, net, end):
         unflipped, flipped = (f.drain, f.source) if end == "left" else (f.source, f.drain)
@@ -298,12 +340,13 @@ class _Model:
                  for c in range(columns)]
         return Placement(self.problem.cell, gates, rows["pfet"], rows["nfet"],
                          int(solver.Value(self.breaks)), int(solver.Value(self.span)),
-                         int(solver.Value(self.aligned)))
+                         int(solver.Value(self.aligned)),
+                         adjacent=int(solver.Value(self.adjacent)))
 
 
 class _Problem:
 
-    def __init__(self, cell, fingers):
+    def __init__(self, cell, fingers, ports=(), order=()):
         self.cell = cell
         self.fingers = fingers
         self.rows = {kind: [f for f in fingers if f.kind == kind] for kind in KINDS}
@@ -311,6 +354,15 @@ class _Problem:
         self.gate_columns = {g: max(sum(f.gate == g for f in row) for row in self.rows.values())
                              for g in self.gate_nets}
         self.columns = sum(self.gate_columns.values())
+        self.order = list(order)
+        if self.order and sorted(self.order) != sorted(g for g, count in self.gate_columns.items()
+                                                      for _ in range(count)):
+            raise GeneratorError("the intent's columns %s do not match the %d columns that the "
+                                 "fingers need (%s)"
+                                 % (" ".join(self.order), self.columns,
+                                    ", ".join("%s %d" % item
+                                              for item in sorted(self.gate_columns.items()))),
+                                 cell=cell, step="placement")
         self.degree = defaultdict(int)
         for f in fingers:
             self.degree[f.kind, f.drain] += 1
@@ -322,6 +374,10 @@ class _Problem:
         self.signal_nets = sorted(({f.drain for f in fingers} | {f.source for f in fingers}
                                    | set(self.gate_nets)) - RAILS)
         self.twins = twin_classes(fingers)
+        terminals = terminal_counts(fingers)
+        self.passable = {kind: [net for net in self.diffusion_nets[kind]
+                                if passable(net, ports, self.gate_nets, terminals)]
+                         for kind in KINDS}
 
     def floor(self):
         """Least value alignment and span can add to the objective, at any break count."""
@@ -366,7 +422,8 @@ def place(circuit, intent, limits, conflicts=CONFLICT_LIMIT, deterministic=DETER
     the optimum: the fewest breaks, then the best placement at that count, then, only
     if a placement with more breaks could still be better, every count up to there.
     """
-    problem = _Problem(circuit.name, expand(circuit, intent, limits))
+    problem = _Problem(circuit.name, expand(circuit, intent, limits), set(circuit.signal_ports()),
+                       intent.columns)
     budget = _Budget(circuit.name, conflicts, deterministic)
 
     # FEWEST BREAKS
@@ -386,17 +443,18 @@ def place(circuit, intent, limits, conflicts=CONFLICT_LIMIT, deterministic=DETER
         solver = budget.solve(wider, "weighted, %d to %d breaks" % (least, most))
         model = wider
 
-    placement = oriented(model.read(solver), problem.twins)
+    placement = oriented(model.read(solver), problem.twins, mirror_ok=not problem.order)
     placement.counts = budget.counts()
     return placement
 
 
-def oriented(placement, twins):
+def oriented(placement, twins, mirror_ok=True):
     """The placement or its mirror image, whichever has the greater column list.
 
     Both are labelled afresh, twins in label order from left to right. The greater
     list is taken because it keeps the columns the committed cells had before the
-    mirror was cut off in the model.
+    mirror was cut off in the model. With mirror_ok false (a column order from the
+    intent) the placement keeps its own orientation.
     """
     def flipped(placed):
         if placed is None or placed.finger.drain == placed.finger.source:
@@ -406,11 +464,12 @@ def oriented(placement, twins):
     mirror = Placement(placement.cell, placement.gates[::-1],
                        [flipped(x) for x in placement.p[::-1]],
                        [flipped(x) for x in placement.n[::-1]],
-                       placement.breaks, placement.span, placement.aligned)
+                       placement.breaks, placement.span, placement.aligned,
+                       adjacent=placement.adjacent)
     for candidate in (placement, mirror):
         for row in (candidate.p, candidate.n):
             relabel(row, twins)
-    return max((placement, mirror), key=column_key)
+    return max((placement, mirror), key=column_key) if mirror_ok else placement
 
 
 def relabel(row, twins):

@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
 from . import GeneratorError
+from .access import met2_grid, met2_straps, patch_size
 from .geometry import Sketch
 from .tracks import SUPPLY, gate_key
 
@@ -46,6 +47,12 @@ class RowPlan:
         self.via_met1_side = self.rule("surround", "viali", "metal1", mode="directional")
         self.met1_area = max(r.value for r in rules.of_kind("area") if "metal1" in r.a)
         self.levels, self.straps = routing_levels(template, self.polycont)
+        # length and half height of a met1 stub that holds a via1 patch
+        self.stub = (0, 0)
+        if met2_straps(template):
+            pitch, _ = met2_grid(template)
+            half_x, half_y = patch_size(template)
+            self.stub = (pitch + 2 * half_x, half_y)
         self.limits = {"nfet": (template.width_min, self.ndiff_top_max - self.ndiff_bottom),
                        "pfet": (template.width_min, self.pdiff_top - self.pdiff_bottom_min)}
         if self.ndiff_bottom - self.poly_over_gate < self.poly_end:
@@ -201,7 +208,7 @@ def build_sketch(placement, routing, plan, ports):
     for piece in routing.pieces:
         diff = "ndiff" if piece.kind == "nfet" else "pdiff"
         (y0, y1), boxes = plan.piece_contacts(piece, placement.row(piece.kind))
-        area = sketch.add(diff, y0, y1, piece.key, net=piece.net,
+        area = sketch.add(diff, y0, y1, *piece.keys, net=piece.net,
                           name="%s diffusion %s" % (piece.kind, piece.net))
         for side, column in ((0, piece.left_gate), (1, piece.right_gate)):
             if column >= 0:
@@ -225,7 +232,7 @@ def build_sketch(placement, routing, plan, ports):
             side = 0 if row[piece.left_gate].finger.width > row[piece.right_gate].finger.width else 1
             column = piece.left_gate if side == 0 else piece.right_gate
             gate = gates[column][piece.kind]
-            shoulder = sketch.add(diff, wide[0], wide[1], piece.key, net=piece.net,
+            shoulder = sketch.add(diff, wide[0], wide[1], *piece.keys, net=piece.net,
                                   name="%s shoulder %s" % (piece.kind, piece.net))
             if side == 0:
                 sketch.same(gate, 1, shoulder, 0)
@@ -386,14 +393,24 @@ def build_sketch(placement, routing, plan, ports):
         else:
             items = met1_pads.get(net, [])
         items = sorted((item for item in items if low <= item[0] <= high), key=lambda i: i[0])
-        if len(items) < 2 or items[0][0] != low or items[-1][0] != high:
+        stub = len(items) == 1 and low == high and level.layer == "metal1"
+        if (len(items) < 2 and not stub) or items[0][0] != low or items[-1][0] != high:
             raise GeneratorError("trunk of %s on %s does not end on its terminals"
                                  % (net, level.name), cell=placement.cell, step="sketch")
         y0, y1 = plan.track_box(level)
+        if stub:
+            # a met2 strap's only terminal: the stub is as tall as the via1
+            # patch and long enough that a met2 grid line crosses it with room
+            # for the patch, so that compaction spaces the patch's neighbours
+            y0, y1 = level.y - plan.stub[1], level.y + plan.stub[1]
         segment = sketch.add(level.layer, y0, y1, low, high, net=net,
                              name="%s track %s" % (level.name, net))
-        sketch.same(items[0][1], 0, segment, 0)
-        sketch.same(items[-1][1], 1, segment, 1)
+        if stub:
+            sketch.encloses.append((segment.id, items[0][1].id))
+            sketch.least[segment.id] = plan.stub[0]
+        else:
+            sketch.same(items[0][1], 0, segment, 0)
+            sketch.same(items[-1][1], 1, segment, 1)
         for _, shape in items:
             sketch.join(segment, shape)
         segments[net] = segment

@@ -32,6 +32,11 @@ class Piece:
     left_gate: int = -1      # column of the gate on its left, or -1 at a diffusion end
     right_gate: int = -1
     to_middle: bool = False  # the li1 strip runs into the middle track
+    span: tuple = ()         # first and last slot key, for a piece that passes a column
+
+    @property
+    def keys(self):
+        return self.span or (self.key, self.key)
 
 
 @dataclass
@@ -57,12 +62,46 @@ class Routing:
         return self.trunks[net][0] if net in self.trunks else None
 
 
+def passable(net, ports, gate_nets, terminals):
+    """A net that may pass under a column whose gate is in the other row only:
+    no rail, pin or gate, and no terminal but the two fingers either side."""
+    return (net not in SUPPLY.values() and net not in ports and net not in gate_nets
+            and terminals.get(net, 0) == 2)
+
+
+def terminal_counts(fingers):
+    counts = {}
+    for finger in fingers:
+        for net in (finger.drain, finger.source):
+            counts[net] = counts.get(net, 0) + 1
+    return counts
+
+
 def diffusion_pieces(placement, ports):
-    """Split each row into source/drain pieces and decide which need a contact."""
+    """Split each row into source/drain pieces and decide which need a contact.
+
+    Where a row has no finger in a column and the fingers either side meet on a
+    passable net, one uncontacted piece runs under that column, whose poly
+    stops in the polycont row.
+    """
     pieces = []
+    gate_nets = set(placement.gates)
+    terminals = terminal_counts(placed.finger for placed in placement.p + placement.n
+                                if placed is not None)
     for kind in ("pfet", "nfet"):
         row = placement.row(kind)
+        passed = set()
+        for column in range(1, placement.columns - 1):
+            left, right = row[column - 1], row[column + 1]
+            if (row[column] is None and left and right and left.right == right.left
+                    and passable(left.right, ports, gate_nets, terminals)):
+                pieces.append(Piece(kind, column, gate_key(column), left.right, False,
+                                    column - 1, column + 1,
+                                    span=(region_key(column), region_key(column + 1))))
+                passed.update((column, column + 1))
         for region in range(placement.columns + 1):
+            if region in passed:
+                continue
             left = row[region - 1] if region > 0 else None
             right = row[region] if region < placement.columns else None
             if left and right and left.right == right.left:
@@ -78,7 +117,6 @@ def diffusion_pieces(placement, ports):
     uses = {}
     for piece in pieces:
         uses[piece.net] = uses.get(piece.net, 0) + 1
-    gate_nets = set(placement.gates)
     for piece in pieces:
         piece.contact = (piece.net == SUPPLY[piece.kind] or piece.net in ports
                          or piece.net in gate_nets or uses[piece.net] > 1
@@ -244,7 +282,9 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=(), apart=(),
     for net in nets:
         fixed = sorted(strips.get(net, {}))
         pads = [pad_key[i] for i, group in enumerate(groups) if group.net == net]
-        if len(fixed) + len(pads) < 2:
+        # one terminal needs no trunk, unless a met2 strap reaches it: then a
+        # met1 stub over it holds the via1 patch
+        if len(fixed) + len(pads) < 2 and net not in on_met1:
             continue
         choice = {level.name: model.NewBoolVar("%s_on_%s" % (net, level.name))
                   for level in levels}
@@ -259,8 +299,7 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=(), apart=(),
     # pins that a met2 strap reaches need met1 for its via1 patch
     for net in on_met1:
         if net not in level_of:
-            raise GeneratorError("pin %s has one terminal, and a met1 track for its met2 access "
-                                 "is drawn only for a net with two or more" % net,
+            raise GeneratorError("pin %s has no terminal for its met2 access" % net,
                                  cell=placement.cell, step="tracks")
         for level in levels:
             if level.layer != "metal1":

@@ -1,0 +1,42 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/verilog"
+
+
+def simulate(tmp_path, model, bench):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), "%s is not on PATH" % tool
+    binary = tmp_path / "sim"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(model), str(bench)],
+                   check=True, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True)
+    lines = [line for line in run.stdout.splitlines() if line.startswith("errors = ")]
+    assert len(lines) == 1, run.stdout
+    return int(lines[0].split("=")[1]), run.stdout
+
+
+def test_tbuf_model_floats_with_te_low(tmp_path):
+    errors, out = simulate(tmp_path, ROOT / "cells/igls_tbuf_1/igls_tbuf_1.v",
+                           CASES / "tbuf_1_tb.v")
+    assert errors == 0, out
+
+
+def test_a_model_that_always_drives_is_caught(tmp_path):
+    # the same bench on a model without the high-impedance state
+    model = tmp_path / "igls_tbuf_1.v"
+    text = (ROOT / "cells/igls_tbuf_1/igls_tbuf_1.v").read_text()
+    model.write_text(text.replace("TE ? A : 1'bz", "A"))
+    errors, _ = simulate(tmp_path, model, CASES / "tbuf_1_tb.v")
+    assert errors == 3
+
+
+def test_a_garbled_model_fails(tmp_path):
+    model = tmp_path / "igls_tbuf_1.v"
+    model.write_text("module igls_tbuf_1 (input A\n")
+    with pytest.raises(subprocess.CalledProcessError):
+        simulate(tmp_path, model, CASES / "tbuf_1_tb.v")

@@ -2,11 +2,11 @@
 
 iglatchslice is a SKY130 cell library drawn by its own generator, and a latch register bank built from it: 8 words of 8 bits, tiled by abutment, with one integrated clock gate per word so that a word's latches see one short gated clock and idle words draw no clock power. Every cell is also an ordinary row cell on the kit's unithd site, so it abuts sky130_fd_sc_hd cells and routes beside them.
 
-The generator reads a hand-written CDL schematic and a layout intent for each cell, pairs and orders the transistors with CP-SAT, routes each multi-terminal net on the middle li1 track or a free met1 track with CP-SAT, compacts the rectangles in x against the design-rule table (rules/sky130A.toml), straightens jogs where no other edge moves, adds the met2 strap patches, proves the result with z3 and has Magic write GDS and LEF. Several routings of one placement are compacted and the narrowest is kept.
+The generator reads a hand-written CDL schematic and a layout intent for each cell, pairs and orders the transistors with CP-SAT (a row's diffusion may pass under a column whose gate is only in the other row), routes each multi-terminal net on the middle li1 track or a free met1 track with CP-SAT, compacts the rectangles in x against the design-rule table (rules/sky130A.toml), straightens jogs where no other edge moves, adds the met2 strap patches, proves the result with z3 and has Magic write GDS and LEF. Several routings of one placement are compacted and the narrowest is kept.
 
 ## Tools
 
-These must be on PATH: Magic 8.3 with the sky130A tech under $PDK_ROOT, ngspice, KLayout, netgen and `signoff`, the sign-off command of this machine. Python 3.11 with venv is needed to build the project's environment from requirements.txt.
+These must be on PATH: Magic 8.3 with the sky130A tech under $PDK_ROOT, ngspice, KLayout, netgen, Icarus Verilog (iverilog, vvp) and `signoff`, the sign-off command of this machine. Python 3.11 with venv is needed to build the project's environment from requirements.txt.
 
 `signoff run signoff/iglatchslice.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists what is not built or not met yet.
 
@@ -26,8 +26,9 @@ On a fresh machine, from the repository's root:
 | igls_clkinv_2 | clock inverter X2 | 4 | 5.0048 | clkinv_2 (4 sites) |
 | igls_clkinv_4 | clock inverter X4 | 7 | 8.7584 | clkinv_4 (7 sites) |
 | igls_latp_1 | positive D latch, Q follows D while GATE is high | 12 | 15.0144 | dlxtp_1 (12 sites) |
+| igls_tbuf_1 | tri-state read driver, Z follows A while TE is high and floats while TE is low | 8 | 10.0096 | ebufn_1 (8 sites, active-low enable) |
 
-The latch's D meets the write-data strap (WD, met1 at y = 0.51 um) through a met1 patch, and its GATE has a met1 patch on a met2 track for the word's GCLK strap. The clock gates and the tri-state read driver follow. The areas are those that `signoff run` reports for the layouts built by `make`; doc/budget.md names the run.
+The latch's D meets the write-data strap (WD, met1 at y = 0.51 um) through a met1 patch, and its GATE has a met1 patch on a met2 track for the word's GCLK strap. The read driver's Z meets the near half of the read bit line (RBL_NEAR, met1 at y = 1.87 um), and its TE has a met1 stub with a patch on a met2 track for the column's RE strap. The clock gates follow. The areas are those that `signoff run` reports for the layouts built by `make`; doc/budget.md names the run.
 
 ## Layout
 
@@ -35,7 +36,7 @@ The latch's D meets the write-data strap (WD, met1 at y = 0.51 um) through a met
 |---|---|
 | spec/template.toml | the cell template: height, rails, wells, rows, tracks, P/N ratios |
 | rules/sky130A.toml | the design-rule table, with the Magic tech rule and SKY130 rule ID of each entry |
-| cells/CELL/ | CELL.cdl (schematic), CELL.toml (layout intent: fingers and pin straps), CELL.lef, CELL.v |
+| cells/CELL/ | CELL.cdl (schematic), CELL.toml (layout intent: fingers, pin straps, nets kept apart, a column order where one is given), CELL.lef, CELL.v |
 | python/iglatchslice/ | the generator |
 | benches/ | ngspice benches of the specification rows |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |

@@ -11,8 +11,9 @@ Measured with `/usr/bin/time` on `python -m iglatchslice.build CELL` (steps 1 to
 | igls_clkinv_2 | 2.32 s | 2.70 s | 1.37 s | 1.34 s | 1.91 s | 1.87 s | 1.26 s |
 | igls_clkinv_4 | 2.44 s | 2.83 s | 1.28 s | 1.27 s | 2.78 s | 2.89 s | 1.68 s |
 | igls_latp_1 | 9.53 s | 9.88 s | 2.29 s | 2.26 s | 10.40 s | 10.45 s | 1.77 s |
+| igls_tbuf_1 | 4.41 s | 5.21 s | 1.16 s | 1.16 s | 5.42 s | 5.56 s | 1.88 s |
 
-The build columns are from the generator as it was after the proof columns were taken: it routes each placement once for each of up to 8 level assignments, then up to 8 more pad variants under the narrowest, and compaction keeps the narrowest of them. Track assignment takes most of the latch's time (about 6 s for 12 routings), placement under 1 s. Every cell is inside the 30 s budget, the latch with about 20 s to spare.
+The build columns are from the generator as it was after the proof columns were taken: it routes each placement once for each of up to 8 level assignments, then up to 8 more pad variants under the narrowest, and compaction keeps the narrowest of them. Track assignment takes most of the latch's time (about 6 s for 12 routings), placement under 1 s. Every cell is inside the 30 s budget, the latch with about 20 s to spare. The read driver's row was measured at the commit that added it, with the two-core columns pinned to cores 6 and 7.
 
 ## CI stages
 
@@ -46,15 +47,18 @@ Characterisation, the routed block and the bank are not in CI yet, and they hold
 
 Placement proves its optimum with CP-SAT on one worker with seed 1. The limits of 200000 conflicts and 20 deterministic units hold for a cell as a whole, and each run gets what the earlier runs left. The first run finds the fewest diffusion breaks and the second the best alignment and span at that count. A third run over higher break counts follows only when a placement with more breaks could still score better, which none of the cells below needs. A hit limit fails the cell.
 
-The figures below are from `PYTHONPATH=python .venv/bin/python -m iglatchslice.placement` on the six CDL files, on OR-Tools 9.15.6755. The earlier figures are from the single model of commit 3657f1d on the same inputs. The folded cases are in tests/cases/placement: the latch at its first sizes and at its committed sizes with its six widest devices folded into two fingers each, and a 22-transistor clock gate with scan enable whose NAND and output inverter are folded.
+The figures below are from `PYTHONPATH=python .venv/bin/python -m iglatchslice.placement` on the seven CDL files, on OR-Tools 9.15.6755. The earlier figures are from the single model of commit 3657f1d on the same inputs. The folded cases are in tests/cases/placement: the latch at its first sizes and at its committed sizes with its six widest devices folded into two fingers each, and a 22-transistor clock gate with scan enable whose NAND and output inverter are folded.
 
 | cell | fingers | columns | breaks | conflicts before | units before | conflicts now (two runs) | units now (two runs) | CPU now |
 |---|---|---|---|---|---|---|---|---|
-| igls_clkinv_2 | 5 | 3 | 2 | 8 | 0.000 | 5 (0 + 5) | 0.001 | 0.02 s |
-| igls_clkinv_4 | 10 | 6 | 2 | 35 | 0.003 | 29 (8 + 21) | 0.005 | 0.07 s |
-| igls_latp_1 | 14 | 7 | 5 | 2543 | 0.156 | 1902 (270 + 1632) | 0.199 | 0.78 s |
-| latp_folded | 20 | 11 | 4 | 76448 | 10.6 | 11542 (630 + 10912) | 1.54 | 5.2 s |
-| latp_wide_folded | 20 | 12 | 4 | limit hit at 147318 | 20.0 | 34233 (5459 + 28774) | 5.20 | 10.2 s |
-| icg_folded | 28 | 14 | 5 | limit hit at 126042 | 20.0 | 13484 (4157 + 9327) | 2.74 | 8.3 s |
+| igls_clkinv_2 | 5 | 3 | 2 | 8 | 0.000 | 5 (0 + 5) | 0.001 | 0.05 s |
+| igls_clkinv_4 | 10 | 6 | 2 | 35 | 0.003 | 29 (8 + 21) | 0.005 | 0.13 s |
+| igls_latp_1 | 14 | 7 | 5 | 2543 | 0.156 | 1902 (270 + 1632) | 0.199 | 0.75 s |
+| igls_tbuf_1 | 8 | 5 | 4 | | | 0 (0 + 0) | 0.000 | 0.05 s |
+| latp_folded | 20 | 11 | 4 | 76448 | 10.6 | 13435 (728 + 12707) | 1.77 | 5.2 s |
+| latp_wide_folded | 20 | 12 | 4 | limit hit at 147318 | 20.0 | 46803 (5567 + 41236) | 6.52 | 16.7 s |
+| icg_folded | 28 | 14 | 5 | limit hit at 126042 | 20.0 | 13484 (4157 + 9327) | 2.74 | 7.1 s |
+
+The read driver's layout intent fixes its column order, so its placement only picks fingers and flips and needs no search. Since the driver, a row's diffusion may pass under a column whose gate is only in the other row, and the model counts that as a shared diffusion. This adds choices wherever a row has fewer fingers than columns: latp_folded went from 11542 conflicts (1.54 units) to 13435, and latp_wide_folded from 34233 (5.20 units) to 46803 (6.52 units), in the run of 2026-12-20 that gave the table. Cells whose rows are both full, as the committed latch and icg_folded, give the same figures as before.
 
 The three cells keep the columns they had, and their Magic and LEF views built with either placement are byte-identical. The committed latch costs about 0.5 s more CPU than before, because it is solved twice. CP-SAT's search depends on the limits it is given, so a cell can prove with a smaller limit than the count it reports here (the committed latch proves with a limit of 936 conflicts).
