@@ -74,7 +74,7 @@ The candidate names give the A inverter's pfet W, then the nfet and pfet W of th
 
 ## Sites
 
-Every candidate drew as 8 sites (3.68 um) in the recorded run, the width of sky130_fd_sc_hd__ebufn_1 and the tbuf_1_area row, and no build failed. The generator was that of commit 6f5361f with the column order of the layout intent added (not yet committed at the time of the run). The intent fixes the columns as A, A_B, TE_B, TE, TE, and diffusion of one row passes under a column whose gate is only in the other row.
+Every candidate drew as 8 sites (3.68 um) in the recorded run, the width of sky130_fd_sc_hd__ebufn_1 and the tbuf_1_area row, and no build failed. The generator was that of commit 0174083, which was still in the working tree at the time of the run and was committed unchanged. The intent fixes the columns as A, A_B, TE_B, TE, TE, and diffusion of one row passes under a column whose gate is only in the other row.
 
 | least width (um) | candidates |
 |---|---|
