@@ -5,12 +5,12 @@ VENV := .venv
 PY := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/python
 
-CELLS := igls_clkinv_2 igls_clkinv_4 igls_latp_1 igls_tbuf_1
+CELLS := igls_clkinv_2 igls_clkinv_4 igls_latp_1 igls_tbuf_1 igls_icg_1 igls_icg_2
 BUILD := build/cells
 RULES := rules/sky130A.toml
 SIGNOFF := signoff/iglatchslice.toml
 
-.PHONY: all cells prove views test check signoff clean
+.PHONY: all cells prove views test check signoff clean FORCE
 
 all: cells
 
@@ -21,8 +21,17 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # CELLS: steps 1 to 7 and 9 of the generator, every cell from source
+# Each cell is its own job, one for each core, so that the clock gates build
+# side by side.
+JOBS ?= $(shell nproc)
+
 cells: $(VENV)/installed
-	$(PY) -m iglatchslice.build --out $(BUILD) $(CELLS)
+	$(MAKE) --no-print-directory -j$(JOBS) $(addprefix cell-,$(CELLS))
+
+cell-%: $(VENV)/installed FORCE
+	$(PY) -m iglatchslice.build --out $(BUILD) $*
+
+FORCE:
 
 # PROOF: step 8, on the layouts just built
 prove: cells

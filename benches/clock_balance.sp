@@ -1,4 +1,4 @@
-* clock_balance: rise and fall delay and slew mismatch of the clock inverters and the inverter pair
+* clock_balance: rise and fall delay and slew mismatch of the clock inverters, the inverter pair and the clock gates
 
 .param vdd=1.8
 .param slew=0.1n                      $ input 20 to 80%
@@ -18,6 +18,12 @@ Cy4 y4 0 20f
 Xpair2 a 0 0 vpwr vpwr mid igls_clkinv_2
 Xpair4 mid 0 0 vpwr vpwr yp igls_clkinv_4
 Cyp yp 0 20f
+
+* CLOCK GATES, GATE HIGH AND SCE LOW
+Xicg_1 a vpwr 0 0 0 vpwr vpwr gclk_1 igls_icg_1
+Cgclk_1 gclk_1 0 20f
+Xicg_2 a vpwr 0 0 0 vpwr vpwr gclk_2 igls_icg_2
+Cgclk_2 gclk_2 0 40f
 
 .tran 1p 5n
 
@@ -41,5 +47,21 @@ Cyp yp 0 20f
 .meas tran clkinv_pair_rise_delay trig v(a) val='vdd/2' rise=1 targ v(yp) val='vdd/2' rise=1
 .meas tran clkinv_pair_fall_delay trig v(a) val='vdd/2' fall=1 targ v(yp) val='vdd/2' fall=1
 .meas tran clkinv_pair_delay_mismatch_pct param='200*abs(clkinv_pair_rise_delay-clkinv_pair_fall_delay)/(clkinv_pair_rise_delay+clkinv_pair_fall_delay)'
+
+* ICG_1, 20 FF
+.meas tran icg_1_rise_delay trig v(a) val='vdd/2' rise=1 targ v(gclk_1) val='vdd/2' rise=1
+.meas tran icg_1_fall_delay trig v(a) val='vdd/2' fall=1 targ v(gclk_1) val='vdd/2' fall=1
+.meas tran icg_1_rise_slew trig v(gclk_1) val='0.2*vdd' rise=1 targ v(gclk_1) val='0.8*vdd' rise=1
+.meas tran icg_1_fall_slew trig v(gclk_1) val='0.8*vdd' fall=1 targ v(gclk_1) val='0.2*vdd' fall=1
+.meas tran icg_1_delay_mismatch_pct param='200*abs(icg_1_rise_delay-icg_1_fall_delay)/(icg_1_rise_delay+icg_1_fall_delay)'
+.meas tran icg_1_slew_mismatch_pct param='200*abs(icg_1_rise_slew-icg_1_fall_slew)/(icg_1_rise_slew+icg_1_fall_slew)'
+
+* ICG_2, 40 FF
+.meas tran icg_2_rise_delay trig v(a) val='vdd/2' rise=1 targ v(gclk_2) val='vdd/2' rise=1
+.meas tran icg_2_fall_delay trig v(a) val='vdd/2' fall=1 targ v(gclk_2) val='vdd/2' fall=1
+.meas tran icg_2_rise_slew trig v(gclk_2) val='0.2*vdd' rise=1 targ v(gclk_2) val='0.8*vdd' rise=1
+.meas tran icg_2_fall_slew trig v(gclk_2) val='0.8*vdd' fall=1 targ v(gclk_2) val='0.2*vdd' fall=1
+.meas tran icg_2_delay_mismatch_pct param='200*abs(icg_2_rise_delay-icg_2_fall_delay)/(icg_2_rise_delay+icg_2_fall_delay)'
+.meas tran icg_2_slew_mismatch_pct param='200*abs(icg_2_rise_slew-icg_2_fall_slew)/(icg_2_rise_slew+icg_2_fall_slew)'
 
 .end

@@ -44,8 +44,8 @@ First review
      - A single inverter balanced at tt mismatches by about 14% at ss_100C_1v60.
      - high
      - Single-stage rows bound at 5% at tt and 20% at every corner; the inverter pair bound at 3% at every corner.
-     - The clock_balance bench in ``signoff run`` (rows clkinv_2_balance, clkinv_4_balance, their _corners rows and clkinv_pair_balance); the drift at ss is recorded in benches/clock_balance.md.
-     - closed for the inverters; the ICG rows come with the ICGs
+     - The clock_balance bench in ``signoff run`` (rows clkinv_2_balance, clkinv_4_balance, their _corners rows and clkinv_pair_balance); the drift at ss is recorded in benches/clock_balance.md. The ICG rows icg_1_balance and icg_2_balance hold at every corner on the extracted cells: 0.24% and 2.51% for igls_icg_1, 3.16% and 4.24% for igls_icg_2 at tt_025C_1v80 and ss_100C_1v60, against 5% (``signoff run`` of the ICG commit, benches/clock_balance.md). Two stages drift less than one, but igls_icg_2 keeps 0.76 points at ss, and on the schematic it misses (7.62% at ss).
+     - closed
    * - R6
      - Swapping D and GATE in the layout intent leaves LVS clean.
      - high
@@ -114,5 +114,5 @@ These cases were found by reading the plan and the specification. Each held for 
    * - 5
      - The glitch figure counts only partial GCLK pulses, so a gate that adds or drops whole pulses reads 0.
      - For each CLK-high phase, GCLK is compared with GATE OR SCE at the rising edge; missing, extra and partial pulses all count, with the limit still 0.
-     - The icg_glitch bench and the icg_wrong_phase fault, with the ICGs. Part: icg_glitch.
-     - open
+     - The icg_glitch bench (rows icg_1_glitch and icg_2_glitch, 0 for both cells at both corners on the extracted cells) counts partial, missing and extra pulses against GATE OR SCE at each rising edge (benches/icg_glitch.md). Its counter is checked against a deck with a known count of 4 glitches per cell in tests/test_icg_glitch.py, and the icg_wrong_phase fault in ``signoff run`` (faults check) fails icg_1_glitch.
+     - closed

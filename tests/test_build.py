@@ -1,3 +1,4 @@
+import functools
 import shutil
 import subprocess
 import sys
@@ -15,6 +16,12 @@ from iglatchslice.template import load_template
 ROOT = Path(__file__).resolve().parents[1]
 
 
+@functools.lru_cache(maxsize=None)
+def built(cell):
+    """The committed cell as the generator draws it, once per test session."""
+    return generate(cell, ROOT)[0]
+
+
 def value(table, rule_id):
     values = {r.value for r in table.rules if r.id == rule_id}
     assert len(values) == 1, rule_id
@@ -23,7 +30,7 @@ def value(table, rule_id):
 
 def test_clkinv_2_width_matches_the_hand_sum():
     table = load_rules(ROOT / "rules/sky130A.toml")
-    layout, _ = generate("igls_clkinv_2", ROOT)
+    layout = built("igls_clkinv_2")
     contact = value(table, "licon.1")
     around = value(table, "licon.5a")
     to_gate = value(table, "licon.11")
@@ -37,7 +44,7 @@ def test_clkinv_2_width_matches_the_hand_sum():
 
 
 def test_clkinv_4_fits_seven_sites():
-    layout, _ = generate("igls_clkinv_4", ROOT)
+    layout = built("igls_clkinv_4")
     assert layout.width <= 7 * 92
 
 
@@ -50,7 +57,7 @@ def makefile_cells():
 
 @pytest.fixture(scope="module")
 def latch():
-    return generate("igls_latp_1", ROOT)[0]
+    return built("igls_latp_1")
 
 
 def test_latch_fits_twelve_sites(latch):
@@ -76,7 +83,7 @@ def test_latch_keeps_the_strap_tracks_free_but_for_its_wd_patch(latch):
 
 @pytest.fixture(scope="module")
 def driver():
-    return generate("igls_tbuf_1", ROOT)[0]
+    return built("igls_tbuf_1")
 
 
 def test_driver_fits_the_eight_sites_of_ebufn_1(driver):
@@ -101,12 +108,32 @@ def test_driver_te_stub_holds_its_re_patch_on_a_met2_line(driver):
     assert lines
 
 
+def test_clock_gate_keeps_its_row_straps_free_but_for_clk_and_sce():
+    # the ICG row's CLK trunk and TE line take the place of the bit rows' straps
+    layout = built("igls_icg_1")
+    template = load_template(ROOT / "spec/template.toml")
+    reserved = {name: template.units(y, name)
+                for name, y in template.data["tracks"]["met1"]["rows"]["icg"].items()}
+    owner = {"CLK": "CLK", "TE": "SCE"}
+    band = 14 + 28
+    patches = []
+    for rect in layout.on("metal1"):
+        if rect.name == "rail":
+            continue
+        for name, y in reserved.items():
+            if rect.y0 < y + band and rect.y1 > y - band:
+                assert rect.net == owner[name], rect.describe()
+                patches.append(name)
+    assert sorted(set(patches)) == ["CLK", "TE"]
+    assert [r.net for r in layout.on("metal1") if r.name == "GCLK access GCLK"] == ["GCLK"]
+
+
 def test_no_cell_draws_hvtp():
     # the abutment array's hvtp findings are between kit cells; ours draw none
     cells = makefile_cells()
     assert "igls_latp_1" in cells
     for cell in cells:
-        layout, _ = generate(cell, ROOT)
+        layout = built(cell)
         assert not {rect.layer for rect in layout.rects} & {"hvtp", "hvtr", "lvtn"}, cell
 
 

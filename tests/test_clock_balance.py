@@ -229,11 +229,13 @@ def test_truncated_raw_fails(tmp_path):
 
 CORNER = "tt_025C_1v80"
 BENCH = ROOT / "benches" / "clock_balance.sp"
-CELLS = ["igls_clkinv_2", "igls_clkinv_4"]
+CELLS = ["igls_clkinv_2", "igls_clkinv_4", "igls_icg_1", "igls_icg_2"]
 PAIRS = {
     "clkinv_2": ("v(y2)", True),
     "clkinv_4": ("v(y4)", True),
     "clkinv_pair": ("v(yp)", False),
+    "icg_1": ("v(gclk_1)", False),
+    "icg_2": ("v(gclk_2)", False),
 }
 
 
@@ -266,7 +268,7 @@ def bench_run(tmp_path_factory):
             ".control",
             "run",
             "write clock_balance.raw",
-            "wrdata clock_balance.dat v(a) v(y2) v(y4) v(yp)",
+            "wrdata clock_balance.dat v(a) v(y2) v(y4) v(yp) v(gclk_1) v(gclk_2)",
             "quit",
             ".endc",
             ".end"]
@@ -283,12 +285,12 @@ def bench_run(tmp_path_factory):
         pytest.fail("ngspice failed (exit %d): %s; see %s" % (done.returncode, problems[:3], folder / "run.log"))
 
     figures = {}
-    for match in re.finditer(r"(?m)^(clkinv\w+)\s*=\s*(\S+)", done.stdout):
+    for match in re.finditer(r"(?m)^((?:clkinv|icg)\w+)\s*=\s*(\S+)", done.stdout):
         if match[1].lower() in figures:
             pytest.fail("%s was printed twice, so the run held more than one analysis" % match[1])
         figures[match[1].lower()] = float(match[2])
     if not figures:
-        pytest.fail("the bench printed no clkinv figure; see %s" % (folder / "run.log"))
+        pytest.fail("the bench printed no clkinv or icg figure; see %s" % (folder / "run.log"))
     return folder, figures, corner["vdd"]
 
 
@@ -310,11 +312,62 @@ def test_bench_mismatch_matches_the_waveform(bench_run, stage, file):
     assert measured.delay_mismatch_pct == pytest.approx(bench_figure(figures, stage + "_delay_mismatch_pct"), abs=0.1)
 
 
-@pytest.mark.parametrize("stage", ["clkinv_2", "clkinv_4"])
+@pytest.mark.parametrize("stage", ["clkinv_2", "clkinv_4", "icg_1", "icg_2"])
 def test_bench_slew_mismatch_matches_the_waveform(bench_run, stage):
     folder, figures, vdd = bench_run
-    measured = waveform.measure(folder / "clock_balance.raw", "v(a)", PAIRS[stage][0], vdd)
+    output, inverting = PAIRS[stage]
+    measured = waveform.measure(folder / "clock_balance.raw", "v(a)", output, vdd, inverting)
     for edge in ("rise", "fall"):
         name = "%s_%s_slew" % (stage, edge)
         assert getattr(measured, edge + "_slew") == pytest.approx(bench_figure(figures, name), abs=0.5 * PS), name
     assert measured.slew_mismatch_pct == pytest.approx(bench_figure(figures, stage + "_slew_mismatch_pct"), abs=0.1)
+
+
+# CLOCK GATES IN A DECK OF THEIR OWN
+
+ICG_LOADS = {"icg_1": ("igls_icg_1", "20f"), "icg_2": ("igls_icg_2", "40f")}   # the balance rows' loads
+
+
+@pytest.fixture(scope="module")
+def icg_alone(tmp_path_factory):
+    """Each clock gate enabled by a GATE source and driven by a PWL copy of the bench's input."""
+    corner = corner_conditions(CORNER)
+    models = kit_models()
+    folder = tmp_path_factory.mktemp("icg_alone")
+    (folder / "cells.spice").write_text(schematic_cells())
+    deck = ["* clock gates alone at %s, schematic" % CORNER,
+            ".lib %s %s" % (models, corner["process"]),
+            ".temp %g" % corner["temp"],
+            ".include cells.spice",
+            ".param vdd=%g ramp='0.1n/0.6'" % corner["vdd"],
+            "Vpwr vpwr 0 {vdd}",
+            "Vgate gate 0 {vdd}",
+            "Vsce sce 0 0",
+            "Vclk clk 0 PWL(0 0 1n 0 {1n+ramp} {vdd} {3n+ramp} {vdd} {3n+2*ramp} 0)"]
+    for stage, (cell, load) in ICG_LOADS.items():
+        deck += ["X%s clk gate sce 0 0 vpwr vpwr out_%s %s" % (stage, stage, cell),
+                 "C%s out_%s 0 %s" % (stage, stage, load)]
+    deck += [".tran 1p 5n", ".control", "run", "write icg_alone.raw", "quit", ".endc", ".end"]
+    (folder / "icg_alone.sp").write_text("\n".join(deck) + "\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset filetype=ascii\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "icg_alone.sp"], cwd=folder,
+                          env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "run.log").write_text(done.stdout)
+    problems = [line for line in done.stdout.split("\n") if re.search(r"(?i)\berror\b|failed", line)]
+    if done.returncode or problems:
+        pytest.fail("ngspice failed (exit %d): %s; see %s" % (done.returncode, problems[:3], folder / "run.log"))
+    return folder, corner["vdd"]
+
+
+@pytest.mark.parametrize("stage", sorted(ICG_LOADS))
+def test_icg_figures_match_a_deck_of_their_own(bench_run, icg_alone, stage):
+    _, figures, _ = bench_run
+    folder, vdd = icg_alone
+    alone = waveform.measure(folder / "icg_alone.raw", "v(clk)", "v(out_%s)" % stage, vdd, inverting=False)
+    for edge in ("rise", "fall"):
+        for kind in ("delay", "slew"):
+            name = "%s_%s_%s" % (stage, edge, kind)
+            assert getattr(alone, edge + "_" + kind) == pytest.approx(bench_figure(figures, name), abs=0.5 * PS), name
+    assert alone.delay_mismatch_pct == pytest.approx(bench_figure(figures, stage + "_delay_mismatch_pct"), abs=0.1)
+    assert alone.slew_mismatch_pct == pytest.approx(bench_figure(figures, stage + "_slew_mismatch_pct"), abs=0.1)

@@ -303,14 +303,32 @@ def test_the_mirror_of_an_intent_order_is_not_taken(template):
 
 
 @pytest.mark.parametrize("columns, message", [
-    (["A", "A_B", "TE_B", "TE"], "do not match the 5 columns"),
-    (["A", "A_B", "TE_B", "TE", "TE", "A"], "do not match the 5 columns"),
-    (["A", "A_B", "TE_B", "TE", "A"], "do not match the 5 columns"),
+    (["A", "A_B", "TE_B", "TE"], "do not hold the columns that the fingers need"),
+    (["A", "A_B", "TE_B", "TE", "A"], "do not hold the columns that the fingers need"),
+    (["A", "A_B", "TE", "TE"], "do not hold the columns that the fingers need"),
 ])
 def test_an_intent_order_that_misses_a_column_fails(template, columns, message):
     with pytest.raises(GeneratorError, match="igls_tbuf_1 / placement: the intent's columns.*"
                        + message):
         place(*tbuf(template, columns), LIMITS)
+
+
+def test_an_order_with_a_spare_column_puts_the_inverter_in_half_columns(template):
+    c, _ = inverter(template, p=1, n=1)
+    c = circuit(template, "inv", "A Y", "A:I Y:O",
+                "MN Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n"
+                "MP Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15\n")
+    placement = place(c, parse_intent({"cell": "inv", "columns": ["A", "A"]}, c), LIMITS)
+    assert placement.gates == ["A", "A"]
+    assert [x is None for x in placement.p] != [x is None for x in placement.n]
+    assert sum(x is not None for x in placement.p + placement.n) == 2
+
+
+@pytest.mark.parametrize("row", [3, ["icg"]])
+def test_garbled_row_fails(template, row):
+    c, _ = inverter(template)
+    with pytest.raises(GeneratorError, match="row must be the name of a bank row"):
+        parse_intent({"cell": "inv", "row": row}, c)
 
 
 @pytest.mark.parametrize("columns, message", [

@@ -108,6 +108,32 @@ def test_levels_are_the_li1_track_and_the_free_met1_tracks(plan):
     assert plan.straps == {"WD": 102, "RBL_NEAR": 374, "RBL_FAR": 442}
 
 
+def test_icg_row_keeps_its_own_straps_free():
+    template = load_template(ROOT / "spec/template.toml")
+    plan = RowPlan(template, load_rules(ROOT / "rules/sky130A.toml"), "icg")
+    names = [level.name for level in plan.levels]
+    assert names == ["li1", "met1 0.85", "met1 1.19", "met1 1.53", "met1 1.87"]
+    assert plan.straps == {"CLK": 102, "TE": 442}
+
+
+def test_unknown_row_fails():
+    template = load_template(ROOT / "spec/template.toml")
+    with pytest.raises(GeneratorError, match="no reserved tracks for row norow"):
+        RowPlan(template, load_rules(ROOT / "rules/sky130A.toml"), "norow")
+
+
+@pytest.mark.parametrize("y, message", [(0.50, "reserved track CLK at 0.500 um is not a met1 track"),
+                                        (0.503, "tracks.met1.rows.icg.CLK")])
+def test_row_track_off_the_tracks_or_the_grid_fails(y, message):
+    from iglatchslice.template import Template
+    template = load_template(ROOT / "spec/template.toml")
+    data = dict(template.data)
+    met1 = dict(template.data["tracks"]["met1"], rows={"icg": {"CLK": y}})
+    data["tracks"] = dict(template.data["tracks"], met1=met1)
+    with pytest.raises(GeneratorError, match=message):
+        RowPlan(Template(data), load_rules(ROOT / "rules/sky130A.toml"), "icg")
+
+
 def test_reserved_track_off_the_grid_fails():
     from iglatchslice.template import Template
     template = load_template(ROOT / "spec/template.toml")

@@ -8,12 +8,13 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/verilog"
 
 
-def simulate(tmp_path, model, bench):
+def simulate(tmp_path, models, bench):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), "%s is not on PATH" % tool
+    models = models if isinstance(models, list) else [models]
     binary = tmp_path / "sim"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(model), str(bench)],
-                   check=True, capture_output=True, text=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(m) for m in models]
+                   + [str(bench)], check=True, capture_output=True, text=True)
     run = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True)
     lines = [line for line in run.stdout.splitlines() if line.startswith("errors = ")]
     assert len(lines) == 1, run.stdout
@@ -40,3 +41,21 @@ def test_a_garbled_model_fails(tmp_path):
     model.write_text("module igls_tbuf_1 (input A\n")
     with pytest.raises(subprocess.CalledProcessError):
         simulate(tmp_path, model, CASES / "tbuf_1_tb.v")
+
+
+def test_icg_models_gate_clk_with_the_enable_latched_while_clk_is_low(tmp_path):
+    models = [ROOT / "cells" / cell / ("%s.v" % cell) for cell in ("igls_icg_1", "igls_icg_2")]
+    errors, out = simulate(tmp_path, models, CASES / "icg_tb.v")
+    assert errors == 0, out
+
+
+def test_an_icg_model_without_its_latch_is_caught(tmp_path):
+    # GATE reaches GCLK while CLK is high: two wrong pulses in the bench
+    models = []
+    for cell in ("igls_icg_1", "igls_icg_2"):
+        model = tmp_path / ("%s.v" % cell)
+        text = (ROOT / "cells" / cell / ("%s.v" % cell)).read_text()
+        model.write_text(text.replace("if (!CLK)", "if (1'b1)"))
+        models.append(model)
+    errors, _ = simulate(tmp_path, models, CASES / "icg_tb.v")
+    assert errors == 2

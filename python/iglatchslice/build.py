@@ -50,7 +50,7 @@ def generate(cell, root=Path("."), template=None, table=None, rules=None):
     table = table or load_rules(rules or root / "rules/sky130A.toml", kit=template.kit)
     circuit = read_cdl(root / "cells" / cell / ("%s.cdl" % cell), template, expect=cell)
     intent = read_intent(root / "cells" / cell / ("%s.toml" % cell), circuit)
-    plan = RowPlan(template, table)
+    plan = RowPlan(template, table, intent.row)
     times["read"] = time.process_time() - start
 
     start = time.process_time()

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import GeneratorError
 
-KEYS = {"cell", "fingers", "pins", "apart", "columns"}
+KEYS = {"cell", "row", "fingers", "pins", "apart", "columns"}
 PIN_KEYS = {"layer", "strap"}
 PIN_LAYERS = {"locali"}
 
@@ -16,6 +16,7 @@ class Intent:
     pins: dict = field(default_factory=dict)
     apart: list = field(default_factory=list)    # net pairs kept out of neighbouring slots
     columns: list = field(default_factory=list)  # gate net of each column, left to right
+    row: str = None                              # bank row other than a bit row
 
 
 def parse_intent(data, circuit, source="layout intent"):
@@ -29,6 +30,11 @@ def parse_intent(data, circuit, source="layout intent"):
                              % (source, data.get("cell"), circuit.name), cell=circuit.name,
                              step="intent")
     intent = Intent(circuit.name)
+    row = data.get("row")
+    if row is not None and not isinstance(row, str):
+        raise GeneratorError("%s: row must be the name of a bank row" % source,
+                             cell=circuit.name, step="intent")
+    intent.row = row
     fingers = data.get("fingers", {})
     if not isinstance(fingers, dict):
         raise GeneratorError("%s: [fingers] must be a table" % source, cell=circuit.name,

@@ -354,15 +354,21 @@ class _Problem:
         self.gate_columns = {g: max(sum(f.gate == g for f in row) for row in self.rows.values())
                              for g in self.gate_nets}
         self.columns = sum(self.gate_columns.values())
+        # An order from the intent may give a gate net more columns than its
+        # fullest row needs, so that its p and n fingers sit in half columns.
         self.order = list(order)
-        if self.order and sorted(self.order) != sorted(g for g, count in self.gate_columns.items()
-                                                      for _ in range(count)):
-            raise GeneratorError("the intent's columns %s do not match the %d columns that the "
-                                 "fingers need (%s)"
-                                 % (" ".join(self.order), self.columns,
-                                    ", ".join("%s %d" % item
-                                              for item in sorted(self.gate_columns.items()))),
-                                 cell=cell, step="placement")
+        if self.order:
+            given = {g: self.order.count(g) for g in set(self.order)}
+            if set(given) != set(self.gate_nets) or any(
+                    given[g] < count for g, count in self.gate_columns.items()):
+                raise GeneratorError("the intent's columns %s do not hold the columns that the "
+                                     "fingers need (%s)"
+                                     % (" ".join(self.order),
+                                        ", ".join("%s %d" % item
+                                                  for item in sorted(self.gate_columns.items()))),
+                                     cell=cell, step="placement")
+            self.gate_columns = given
+            self.columns = len(self.order)
         self.degree = defaultdict(int)
         for f in fingers:
             self.degree[f.kind, f.drain] += 1

@@ -11,7 +11,7 @@ CONTACT = 34                 # licon, mcon squares (0.17 um)
 class RowPlan:
     """Fixed y positions of the template's rows, in internal units."""
 
-    def __init__(self, template, rules):
+    def __init__(self, template, rules, row=None):
         self.height = template.height
         self.ndiff_bottom = template.value("rows", "ndiff_bottom")
         self.pdiff_top = template.value("rows", "pdiff_top")
@@ -46,7 +46,7 @@ class RowPlan:
         self.via_met1_all = self.rule("surround", "viali", "metal1", mode="all")
         self.via_met1_side = self.rule("surround", "viali", "metal1", mode="directional")
         self.met1_area = max(r.value for r in rules.of_kind("area") if "metal1" in r.a)
-        self.levels, self.straps = routing_levels(template, self.polycont)
+        self.levels, self.straps = routing_levels(template, self.polycont, row)
         # length and half height of a met1 stub that holds a via1 patch
         self.stub = (0, 0)
         if met2_straps(template):
@@ -134,14 +134,24 @@ class Level:
     y: int                   # centre, internal units
 
 
-def routing_levels(template, polycont):
-    """The middle li1 track and the met1 tracks that no strap reserves, low to high."""
+def routing_levels(template, polycont, row=None):
+    """The middle li1 track and the met1 tracks that no strap reserves, low to high.
+
+    Bit-row cells keep the tracks of [tracks.met1] reserved; a cell of another
+    row of the bank keeps that row's own, from [tracks.met1.rows].
+    """
     section = template.data.get("tracks", {}).get("met1")
     if not section or "inside" not in section or "reserved" not in section:
         raise GeneratorError("%s has no [tracks.met1] inside and reserved" % template.path,
                              step="sketch")
-    reserved = {name: template.units(y, "tracks.met1.reserved.%s" % name)
-                for name, y in section["reserved"].items()}
+    table, where = section["reserved"], "tracks.met1.reserved"
+    if row is not None:
+        rows = section.get("rows", {})
+        if row not in rows:
+            raise GeneratorError("%s has no reserved tracks for row %s in [tracks.met1.rows]"
+                                 % (template.path, row), step="sketch")
+        table, where = rows[row], "tracks.met1.rows.%s" % row
+    reserved = {name: template.units(y, "%s.%s" % (where, name)) for name, y in table.items()}
     inside = [template.units(y, "tracks.met1.inside") for y in section["inside"]]
     for name, y in reserved.items():
         if y not in inside:

@@ -27,8 +27,10 @@ On a fresh machine, from the repository's root:
 | igls_clkinv_4 | clock inverter X4 | 7 | 8.7584 | clkinv_4 (7 sites) |
 | igls_latp_1 | positive D latch, Q follows D while GATE is high | 12 | 15.0144 | dlxtp_1 (12 sites) |
 | igls_tbuf_1 | tri-state read driver, Z follows A while TE is high and floats while TE is low | 8 | 10.0096 | ebufn_1 (8 sites, active-low enable) |
+| igls_icg_1 | integrated clock gate X1, GCLK follows CLK while GATE or SCE, latched while CLK is low, is high | 19 | 23.7728 | sdlclkp_1 (15 sites) |
+| igls_icg_2 | integrated clock gate X2, the same with a two-finger output inverter | 20 | 25.024 | sdlclkp_2 (16 sites) |
 
-The latch's D meets the write-data strap (WD, met1 at y = 0.51 um) through a met1 patch, and its GATE has a met1 patch on a met2 track for the word's GCLK strap. The read driver's Z meets the near half of the read bit line (RBL_NEAR, met1 at y = 1.87 um), and its TE has a met1 stub with a patch on a met2 track for the column's RE strap. The clock gates follow. The areas are those that `signoff run` reports for the layouts built by `make`; doc/budget.md names the run.
+The latch's D meets the write-data strap (WD, met1 at y = 0.51 um) through a met1 patch, and its GATE has a met1 patch on a met2 track for the word's GCLK strap. The read driver's Z meets the near half of the read bit line (RBL_NEAR, met1 at y = 1.87 um), and its TE has a met1 stub with a patch on a met2 track for the column's RE strap. The clock gates sit in the bank's ICG row: CLK meets the row's CLK trunk (met1 at y = 0.51 um), SCE its TE line (met1 at y = 2.21 um), and GCLK has a met1 patch on a met2 track for the word's GCLK strap. Both clock gates miss their area rows by four sites (signoff/pending says why). The areas are those that `signoff run` reports for the layouts built by `make`; doc/budget.md names the run.
 
 ## Layout
 
@@ -36,7 +38,7 @@ The latch's D meets the write-data strap (WD, met1 at y = 0.51 um) through a met
 |---|---|
 | spec/template.toml | the cell template: height, rails, wells, rows, tracks, P/N ratios |
 | rules/sky130A.toml | the design-rule table, with the Magic tech rule and SKY130 rule ID of each entry |
-| cells/CELL/ | CELL.cdl (schematic), CELL.toml (layout intent: fingers, pin straps, nets kept apart, a column order where one is given), CELL.lef, CELL.v |
+| cells/CELL/ | CELL.cdl (schematic), CELL.toml (layout intent: fingers, pin straps, nets kept apart, the bank row of a control cell and a column order where one is given), CELL.lef, CELL.v |
 | python/iglatchslice/ | the generator |
 | benches/ | ngspice benches of the specification rows |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |

@@ -1,6 +1,6 @@
 # clock_balance
 
-One ideal ramp drives three circuits side by side: igls_clkinv_2 into 10 fF, igls_clkinv_4 into 20 fF, and the pair (igls_clkinv_2 driving igls_clkinv_4 driving 20 fF). The ramp rises at 1 ns and falls at 3 ns, and its 20 to 80% time is 0.1 ns, so it runs from 0 to vdd in 0.1/0.6 ns. Delays are taken from the input's 50% crossing to the output's 50% crossing, and slews are the output's 20 to 80% time, as in the kit's Liberty. Mismatch is the difference of the rise and fall figures over their mean, in percent. A rise delay is the delay to the output's rising edge, so for a single inverter it follows the falling input, and for the pair the rising one.
+One ideal ramp drives five circuits side by side: igls_clkinv_2 into 10 fF, igls_clkinv_4 into 20 fF, the pair (igls_clkinv_2 driving igls_clkinv_4 driving 20 fF), and the clock gates igls_icg_1 into 20 fF and igls_icg_2 into 40 fF. The ramp is CLK of both clock gates, with GATE tied to VPWR and SCE to ground. The ramp rises at 1 ns and falls at 3 ns, and its 20 to 80% time is 0.1 ns, so it runs from 0 to vdd in 0.1/0.6 ns. Delays are taken from the input's 50% crossing to the output's 50% crossing, and slews are the output's 20 to 80% time, as in the kit's Liberty. Mismatch is the difference of the rise and fall figures over their mean, in percent. A rise delay is the delay to the output's rising edge, so for a single inverter it follows the falling input, and for the pair and the clock gates the rising one.
 
 | printed figure | meaning |
 |---|---|
@@ -10,14 +10,18 @@ One ideal ramp drives three circuits side by side: igls_clkinv_2 into 10 fF, igl
 | clkinv_4_... | the same at 20 fF |
 | clkinv_pair_rise_delay, clkinv_pair_fall_delay | s, through both stages |
 | clkinv_pair_delay_mismatch_pct | % |
-
-The ICG figures are not printed yet. They come with the ICG cells.
+| icg_1_rise_delay, icg_1_fall_delay | s, CLK to GCLK, 20 fF |
+| icg_1_rise_slew, icg_1_fall_slew | s, GCLK, 20 fF |
+| icg_1_delay_mismatch_pct, icg_1_slew_mismatch_pct | % |
+| icg_2_... | the same at 40 fF |
 
 `signoff run` runs the bench on the extracted netlists at both corners. While designing, `signoff sim signoff/iglatchslice.toml clock_balance` prints the same figures. Note that with `--corner ss_100C_1v60` alone, signoff also judges the tt-only rows (clkinv_2_balance, clkinv_4_balance) at ss and prints them as missed; a run of both corners judges them at tt only.
 
 ## Second measurement
 
-python/iglatchslice/waveform.py reads an ngspice waveform (ascii raw file, or wrdata written with wr_vecnames) and measures the same delays and slews with linear interpolation. tests/test_clock_balance.py runs the bench once on the schematic at tt_025C_1v80, with a control block that writes both file types, and requires each delay and slew to agree with the bench's .meas value within 0.5 ps and each mismatch within 0.1 percentage points. It does this for clkinv_2, clkinv_4 and the pair. The same file holds unit tests on synthetic waveforms.
+python/iglatchslice/waveform.py reads an ngspice waveform (ascii raw file, or wrdata written with wr_vecnames) and measures the same delays and slews with linear interpolation. tests/test_clock_balance.py runs the bench once on the schematic at tt_025C_1v80, with a control block that writes both file types, and requires each delay and slew to agree with the bench's .meas value within 0.5 ps and each mismatch within 0.1 percentage points. It does this for clkinv_2, clkinv_4, the pair and both clock gates. The same file holds unit tests on synthetic waveforms.
+
+The clock gates are also simulated in a deck of the test's own, which drives CLK with a PWL copy of the bench's ramp, gives GATE and SCE their own sources and writes each cell's load out again. Its delays and slews, read from the waveform, must agree with the bench's within 0.5 ps and its mismatches within 0.1 percentage points. A wrong load or a swapped edge in the bench would move a figure by far more than that.
 
 ## P/N ratio
 
@@ -63,3 +67,33 @@ From the `signoff run` of CI on a clean clone of commit 7291ca3, 2026-12-20, at 
 | pair delay mismatch | 2.03% | 1.44% |
 
 Every binding row holds: clkinv_2_balance 3.51 (5), clkinv_4_balance 3.37 (5), clkinv_2_balance_corners 18.07 (20), clkinv_4_balance_corners 11.10 (20) and clkinv_pair_balance 2.03 and 1.44 (3). The stretch rows miss: delay mismatch 3.51 and 3.37 against 2, slew mismatch 10.68 and 15.67 against 5. The signed drift from tt to ss_100C_1v60 is −14.6 points for igls_clkinv_2, −14.5 for igls_clkinv_4 and +3.5 for the pair (the pair's mismatch changes sign between the corners).
+
+## Clock gates
+
+From `signoff sim signoff/iglatchslice.toml clock_balance --schematic` on 2026-12-20, both corners, on the schematic with the CDL sizes of that day (igls_icg_1 output stage MNO 0.42 um and MPO 0.84 um, igls_icg_2 MNO 0.84 um and MPO 1.46 um). These are not the extracted netlists. Delays and slews in ps.
+
+| figure | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| icg_1 rise / fall delay | 203.60 / 199.04 | 287.54 / 293.97 |
+| icg_1 delay mismatch | 2.26% | 2.21% |
+| icg_1 rise / fall slew | 197.00 / 139.81 | 256.20 / 234.94 |
+| icg_1 slew mismatch | 33.96% | 8.65% |
+| icg_2 rise / fall delay | 245.19 / 230.20 | 345.93 / 320.52 |
+| icg_2 delay mismatch | 6.31% | 7.62% |
+| icg_2 rise / fall slew | 227.15 / 133.73 | 290.79 / 202.81 |
+| icg_2 slew mismatch | 51.77% | 35.65% |
+
+icg_1_balance holds at both corners (2.26 and 2.21, limit 5). icg_2_balance misses at both corners (6.31 and 7.62 against 5). Every ICG stretch row misses at tt: delay mismatch 2.26 and 6.31 against 2, slew mismatch 33.96 and 51.77 against 5. GCLK rises more slowly than it falls in both cells at both corners. The rise delay is also the longer one, except for igls_icg_1 at ss_100C_1v60.
+
+For comparison, `signoff sim signoff/iglatchslice.toml clock_balance` on the same day, on the extracted netlists of the layouts that `make cells` had built from those CDLs, gave the figures below. On them both balance rows hold at both corners, icg_1_balance_stretch holds, and the other three ICG stretch rows miss.
+
+| figure | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| icg_1 rise / fall delay | 241.24 / 240.67 | 350.15 / 359.06 |
+| icg_1 delay mismatch | 0.24% | 2.51% |
+| icg_1 rise / fall slew | 207.37 / 149.30 | 272.17 / 250.49 |
+| icg_1 slew mismatch | 32.56% | 8.30% |
+| icg_2 rise / fall delay | 277.99 / 286.93 | 409.92 / 427.67 |
+| icg_2 delay mismatch | 3.16% | 4.24% |
+| icg_2 rise / fall slew | 233.09 / 153.49 | 310.37 / 253.91 |
+| icg_2 slew mismatch | 41.18% | 20.01% |

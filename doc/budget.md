@@ -12,8 +12,12 @@ Measured with `/usr/bin/time` on `python -m iglatchslice.build CELL` (steps 1 to
 | igls_clkinv_4 | 2.44 s | 2.83 s | 1.28 s | 1.27 s | 2.78 s | 2.89 s | 1.68 s |
 | igls_latp_1 | 9.53 s | 9.88 s | 2.29 s | 2.26 s | 10.40 s | 10.45 s | 1.77 s |
 | igls_tbuf_1 | 4.41 s | 5.21 s | 1.16 s | 1.16 s | 5.42 s | 5.56 s | 1.88 s |
+| igls_icg_1 | 54.44 s | 55.15 s | 2.85 s | 2.84 s | 61.02 s | 60.65 s | |
+| igls_icg_2 | 58.22 s | 58.86 s | 3.06 s | 3.04 s | | | |
 
 The build columns are from the generator as it was after the proof columns were taken: it routes each placement once for each of up to 8 level assignments, then up to 8 more pad variants under the narrowest, and compaction keeps the narrowest of them. Track assignment takes most of the latch's time (about 6 s for 12 routings), placement under 1 s. Every cell is inside the 30 s budget, the latch with about 20 s to spare. The read driver's row was measured at the commit that added it, with the two-core columns pinned to cores 6 and 7.
+
+The clock gates miss the 30 s budget by about half again. Their rows were measured at the commit that added them, on a machine that was otherwise running a test suite on one core. Track assignment takes about 50 s of each: 16 routings of a 12- or 13-column cell, each a CP-SAT solve of 1 to 3.5 s (8 level assignments, then 9 pad variants), and the sixth routing of igls_icg_1 is the narrowest, so fewer candidates would draw it wider. Hints from the previous routing made the solves slower, and CP-SAT's linearization_level 0, set for every solve, saved a quarter of the track time of igls_icg_1 but placed and drew the latch differently, so neither was kept. `make cells` builds the cells as parallel jobs, so the clock gates build side by side in CI.
 
 ## CI stages
 
