@@ -248,41 +248,49 @@ def schematic_cells():
     return "\n".join(lines) + "\n"
 
 
-@pytest.fixture(scope="module")
-def bench_run(tmp_path_factory):
-    corner = corner_conditions(CORNER)
-    models = kit_models()
-
-    folder = tmp_path_factory.mktemp("clock_balance")
-    (folder / "cells.spice").write_text(schematic_cells())
-    body = [line for line in BENCH.read_text().split("\n")[1:] if line.strip().lower() != ".end"]
-    # ngspice refuses .meas in batch mode with -r, so the waveforms are written from a control
-    # block. It ends in quit because batch mode would otherwise run the analysis a second time,
-    # and there every param measure fails.
-    deck = ["* clock_balance at %s, schematic" % CORNER,
-            ".lib %s %s" % (models, corner["process"]),
+def deck_head(title, corner):
+    return ["* %s at %s, schematic" % (title, CORNER),
+            ".lib %s %s" % (kit_models(), corner["process"]),
             ".temp %g" % corner["temp"],
-            ".include cells.spice",
-            *body,
-            ".param vdd=%g" % corner["vdd"],
-            ".control",
-            "run",
-            "write clock_balance.raw",
-            "wrdata clock_balance.dat v(a) v(y2) v(y4) v(yp) v(gclk_1) v(gclk_2)",
-            "quit",
-            ".endc",
-            ".end"]
-    (folder / "clock_balance.sp").write_text("\n".join(deck) + "\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-                                       "set filetype=ascii\nset wr_vecnames\nset wr_singlescale\n")
+            ".include cells.spice"]
 
+
+def run_deck(folder, name, deck, spiceinit):
+    """Write the deck beside the schematic cells and run ngspice on one thread; fail on any error."""
+    (folder / "cells.spice").write_text(schematic_cells())
+    (folder / name).write_text("\n".join(deck) + "\n")
+    (folder / ".spiceinit").write_text(spiceinit)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "clock_balance.sp"], cwd=folder,
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder,
                           env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "run.log").write_text(done.stdout)
     problems = [line for line in done.stdout.split("\n") if re.search(r"(?i)\berror\b|failed", line)]
     if done.returncode or problems:
         pytest.fail("ngspice failed (exit %d): %s; see %s" % (done.returncode, problems[:3], folder / "run.log"))
+    return done
+
+
+@pytest.fixture(scope="module")
+def bench_run(tmp_path_factory):
+    corner = corner_conditions(CORNER)
+    folder = tmp_path_factory.mktemp("clock_balance")
+    body = [line for line in BENCH.read_text().split("\n")[1:] if line.strip().lower() != ".end"]
+    # ngspice refuses .meas in batch mode with -r, so the waveforms are written from a control
+    # block. It ends in quit because batch mode would otherwise run the analysis a second time,
+    # and there every param measure fails.
+    deck = deck_head("clock_balance", corner) + [
+        *body,
+        ".param vdd=%g" % corner["vdd"],
+        ".control",
+        "run",
+        "write clock_balance.raw",
+        "wrdata clock_balance.dat v(a) v(y2) v(y4) v(yp) v(gclk_1) v(gclk_2)",
+        "quit",
+        ".endc",
+        ".end"]
+    done = run_deck(folder, "clock_balance.sp", deck,
+                    "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+                    "set filetype=ascii\nset wr_vecnames\nset wr_singlescale\n")
 
     figures = {}
     for match in re.finditer(r"(?m)^((?:clkinv|icg)\w+)\s*=\s*(\S+)", done.stdout):
@@ -332,31 +340,19 @@ ICG_LOADS = {"icg_1": ("igls_icg_1", "20f"), "icg_2": ("igls_icg_2", "40f")}   #
 def icg_alone(tmp_path_factory):
     """Each clock gate enabled by a GATE source and driven by a PWL copy of the bench's input."""
     corner = corner_conditions(CORNER)
-    models = kit_models()
     folder = tmp_path_factory.mktemp("icg_alone")
-    (folder / "cells.spice").write_text(schematic_cells())
-    deck = ["* clock gates alone at %s, schematic" % CORNER,
-            ".lib %s %s" % (models, corner["process"]),
-            ".temp %g" % corner["temp"],
-            ".include cells.spice",
-            ".param vdd=%g ramp='0.1n/0.6'" % corner["vdd"],
-            "Vpwr vpwr 0 {vdd}",
-            "Vgate gate 0 {vdd}",
-            "Vsce sce 0 0",
-            "Vclk clk 0 PWL(0 0 1n 0 {1n+ramp} {vdd} {3n+ramp} {vdd} {3n+2*ramp} 0)"]
+    deck = deck_head("clock gates alone", corner) + [
+        ".param vdd=%g ramp='0.1n/0.6'" % corner["vdd"],
+        "Vpwr vpwr 0 {vdd}",
+        "Vgate gate 0 {vdd}",
+        "Vsce sce 0 0",
+        "Vclk clk 0 PWL(0 0 1n 0 {1n+ramp} {vdd} {3n+ramp} {vdd} {3n+2*ramp} 0)"]
     for stage, (cell, load) in ICG_LOADS.items():
         deck += ["X%s clk gate sce 0 0 vpwr vpwr out_%s %s" % (stage, stage, cell),
                  "C%s out_%s 0 %s" % (stage, stage, load)]
     deck += [".tran 1p 5n", ".control", "run", "write icg_alone.raw", "quit", ".endc", ".end"]
-    (folder / "icg_alone.sp").write_text("\n".join(deck) + "\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset filetype=ascii\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "icg_alone.sp"], cwd=folder,
-                          env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "run.log").write_text(done.stdout)
-    problems = [line for line in done.stdout.split("\n") if re.search(r"(?i)\berror\b|failed", line)]
-    if done.returncode or problems:
-        pytest.fail("ngspice failed (exit %d): %s; see %s" % (done.returncode, problems[:3], folder / "run.log"))
+    run_deck(folder, "icg_alone.sp", deck,
+             "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset filetype=ascii\n")
     return folder, corner["vdd"]
 
 

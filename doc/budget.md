@@ -23,6 +23,18 @@ The clock gates miss the 30 s budget by about half again. Their rows were measur
 
 Each run was `.ci/run` on a clean clone with an empty HOME and shared/ beside it, as CI runs it. `cells` is `make cells`, `check` is `make check` (the cells again, the z3 proof and pytest), and `signoff` is `signoff run signoff/iglatchslice.toml`.
 
+The run of commit a4b6415, on 8 cores, with all six cells (the clock gates build as parallel jobs):
+
+| stage | wall | CPU |
+|---|---|---|
+| setup (Python environment) | 38.8 s | 37.8 s |
+| cells | 58.2 s | 135.0 s |
+| check | 482.2 s | 569.2 s |
+| signoff | 496.6 s | 1153.7 s |
+| total | 1075.8 s | 1895.7 s |
+
+It ended with SIGNOFF OPEN, every failing item on signoff/pending, and 484 tests passed. The five faults take 446 s of the sign-off stage, because each rebuilds all six cells, the two clock gates at about a minute of CPU each, and icg_wrong_phase also runs the glitch bench. The whole of CI takes about 32 CPU-minutes of the 110 budgeted. It was not run pinned to two cores at this commit.
+
 The run of commit 117d0c1, on 8 cores, with the latch:
 
 | stage | wall | CPU |
