@@ -152,7 +152,7 @@ def capture_lines(cells, vdd):
 # RUNNING
 
 def run_shift(folder, corner, name, widths):
-    """The latch_load bench on one candidate, with the models and the sized cell put in by hand."""
+    """The latch_load bench on one candidate, with the models and the sized cell written into the deck."""
     folder.mkdir(parents=True, exist_ok=True)
     process, temperature, vdd = CORNERS[corner]
     check_widths(widths)

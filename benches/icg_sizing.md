@@ -26,7 +26,7 @@ We chose, for each cell, the candidate with the least VPWR energy per CLK cycle 
 The delay limit and the mismatch limit decided the choice. Every candidate is near 0.6 of the kit's energy, so the energy row never came into play.
 
 - MPA stays at the minimum. M changes only while CLK is low, when MPB already holds GCLK_B high, so MPA never drives an edge and only loads GCLK_B.
-- The NAND is kept weak next to the output inverter. The rise path is an nfet stage and then a pfet stage, and the fall path the reverse, so the drift from tt to ss cancels only when the NAND stage carries a fair share of each delay. The stack at 0.42 um also saves energy. MPB is as small as the delay limit allows. In hand runs igls_icg_1 with MPB at 0.50 um (and 0.42 um latch input pfets) was 0.915 of the kit at tt, and igls_icg_2 with MPB at 0.42 um was 0.910.
+- The NAND is kept weak next to the output inverter. The rise path is an nfet stage and then a pfet stage, and the fall path the reverse, so the drift from tt to ss cancels only when the NAND stage carries a fair share of each delay. The stack at 0.42 um also saves energy. MPB is as small as the delay limit allows. In runs outside the script, igls_icg_1 with MPB at 0.50 um (and 0.42 um latch input pfets) was 0.915 of the kit at tt, and igls_icg_2 with MPB at 0.42 um was 0.910.
 - The output inverters have a P/N ratio near 2 (0.84/0.42 and 1.46/0.84). The signed mismatch moves from +2.29% at tt to -2.06% at ss for igls_icg_1 and from +2.19% to +0.39% for igls_icg_2.
 - The CLK_B inverter is at the minimum. Hold is -100 ps or less for every candidate that reached the capture job (GATE moving 100 ps before CLK rises is still ignored), so a slower CLK_B costs nothing there.
 - MPI and MPIC are 1.00 um, because a rising enable charges M through these two pfets in series and it sets the setup time (see Latch input). This costs CLK pin charge, not VPWR energy.
@@ -114,7 +114,7 @@ Thirteen igls_icg_2 candidates meet every limit, within 1.2 fJ of each other.
 
 ## Latch input
 
-With the first sizes a rising enable needed more than 200 ps of setup at tt in an early hand run. M then rises through MPI and MPIC in series, and if it has not passed the storage inverter's trip point when CLK rises, the feedback pulls it back and GCLK gives a partial pulse. These hand runs on the chosen sizes (2026-12-20, the script's own functions with MPI and MPIC changed) show the trade. A falling enable needs less, 125 to 150 ps at tt and 175 to 225 ps at ss, but it too gets slower as MPI grows, because MPI loads EN_B. With 1.00 um both edges need 225 ps at ss.
+With the first sizes a rising enable needed more than 200 ps of setup at tt in an early run outside the script. M then rises through MPI and MPIC in series, and if it has not passed the storage inverter's trip point when CLK rises, the feedback pulls it back and GCLK gives a partial pulse. Runs outside the script on the chosen sizes (2026-12-20, the script's own functions with MPI and MPIC changed) show the trade. A falling enable needs less, 125 to 150 ps at tt and 175 to 225 ps at ss, but it too gets slower as MPI grows, because MPI loads EN_B. With 1.00 um both edges need 225 ps at ss.
 
 | MPI, MPIC (um) | igls_icg_1 setup tt / ss (ps) | CLK pin tt (fJ) | igls_icg_2 setup tt / ss (ps) | CLK pin tt (fJ) |
 |---|---|---|---|---|
@@ -127,14 +127,14 @@ The VPWR energy per cycle changes by under 0.05 fJ between these widths, and the
 
 ## Fingers
 
-In the kit's models a device's threshold depends on its own width, so two fingers of 0.73 um do not behave as one device of 1.46 um. The chosen igls_icg_2 simulated with MPO and MNO as single devices, as a plain reading of the CDL gives them, has a mismatch of +6.33% at tt and +7.97% at ss at 40 fF, against +2.19% and +0.39% with two fingers each (hand run, 2026-12-20). A deck that reads the CDL as written shows igls_icg_2 over the 5% row. The clock_balance bench, run by hand on the two CDLs at tt the same day, gave 2.26% for igls_icg_1 and 6.31% for igls_icg_2. The extracted layout is what the row judges, and it will have the fingers that the layout intent gives.
+In the kit's models a device's threshold depends on its own width, so two fingers of 0.73 um do not behave as one device of 1.46 um. The chosen igls_icg_2 simulated with MPO and MNO as single devices, as a plain reading of the CDL gives them, has a mismatch of +6.33% at tt and +7.97% at ss at 40 fF, against +2.19% and +0.39% with two fingers each (a run outside the script, 2026-12-20). A deck that reads the CDL as written shows igls_icg_2 over the 5% row. The clock_balance bench, run on the two CDLs at tt the same day, gave 2.26% for igls_icg_1 and 6.31% for igls_icg_2. The extracted layout is what the row judges, and it will have the fingers that the layout intent gives.
 
 ## Limits of the study
 
 - Every figure is on the schematic. Neither our CDL copies nor the kit's spice netlist carry diffusion areas, so junction capacitance is left out of both. The clock_balance note found schematic balance a poor guide for a single stage after extraction.
 - The choice sits on the edge of its limits. igls_icg_1 is at +2.29% (tt) and -2.06% (ss), so a shift of 0.2 points at tt takes it past 2.5%. Its drift from tt to ss is -4.4 points, so both corners fit only while tt lies between about +1.9% and +2.5%. igls_icg_2 is at +2.19% at tt. Both delays are 0.89 to 0.90 of the kit's at tt.
 - The chosen MPO is the smallest of each sweep (0.84 and 1.46 um). The next step down was not simulated. By the slopes in the tables it would exceed 2.5% at tt.
-- The stretch rows are missed. The delay mismatch is 2.29% (icg_1) and 2.19% (icg_2) against 2% at tt, and the slew mismatch is 33.9% and 44.7% against 5%. The slew rows cannot be met in these width ranges. MPO at 1.00 um with MNO at 0.42 um and the NAND at 0.42 um gave 17.7% in a hand run for igls_icg_1. Among the fits, n42_p55_o44_90 meets the 2% delay stretch at tt for 0.45 fJ more.
+- The stretch rows are missed. The delay mismatch is 2.29% (icg_1) and 2.19% (icg_2) against 2% at tt, and the slew mismatch is 33.9% and 44.7% against 5%. The slew rows cannot be met in these width ranges. MPO at 1.00 um with MNO at 0.42 um and the NAND at 0.42 um gave 17.7% for igls_icg_1 in a run outside the script. Among the fits, n42_p55_o44_90 meets the 2% delay stretch at tt for 0.45 fJ more.
 - The GCLK fall into the balance load is slower than the kit's (199.0 ps against 180.4 ps at 20 fF and tt, and 293.6 ps against 250.1 ps at ss), and its fall slew is 140 ps against 91 ps. MNO is 0.42 um where sdlclkp_1 has 0.65 um. GCLK falling closes the word latches while the write-data latches reopen, so this slower edge eats into the bank's hold margin. That margin has not been simulated.
 - The CLK pin charge is 1.37 to 1.45 times the kit's (12.07 against 8.49 fJ for igls_icg_1 at tt), mostly from the 1.00 um MPIC. The clock drivers pay it on every cycle of every word, and it is not in the energy row.
 - Setup and hold are on a 25 ps grid and cover GATE only. SCE is exercised only by the timeline.

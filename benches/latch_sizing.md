@@ -25,7 +25,7 @@ benches/latch_sizing.py runs ngspice on the CDL with new W values. All candidate
 - Delay at 5 fF and at 160 fF. GATE is high from the start, D rises and falls, then GATE opens twice on a new D and once on the same D. Delays are 50% to 50%, and the input edges are straight ramps of 0.1 ns (20 to 80%).
 - Energy at 5 fF. This is the VPWR energy over the D-rise and D-fall windows, less C·V² of the load, halved. The GATE-cycle energy covers one fall and one rise of GATE with D and Q steady. Input-pin energy is not counted.
 - Capture and hold at 5 fF. D moves 0 to 250 ps before GATE falls in 25 ps steps (setup), and 0, 25, 50 and 100 ps after it (hold), for both D edges. The table gives the least passing offset.
-- Capture shift. This is the latch_load bench (benches/latch_load.md), run by the script with the models and the resized cell put in by hand.
+- Capture shift. This is the latch_load bench (benches/latch_load.md), run by the script with the models and the resized cell written into the deck.
 - Sites. Our generator draws each candidate in a copy of the repository, and the site count is read from its report.
 
 A candidate is kept if it fits 12 sites, captures and holds at both corners, is within 0.7 of the kit's delay at 5 fF on both arcs (the stretch row latp_1_delay_vs_kit_stretch) and keeps the shift at or under 1.8 ps. Among those, the one with the least worst-corner delay ratio at 160 fF is chosen, with energy as the tie-break.
@@ -98,7 +98,7 @@ The schematic shift leaves out the wiring capacitance between Q and STORE. Each 
 | 0.42/1.00 | 0.65/0.72 | 12 | | 2.55 | |
 | 0.42/1.00, chosen | 0.65/1.00 | 12 | 1.77 | 1.93 | 0.074 |
 
-The chosen sizes meet latp_1_capture_shift after extraction with 0.07 ps to spare at ss_100C_1v60, which is little. The shift of the first layout fell by about 1 ps at ss when its 0.112 fF between Q and STORE was taken out of the extracted netlist by hand, so the wiring next to the output inverter's gate is the part to watch in any later change of the generator.
+The chosen sizes meet latp_1_capture_shift after extraction with 0.07 ps to spare at ss_100C_1v60, which is little. The shift of the first layout fell by about 1 ps at ss when its 0.112 fF between Q and STORE was taken out of an edited copy of the extracted netlist, so the wiring next to the output inverter's gate is the part to watch in any later change of the generator.
 
 ## Limits of the study
 

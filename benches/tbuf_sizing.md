@@ -86,7 +86,7 @@ The chosen sizes leave 0.015 um of the 8 sites. With the generator of commit 6b5
 
 ## Stack order
 
-With the data devices at the rails, an A edge under a floating Z reaches only ZP or ZN, because the enable devices between them and Z are off. With the order of sky130_fd_sc_hd__ebufn_1 (enable devices at the rails, data devices next to Z) a copy of the CDL with the chosen sizes floated up to 2.10 V at tt, against 1.93 V here. The order has a cost, though. ZP and ZN swing on every A edge, while the kit's inner nodes stay at the rails. The same swapped copy drew 6.77 fJ per A edge against 9.42 fJ, and was 0.775 of the kit at tt. At 0.42/0.64, 0.50/0.84 um (A inverter, stack) it was 0.890 of the kit at tt and 0.873 at ss, for 0.87 and 0.86 of the kit's energy. These swapped runs were made by hand on 2026-12-20 with the script's own functions and a rewired copy of the CDL. They are not part of the script.
+With the data devices at the rails, an A edge under a floating Z reaches only ZP or ZN, because the enable devices between them and Z are off. With the order of sky130_fd_sc_hd__ebufn_1 (enable devices at the rails, data devices next to Z) a copy of the CDL with the chosen sizes floated up to 2.10 V at tt, against 1.93 V here. The order has a cost, though. ZP and ZN swing on every A edge, while the kit's inner nodes stay at the rails. The same swapped copy drew 6.77 fJ per A edge against 9.42 fJ, and was 0.775 of the kit at tt. At 0.42/0.64, 0.50/0.84 um (A inverter, stack) it was 0.890 of the kit at tt and 0.873 at ss, for 0.87 and 0.86 of the kit's energy. These swapped runs were made outside the script on 2026-12-20, with its own functions and a rewired copy of the CDL. They are not part of the script.
 
 ## Limits of the study
 
