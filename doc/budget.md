@@ -33,7 +33,19 @@ The run of commit a4b6415, on 8 cores, with all six cells (the clock gates build
 | signoff | 496.6 s | 1153.7 s |
 | total | 1075.8 s | 1895.7 s |
 
-It ended with SIGNOFF OPEN, every failing item on signoff/pending, and 484 tests passed. The five faults take 446 s of the sign-off stage, because each rebuilds all six cells, the two clock gates at about a minute of CPU each, and icg_wrong_phase also runs the glitch bench. The whole of CI takes about 32 CPU-minutes of the 110 budgeted. It was not run pinned to two cores at this commit.
+It ended with SIGNOFF OPEN, every failing item on signoff/pending, and 484 tests passed. The five faults take 446 s of the sign-off stage, because each rebuilds all six cells, the two clock gates at about a minute of CPU each, and icg_wrong_phase also runs the glitch bench. The whole of CI takes about 32 CPU-minutes of the 110 budgeted.
+
+The run of commit 2e1dbd3 (the same cells and benches), pinned to two cores with `taskset -c 0,1`, while another CI run was pinned to the other six:
+
+| stage | wall | CPU |
+|---|---|---|
+| setup (Python environment) | 39.0 s | 38.1 s |
+| cells | 64.3 s | 127.9 s |
+| check | 539.5 s | 599.8 s |
+| signoff | 713.7 s | 1184.7 s |
+| total | 1356.5 s | 1950.5 s |
+
+It also ended with SIGNOFF OPEN and 484 tests passed. On two cores CI takes about 23 minutes of the 60 allowed.
 
 The run of commit 117d0c1, on 8 cores, with the latch:
 
