@@ -222,3 +222,21 @@ def test_notch_fill_needs_the_spacing_rules():
     from iglatchslice.compaction import fill_notches
     with pytest.raises(GeneratorError, match="no spacing of metal1"):
         fill_notches([], table(LI_SPACE))
+
+
+# LEAST WIDTH OF A MET1 STUB
+@pytest.mark.parametrize("least, drawn", [(33, 34), (34, 34), (35, 35), (156, 156)])
+def test_least_width_holds_above_the_width_rule(least, drawn):
+    sketch, left, _ = two_strips()
+    sketch.least[left.id] = least
+    rects, _, _ = compact(sketch, table(LI_SPACE, LI_WIDTH), 92)
+    assert rects[0].x1 - rects[0].x0 == drawn
+    assert rects[1].x0 - rects[0].x1 == 34
+
+
+def test_least_width_that_a_join_cannot_give_is_a_positive_cycle():
+    sketch, left, right = two_strips()
+    sketch.least[left.id] = 40
+    sketch.exact[left.id] = 34
+    with pytest.raises(GeneratorError, match="positive cycle"):
+        compact(sketch, table(LI_SPACE, LI_WIDTH), 92)

@@ -248,3 +248,14 @@ def test_rail_does_not_pass():
     pieces = [p for p in diffusion_pieces(placement, {"A", "B", "C", "W", "Y", "Z"})
               if p.net == "VGND"]
     assert len(pieces) == 2 and all(p.contact and not p.span for p in pieces)
+
+
+def test_an_empty_column_at_the_row_end_is_no_pass():
+    # column 2 is the last: nothing lies beyond it for X to pass to
+    p = [None, None, finger("pfet", "C", "Z", "VPWR")]
+    n = [Placed(Finger("MNA", 0, "nfet", "A", "X", "VGND", 84), True),
+         Placed(Finger("MNB", 0, "nfet", "B", "Y", "X", 84), True), None]
+    placement = Placement("end", ["A", "B", "C"], p, n, 0, 0)
+    pieces = diffusion_pieces(placement, {"A", "B", "C", "Y", "Z"})
+    assert not any(piece.span for piece in pieces)
+    assert [(p.left_gate, p.right_gate) for p in pieces if p.net == "X"] == [(0, 1)]
