@@ -1,6 +1,7 @@
 # iglatchslice: cells, proof, views, tests and sign-off
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 VENV := .venv
 PY := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/python
@@ -10,7 +11,12 @@ BUILD := build/cells
 RULES := rules/sky130A.toml
 SIGNOFF := signoff/iglatchslice.toml
 
-.PHONY: all cells prove views test check signoff clean FORCE
+CORNERS := tt_025C_1v80 ss_100C_1v60
+LIMITS := signoff/iglatchslice.limits.toml
+CHARACTERISER := $(wildcard python/iglatchslice/characterise/*.py)
+CHARACTERISE := $(PY) -m iglatchslice.characterise --description liberty/cells.toml --corners $(LIMITS)
+
+.PHONY: all cells prove liberty verilog kitref views test check signoff clean FORCE
 
 all: cells
 
@@ -37,9 +43,54 @@ FORCE:
 prove: cells
 	$(PY) -m iglatchslice.proof --rules $(RULES) $(foreach c,$(CELLS),$(BUILD)/$(c).mag)
 
-# COMMITTED VIEWS: copy the rebuilt LEF over the committed one
-views: cells
-	for c in $(CELLS); do cp $(BUILD)/$$c.lef cells/$$c/$$c.lef; done
+# EXTRACTION: the netlists that signoff simulates, which are the ones characterised
+build/extracted/.done: $(foreach c,$(CELLS),$(BUILD)/$(c).gds)
+	signoff extract $(SIGNOFF)
+	touch $@
+
+# LIBERTY: one ngspice process for each cell and corner, then a file per corner
+define PART
+build/liberty/parts/$(2)/$(1).json: build/extracted/.done liberty/cells.toml $(CHARACTERISER)
+	$$(CHARACTERISE) --corner $(2) cell $(1) --netlist build/extracted/$(1).spice \
+		--work build/liberty/work/$(2)/$(1) --out $$@
+endef
+$(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call PART,$(c),$(k)))))
+
+build/liberty/iglatchslice__%.lib: $(foreach c,$(CELLS),build/liberty/parts/%/$(c).json)
+	$(CHARACTERISE) --corner $* library $(CELLS) --name iglatchslice__$* \
+		--parts 'build/liberty/parts/{corner}/{cell}.json' --lef '$(BUILD)/{cell}.lef' --out $@
+
+liberty: $(VENV)/installed $(foreach k,$(CORNERS),build/liberty/iglatchslice__$(k).lib)
+
+# VERILOG: each model's specify delays from the typical Liberty
+verilog: build/liberty/iglatchslice__tt_025C_1v80.lib
+	$(PY) -m iglatchslice.views verilog --liberty $< --description liberty/cells.toml \
+		--out build/verilog $(CELLS)
+
+# KIT REFERENCE: the kit's own counterparts through the same characteriser
+KITREF := sky130_fd_sc_hd__clkinv_2 sky130_fd_sc_hd__clkinv_4 sky130_fd_sc_hd__ebufn_1
+KITREF_CHARACTERISE := $(PY) -m iglatchslice.characterise --description liberty/kitref.toml \
+	--corners signoff/kitref.toml --corner tt_025C_1v80
+
+build/kitref/extracted.done: signoff/kitref.toml
+	signoff extract signoff/kitref.toml
+	mkdir -p build/kitref
+	touch $@
+
+build/kitref/parts/%.json: build/kitref/extracted.done liberty/kitref.toml $(CHARACTERISER)
+	$(KITREF_CHARACTERISE) cell $* --netlist build/extracted/$*.spice --work build/kitref/work/$* --out $@
+
+build/kitref/kitref__tt_025C_1v80.lib: $(foreach c,$(KITREF),build/kitref/parts/$(c).json)
+	$(KITREF_CHARACTERISE) library $(KITREF) --name kitref__tt_025C_1v80 \
+		--parts 'build/kitref/parts/{cell}.json' --lef '$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef' \
+		--out $@
+
+kitref: $(VENV)/installed build/kitref/kitref__tt_025C_1v80.lib
+
+# COMMITTED VIEWS: copy the rebuilt LEF, Liberty and Verilog over the committed ones
+views: cells liberty verilog
+	for c in $(CELLS); do cp $(BUILD)/$$c.lef cells/$$c/$$c.lef; cp build/verilog/$$c.v cells/$$c/$$c.v; done
+	cp build/liberty/iglatchslice__*.lib liberty/
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q tests

@@ -56,7 +56,7 @@ First review
      - Characterisation needs about four times its first budget.
      - high
      - 40 CPU-minutes for Release 1, one process per cell and corner, secant search.
-     - The characteriser's run count and CPU time in CI. Part: characteriser.
+     - The characteriser prints its process, transient and CPU count for each cell and corner in CI, and doc/budget.md records them. The delay tables of the six cells at both corners took 15.2 CPU-minutes in 84 transients (run of 2026-12-20 on 8 cores). Part: the constraints of the latch and the clock gates, which are not characterised yet.
      - open
    * - R8
      - CI cannot end within 60 minutes on two cores.

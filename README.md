@@ -17,7 +17,7 @@ On a fresh machine, from the repository's root:
     make          # builds the Python environment and every cell into build/cells
     make check    # rebuilds the cells, runs the z3 proof on every layout and the pytest suite
 
-`make signoff` runs the sign-off on the cells just built, and `make views` copies the rebuilt LEF files over the committed ones after a layout change. `.ci/run` does all of this from a clean clone and prints each stage's time.
+`make liberty` characterises the six cells at tt_025C_1v80 and ss_100C_1v60 into build/liberty (one ngspice process for each cell and corner, so `make -j` shares the cores), `make verilog` writes the Verilog models with their specify delays from the typical Liberty, and `make kitref` characterises the kit's clkinv_2, clkinv_4 and ebufn_1 with the same code for `signoff run signoff/kitref.toml`, which holds our tables against the kit's. doc/characterisation.md gives the conventions. `make signoff` runs the sign-off on the cells just built, and `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones after a change. `.ci/run` does all of this from a clean clone and prints each stage's time.
 
 ## Cells
 
@@ -38,8 +38,9 @@ The latch's D meets the write-data strap (WD, met1 at y = 0.51 um) through a met
 |---|---|
 | spec/template.toml | the cell template: height, rails, wells, rows, tracks, P/N ratios |
 | rules/sky130A.toml | the design-rule table, with the Magic tech rule and SKY130 rule ID of each entry |
-| cells/CELL/ | CELL.cdl (schematic), CELL.toml (layout intent: fingers, pin straps, nets kept apart, the bank row of a control cell and a column order where one is given), CELL.lef, CELL.v |
-| python/iglatchslice/ | the generator |
+| cells/CELL/ | CELL.cdl (schematic), CELL.toml (layout intent: fingers, pin straps, nets kept apart, the bank row of a control cell and a column order where one is given), CELL.lef, CELL.v (generated from the Liberty) |
+| liberty/ | the Liberty of both corners (generated), cells.toml (each cell's logic and table loads for the characteriser) and kitref.toml (the same for the kit's cells) |
+| python/iglatchslice/ | the generator, the characteriser (characterise/) and the Verilog writer (views.py) |
 | benches/ | ngspice benches of the specification rows |
-| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| signoff/ | the sign-off configurations (the library and the kit reference), the locked limits and the pending list |
 | doc/ | the design review table, budgets and studies |

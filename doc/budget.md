@@ -71,6 +71,24 @@ The earlier runs of commit fa7b62f, with the two clock inverters only:
 
 Characterisation, the routed block and the bank are not in CI yet, and they hold most of the budget.
 
+## Characterisation
+
+The plan gives 40 CPU-minutes to the six Release 1 cells at two corners with their constraints (design review R7). The delay, energy, leakage and capacitance tables alone take about 15 CPU-minutes. Each figure below is the CPU time that `python -m iglatchslice.characterise` prints for its ngspice process, from `make -j8 liberty verilog kitref` on 8 cores, run of 2026-12-20 on the working tree that became the commit adding the characteriser. Every process loads the models once and runs one transient for each slew.
+
+| cell | copies | transients | CPU, tt_025C_1v80 | CPU, ss_100C_1v60 |
+|---|---|---|---|---|
+| igls_clkinv_2 | 9 | 7 | 12.6 s | 12.6 s |
+| igls_clkinv_4 | 9 | 7 | 17.6 s | 15.2 s |
+| igls_tbuf_1 | 29 | 7 | 54.2 s | 58.2 s |
+| igls_latp_1 | 16 | 7 | 59.8 s | 63.0 s |
+| igls_icg_1 | 24 | 7 | 152.4 s | 145.5 s |
+| igls_icg_2 | 24 | 7 | 160.8 s | 162.4 s |
+| total | | 84 | 457.4 s | 456.9 s |
+
+That is 12 ngspice processes, 84 transients and 914 s (15.2 CPU-minutes) in all. On 8 cores the two Liberty files and the six models were written 3 min 5 s after the start, with the kit reference (three kit cells at tt, 8 transients each, 96.8 s of CPU) in the same make. The clock gates take two thirds of the time, because their decks hold three side states of CLK at seven loads each, and the time of a transient grows with the number of copies.
+
+The same 12 processes pinned to two cores (`taskset -c 0,1 make -j2 liberty`, on a copy of the same tree with the cells already built) took 475 s of wall time and 923 s of CPU, extraction and both Liberty files included. A whole `signoff run` and a pytest run shared the machine's other cores meanwhile, so the wall time is if anything high. The CI stages after the characteriser were not run pinned to two cores this time. From the CPU of the 8-core CI run of commit a4b6415 (32 CPU-minutes) plus the characterisation and kit reference (17 CPU-minutes), the whole of CI comes to about 49 CPU-minutes, which is about 25 minutes on two cores if the stages keep both busy, an estimate and not a run.
+
 ## Placement solver
 
 Placement proves its optimum with CP-SAT on one worker with seed 1. The limits of 200000 conflicts and 20 deterministic units hold for a cell as a whole, and each run gets what the earlier runs left. The first run finds the fewest diffusion breaks and the second the best alignment and span at that count. A third run over higher break counts follows only when a placement with more breaks could still score better, which none of the cells below needs. A hit limit fails the cell.
