@@ -13,7 +13,9 @@ SIGNOFF := signoff/iglatchslice.toml
 
 CORNERS := tt_025C_1v80 ss_100C_1v60
 LIMITS := signoff/iglatchslice.limits.toml
-CHARACTERISER := $(wildcard python/iglatchslice/characterise/*.py)
+# the Liberty writer remakes the files, not the ngspice runs
+CHARACTERISER := $(filter-out %/liberty.py,$(wildcard python/iglatchslice/characterise/*.py))
+LIBERTY_WRITER := python/iglatchslice/characterise/liberty.py
 CHARACTERISE := $(PY) -m iglatchslice.characterise --description liberty/cells.toml --corners $(LIMITS)
 
 .PHONY: all cells prove liberty verilog kitref views test check signoff clean FORCE
@@ -56,7 +58,7 @@ build/liberty/parts/$(2)/$(1).json: build/extracted/.done liberty/cells.toml $(C
 endef
 $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call PART,$(c),$(k)))))
 
-build/liberty/iglatchslice__%.lib: $(foreach c,$(CELLS),build/liberty/parts/%/$(c).json)
+build/liberty/iglatchslice__%.lib: $(foreach c,$(CELLS),build/liberty/parts/%/$(c).json) $(LIBERTY_WRITER)
 	$(CHARACTERISE) --corner $* library $(CELLS) --name iglatchslice__$* \
 		--parts 'build/liberty/parts/{corner}/{cell}.json' --lef '$(BUILD)/{cell}.lef' --out $@
 
@@ -80,7 +82,7 @@ build/kitref/extracted.done: signoff/kitref.toml
 build/kitref/parts/%.json: build/kitref/extracted.done liberty/kitref.toml $(CHARACTERISER)
 	$(KITREF_CHARACTERISE) cell $* --netlist build/extracted/$*.spice --work build/kitref/work/$* --out $@
 
-build/kitref/kitref__tt_025C_1v80.lib: $(foreach c,$(KITREF),build/kitref/parts/$(c).json)
+build/kitref/kitref__tt_025C_1v80.lib: $(foreach c,$(KITREF),build/kitref/parts/$(c).json) $(LIBERTY_WRITER)
 	$(KITREF_CHARACTERISE) library $(KITREF) --name kitref__tt_025C_1v80 \
 		--parts 'build/kitref/parts/{cell}.json' --lef '$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef' \
 		--out $@

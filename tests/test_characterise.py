@@ -102,7 +102,7 @@ def test_a_missing_measure_names_cell_corner_and_step():
 
 # NGSPICE OUTPUT
 
-GOOD = "@run 0\nr0_i0_first_delay   =  1.551638e-11 targ=  2.023850e-09 trig=  2.008333e-09\n"
+GOOD = "r0_i0_first_delay   =  1.551638e-11 targ=  2.023850e-09 trig=  2.008333e-09\n"
 
 
 def test_parse_reads_a_measure():
@@ -114,7 +114,9 @@ def test_parse_reads_a_measure():
     (GOOD + "doAnalyses: TRAN:  Timestep too small; time = 2.1e-09\n", "timestep too small"),
     (GOOD + "Warning: no convergence in transient\n", "no convergence"),
     (GOOD + "Error: measure  r0_i0_first_slew  trig(TARG) : out of interval\n", "an error"),
-    ("@run 0\nNo. of Data Rows : 520\n", "no measurement"),
+    (GOOD + "r0_i0_first_slew = nan\n", "has the value"),
+    (GOOD + "r0_i0_first_slew = -inf\n", "has the value"),
+    ("No. of Data Rows : 520\n", "no measurement"),
     ("", "no measurement"),
 ])
 def test_parse_fails(text, match):
@@ -218,6 +220,16 @@ def test_write_fails_on_a_netlist_that_does_not_fit(tmp_path, header, match):
     cell = cells()["igls_clkinv_2"]
     with pytest.raises(CharacteriseError, match=match):
         deck.write(cell, corner(), plan.plan(cell), case_netlist(tmp_path, header))
+
+
+def test_write_fails_on_a_subcircuit_without_its_own_ends(tmp_path):
+    # the .ends that follows belongs to the next subcircuit
+    cell = cells()["igls_clkinv_2"]
+    path = tmp_path / "case.spice"
+    path.write_text(".subckt igls_clkinv_2 A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8\n"
+                    ".subckt other A Y\n.ends\n")
+    with pytest.raises(CharacteriseError, match="no whole subcircuit igls_clkinv_2"):
+        deck.write(cell, corner(), plan.plan(cell), path)
 
 
 def test_write_fails_on_a_missing_netlist(tmp_path):
@@ -709,3 +721,24 @@ def test_library_tables_are_seven_by_seven():
     assert cells
     for cell in cells.values():
         assert (len(cell.slew), len(cell.load)) == (7, 7), cell.name
+
+
+def test_arcs_fail_on_a_related_pin_of_both_senses():
+    # an exclusive OR moves Y up in one side state and down in the other
+    cell = dataclasses.replace(inverter(), inputs=("A", "B"), outputs=(describe.Output("Y", "A^B"),))
+    instances = plan.plan(cell)
+    values = {}
+    for copy in instances:
+        if copy.purpose == "arc":
+            ends = tuple(VDD if direction == "rise" else 0.0 for _, direction in copy.edges)
+            values.update(energy_values(cell, copy.tag, (0.0, 0.0), (-1e-9, -1e-9), ends))
+    with pytest.raises(CharacteriseError, match="other way in another side state"):
+        tables.arcs(reader(values, cell), instances)
+
+
+def test_library_fails_on_parts_of_unequal_table_sizes(tmp_path, capsys):
+    small = clkinv_part()
+    small["slew"] = small["slew"][:6]
+    assert run_library(tmp_path, write_parts(tmp_path, [small, tbuf_part()])) == 1
+    assert "templates" in capsys.readouterr().err
+    assert no_output(tmp_path)

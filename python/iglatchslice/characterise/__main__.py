@@ -93,6 +93,7 @@ def write_atomic(path, text, check=None):
 
 def library(name, corner, cells, parts, lefs):
     group = None
+    size = None
     for cell in cells.values():
         path = Path(str(parts).format(cell=cell.name, corner=corner["name"]))
         try:
@@ -110,6 +111,11 @@ def library(name, corner, cells, parts, lefs):
         try:
             if group is None:
                 group = liberty.header(name, corner, part["slew"], part["load"])
+                size = (len(part["slew"]), len(part["load"]))
+            elif (len(part["slew"]), len(part["load"])) != size:
+                raise CharacteriseError("%s has %d slews and %d loads where the library's templates have %d and %d"
+                                        % ((path, len(part["slew"]), len(part["load"])) + size), cell=cell.name,
+                                        corner=corner["name"], step="library")
             group.groups.append(liberty.cell_group(cell, part, area))
         except (KeyError, TypeError, ValueError) as error:
             raise CharacteriseError("characterisation %s lacks or garbles %s" % (path, error), cell=cell.name,

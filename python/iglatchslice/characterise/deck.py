@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -33,7 +34,8 @@ def ports(netlist, cell):
     except FileNotFoundError:
         raise CharacteriseError("extracted netlist %s is missing" % netlist, step="netlist") from None
     match = re.search(r"(?mi)^\.subckt\s+%s\s+([^\n]*)$" % re.escape(cell), text)
-    if not match or not re.search(r"(?mi)^\.ends\b", text[match.end():]):
+    end = match and re.search(r"(?mi)^\.(ends|subckt)\b", text[match.end():])
+    if not end or end[1].lower() != "ends":
         raise CharacteriseError("%s holds no whole subcircuit %s" % (netlist, cell), step="netlist")
     names = match[1].split()
     if not names or any("=" in name for name in names):
@@ -100,8 +102,7 @@ def write(cell, corner, instances, netlist, kit_root=None):
     for number, slew in enumerate(cell.slew):
         span = times(slew)
         lines += ["alterparam slew=%gn" % slew, "reset",
-                  "tran %g %g 0 %g" % (TIME_STEP, span["stop"], LONGEST_STEP),
-                  "echo @run %d" % number]
+                  "tran %g %g 0 %g" % (TIME_STEP, span["stop"], LONGEST_STEP)]
         lines += measures(cell, instances, number, vdd)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -217,8 +218,8 @@ def run(folder, deck_text, cell, corner):
 
 
 def parse(text, cell=None, corner=None, folder=None):
-    """Measured values keyed by name. A run marker, a value that does not parse and a
-    non-convergence all fail here; a missing measure fails where it is read."""
+    """Measured values keyed by name. A value that does not parse or is not finite, an error
+    and a non-convergence all fail here; a missing measure fails where it is read."""
     where = " (see %s)" % (Path(folder) / "char.log") if folder else ""
     for pattern, what in ((r"(?i)timestep too small", "a timestep too small"),
                           (r"(?i)no convergence", "no convergence"),
@@ -229,10 +230,13 @@ def parse(text, cell=None, corner=None, folder=None):
     values = {}
     for match in re.finditer(r"(?m)^(r\d+_i\d+_\w+)\s*=\s*(\S+)", text):
         try:
-            values[match[1].lower()] = float(match[2])
+            value = float(match[2])
         except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
             raise CharacteriseError("measure %s has the value %r%s" % (match[1], match[2], where),
-                                    cell=cell, corner=corner, step="ngspice") from None
+                                    cell=cell, corner=corner, step="ngspice")
+        values[match[1].lower()] = value
     if not values:
         raise CharacteriseError("ngspice printed no measurement%s" % where, cell=cell, corner=corner, step="ngspice")
     return values

@@ -8,11 +8,14 @@ from liberty.types import Attribute, EscapedString, Group
 
 from iglatchslice.characterise.errors import CharacteriseError
 
-DELAY_TEMPLATE = "del_1_7_7"
-OUTPUT_POWER = "power_outputs_1"
-INPUT_POWER = "power_inputs_1"
 SUPPLIES = (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
             ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB"))
+
+
+def templates(slews, loads):
+    """Names of the delay, output power and input power templates, by table size."""
+    return ("delay_%d_%d" % (len(slews), len(loads)), "power_outputs_%d_%d" % (len(slews), len(loads)),
+            "power_inputs_%d" % len(slews))
 
 
 def _number(value):
@@ -71,10 +74,11 @@ def header(name, corner, slews, loads):
     for supply, level in (("VPWR", vdd), ("VPB", vdd), ("VGND", 0.0), ("VNB", 0.0)):
         library.attributes.append(Attribute("voltage_map", [supply, level]))
 
+    delay, output_power, input_power = templates(slews, loads)
     for kind, name, variables in (
-            ("lu_table_template", DELAY_TEMPLATE, ("input_net_transition", "total_output_net_capacitance")),
-            ("power_lut_template", OUTPUT_POWER, ("input_transition_time", "total_output_net_capacitance")),
-            ("power_lut_template", INPUT_POWER, ("input_transition_time",))):
+            ("lu_table_template", delay, ("input_net_transition", "total_output_net_capacitance")),
+            ("power_lut_template", output_power, ("input_transition_time", "total_output_net_capacitance")),
+            ("power_lut_template", input_power, ("input_transition_time",))):
         template = Group(kind, args=[EscapedString(name)])
         for number, variable in enumerate(variables, 1):
             _string(template, "variable_%d" % number, variable)
@@ -163,13 +167,14 @@ def _input_pin(cell, pin, capacitance, hidden, slews):
         power = Group("internal_power", args=[])
         if entry["when"]:
             _string(power, "when", entry["when"])
-        power.groups.append(_table("rise_power", INPUT_POWER, slews, None, entry["rise_power"]))
-        power.groups.append(_table("fall_power", INPUT_POWER, slews, None, entry["fall_power"]))
+        power.groups.append(_table("rise_power", templates(slews, ())[2], slews, None, entry["rise_power"]))
+        power.groups.append(_table("fall_power", templates(slews, ())[2], slews, None, entry["fall_power"]))
         group.groups.append(power)
     return group
 
 
 def _output_pin(cell, part, capacitance, slews, loads):
+    delay, output_power, _ = templates(slews, loads)
     output = cell.outputs[0]
     group = Group("pin", args=[EscapedString(output.name)])
     _string(group, "direction", "output")
@@ -195,7 +200,7 @@ def _output_pin(cell, part, capacitance, slews, loads):
         _string(timing, "timing_sense", arc["timing_sense"])
         for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             if kind in arc:
-                timing.groups.append(_table(kind, DELAY_TEMPLATE, slews, loads, arc[kind]))
+                timing.groups.append(_table(kind, delay, slews, loads, arc[kind]))
             elif arc["timing_type"] == "three_state_disable":
                 # a disabled output has no edge of its own, so its slew is zero, as in the kit
                 scalar = Group(kind, args=[EscapedString("scalar")])
@@ -205,8 +210,8 @@ def _output_pin(cell, part, capacitance, slews, loads):
         if "rise_power" in arc:
             power = Group("internal_power", args=[])
             _string(power, "related_pin", arc["related_pin"])
-            power.groups.append(_table("rise_power", OUTPUT_POWER, slews, loads, arc["rise_power"]))
-            power.groups.append(_table("fall_power", OUTPUT_POWER, slews, loads, arc["fall_power"]))
+            power.groups.append(_table("rise_power", output_power, slews, loads, arc["rise_power"]))
+            power.groups.append(_table("fall_power", output_power, slews, loads, arc["fall_power"]))
             group.groups.append(power)
         for value, (enable, disable) in sorted(arc.get("power_by_value", {}).items()):
             power = Group("internal_power", args=[])
@@ -214,8 +219,8 @@ def _output_pin(cell, part, capacitance, slews, loads):
             data = [pin for pin in cell.inputs if pin != arc["related_pin"]]
             _string(power, "when", "&".join(pin if value else "!" + pin for pin in data))
             rise, fall = (enable, disable) if value else (disable, enable)
-            power.groups.append(_table("rise_power", OUTPUT_POWER, slews, loads, rise))
-            power.groups.append(_table("fall_power", OUTPUT_POWER, slews, loads, fall))
+            power.groups.append(_table("rise_power", output_power, slews, loads, rise))
+            power.groups.append(_table("fall_power", output_power, slews, loads, fall))
             group.groups.append(power)
     return group
 

@@ -36,8 +36,8 @@ class Instance:
     """One copy of the cell in the deck, with its own inputs, supply and load.
 
     waves: pin -> PWL points (time expression in the deck's parameters, level 0 or 1).
-    edges: the output's expected edges, as (start key "t1" or "t2", direction "rise" or "fall"),
-    or None where the output must not move.
+    edges: the output's measured edges, as (start key "t1" or "t2", direction "rise" or "fall"),
+    empty where the output must not move.
     """
     tag: str
     purpose: str                      # arc, disable, hidden, leakage, zcap
@@ -201,7 +201,8 @@ def _latch(cell):
     instances.append(Instance("", "hidden", waves, cell.load[0], 0, pin=data, when="!%s" % enable))
     # opened first, so that the closed latch holds 1 and not what the operating point chose
     waves = {enable: [("0", 1), ("0.4n", 1), ("0.4n+fast", 0)] + toggle(0)[1:], data: constant(1)}
-    instances.append(Instance("", "hidden", waves, cell.load[0], 1, pin=enable, when="%s&Q" % data))
+    instances.append(Instance("", "hidden", waves, cell.load[0], 1, pin=enable,
+                              when="%s&%s" % (data, cell.outputs[0].name)))
 
     # Leakage is taken at the operating point, where the latch is open. A closed latch has
     # nodes between off devices whose level the operating point does not settle.

@@ -61,7 +61,6 @@ def _edge(read, instances, word, direction, cell, purpose):
     instances of one side state, one instance per load."""
     shape = (len(cell.slew), len(cell.load))
     delay, slew, energy = np.zeros(shape), np.zeros(shape), np.zeros(shape)
-    vdd = read.vdd
     for column, instance in enumerate(instances):
         for row in range(len(cell.slew)):
             tag = instance.tag
@@ -112,6 +111,10 @@ def arcs(read, instances):
             result += _three_state(read, related, sides, groups.get(("disable", kind, related), {}))
             continue
         first = sides[next(iter(sides))][0].edges
+        if any(members[0].edges != first for members in sides.values()):
+            raise CharacteriseError("%s moves the output the other way in another side state; a non-unate "
+                                    "arc needs one timing group for each state, which is not written"
+                                    % related, cell=cell.name, corner=read.corner, step="measure")
         edges = {}
         for (start, direction), word in zip(first, ("first", "second")):
             candidates = [_edge(read, members, word, direction, cell, "%s to %s" % (related, cell.outputs[0].name))

@@ -87,7 +87,19 @@ The plan gives 40 CPU-minutes to the six Release 1 cells at two corners with the
 
 That is 12 ngspice processes, 84 transients and 914 s (15.2 CPU-minutes) in all. On 8 cores the two Liberty files and the six models were written 3 min 5 s after the start, with the kit reference (three kit cells at tt, 8 transients each, 96.8 s of CPU) in the same make. The clock gates take two thirds of the time, because their decks hold three side states of CLK at seven loads each, and the time of a transient grows with the number of copies.
 
-The same 12 processes pinned to two cores (`taskset -c 0,1 make -j2 liberty`, on a copy of the same tree with the cells already built) took 475 s of wall time and 923 s of CPU, extraction and both Liberty files included. A whole `signoff run` and a pytest run shared the machine's other cores meanwhile, so the wall time is if anything high. The CI stages after the characteriser were not run pinned to two cores this time. From the CPU of the 8-core CI run of commit a4b6415 (32 CPU-minutes) plus the characterisation and kit reference (17 CPU-minutes), the whole of CI comes to about 49 CPU-minutes, which is about 25 minutes on two cores if the stages keep both busy, an estimate and not a run.
+The same 12 processes pinned to two cores (`taskset -c 0,1 make -j2 liberty`, on a copy of the same tree with the cells already built) took 475 s of wall time and 923 s of CPU, extraction and both Liberty files included. A whole `signoff run` and a pytest run shared the machine's other cores meanwhile, so the wall time is if anything high. The whole of CI, run on a clean clone of commit 43841b2 on 8 cores, took 1453 s of wall time and 3263 s (54.4 CPU-minutes) of CPU:
+
+| stage | wall | CPU |
+|---|---|---|
+| setup | 58.5 s | 57.3 s |
+| cells | 57.5 s | 132.1 s |
+| liberty (and Verilog) | 210.8 s | 1083.9 s |
+| kitref | 84.5 s | 127.8 s |
+| check | 536.0 s | 619.9 s |
+| signoff | 499.3 s | 1227.7 s |
+| reference | 6.3 s | 14.4 s |
+
+It ended with SIGNOFF OPEN for the library, every failing item on signoff/pending, SIGNOFF PASS for the kit reference, and 601 tests passed.
 
 ## Placement solver
 
