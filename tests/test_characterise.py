@@ -742,3 +742,70 @@ def test_library_fails_on_parts_of_unequal_table_sizes(tmp_path, capsys):
     assert run_library(tmp_path, write_parts(tmp_path, [small, tbuf_part()])) == 1
     assert "templates" in capsys.readouterr().err
     assert no_output(tmp_path)
+
+
+# CAPACITANCE AND LEAKAGE
+
+def capacitance_case(rise_charge, fall_charge, slews=4):
+    cell = inverter(slew=SLEWS[:slews])
+    instances = plan.plan(cell)
+    copy = [instance for instance in instances if instance.purpose == "arc"][0]
+    values = {deck.name(deck.CAPACITANCE_SLEW, copy.tag, "first_input"): rise_charge,
+              deck.name(deck.CAPACITANCE_SLEW, copy.tag, "second_input"): fall_charge}
+    return reader(values, cell), instances
+
+
+def test_capacitance_is_charge_over_swing():
+    # 9 fC into A on its rise and 7.2 fC out on its fall, at 1.8 V
+    read, instances = capacitance_case(-9e-15, 7.2e-15)
+    result = tables.capacitance(read, instances)
+    assert result["A"]["rise_capacitance"] == pytest.approx(0.005)
+    assert result["A"]["fall_capacitance"] == pytest.approx(0.004)
+
+
+@pytest.mark.parametrize("rise, fall", [(9e-15, 7.2e-15), (-9e-15, -7.2e-15), (0.0, 7.2e-15)])
+def test_capacitance_fails_on_charge_of_the_wrong_sign(rise, fall):
+    read, instances = capacitance_case(rise, fall)
+    with pytest.raises(CharacteriseError, match="draws no charge") as error:
+        tables.capacitance(read, instances)
+    assert "step capacitance" in str(error.value)
+
+
+def test_capacitance_fails_on_an_index_too_short_for_its_slew():
+    read, instances = capacitance_case(-9e-15, 7.2e-15, slews=3)
+    with pytest.raises(CharacteriseError, match="taken at slew 4"):
+        tables.capacitance(read, instances)
+
+
+def leakage_case(supply, input_current=0.0):
+    cell = inverter()
+    instances = plan.plan(cell)
+    values = {}
+    for copy in instances:
+        if copy.rest:
+            values[deck.name(0, copy.tag, "leak")] = supply
+            values[deck.name(0, copy.tag, "leak_a_current")] = input_current
+            values[deck.name(0, copy.tag, "leak_a_level")] = VDD if copy.rest == "A" else 0.0
+    return reader(values, cell), instances
+
+
+def test_leakage_is_the_power_of_all_sources():
+    # 1 nA from VPWR, and 0.25 nA from A where it is held at vdd
+    read, instances = leakage_case(-1e-9, -0.25e-9)
+    result = {state["when"]: state["value"] for state in tables.leakage(read, instances)}
+    assert result == {"!A": pytest.approx(1.8), "A": pytest.approx(1.8 * 1.25)}
+
+
+@pytest.mark.parametrize("supply", [1e-12, 0.0])
+def test_leakage_fails_on_a_power_that_is_not_positive(supply):
+    read, instances = leakage_case(supply)
+    with pytest.raises(CharacteriseError, match="not a positive power") as error:
+        tables.leakage(read, instances)
+    assert "step leakage" in str(error.value)
+
+
+def test_leakage_fails_on_a_missing_pin_current():
+    read, instances = leakage_case(-1e-9)
+    del read.values[deck.name(0, [copy for copy in instances if copy.rest][0].tag, "leak_a_current")]
+    with pytest.raises(CharacteriseError, match="no value for r0_i"):
+        tables.leakage(read, instances)

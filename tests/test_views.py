@@ -300,7 +300,7 @@ def test_a_missing_liberty_or_description_cell_fails(tmp_path):
     with pytest.raises(ViewError, match="Liberty .*nokit.lib is missing"):
         views.write_models(CELLS, tmp_path / "nokit.lib", DESCRIPTION, tmp_path / "verilog")
     liberty = case_liberty(tmp_path / "views_case.lib")
-    with pytest.raises(ViewError, match="has no cell igls_nand2_1"):
+    with pytest.raises(ViewError, match="describes no cell igls_nand2_1"):
         views.write_models(["igls_nand2_1"], liberty, DESCRIPTION, tmp_path / "verilog")
     broken = tmp_path / "broken.lib"
     broken.write_text(liberty.read_text()[:-40])

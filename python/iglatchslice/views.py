@@ -5,10 +5,12 @@ import os
 import re
 import sys
 import tempfile
-import tomllib
 from pathlib import Path
 
 from liberty.parser import parse_liberty
+
+from iglatchslice.characterise import describe
+from iglatchslice.characterise.errors import CharacteriseError
 
 GENERATOR = "python -m iglatchslice.views"
 SLEW_POSITION = 3        # index_1, 0.1224745 ns in the kit's hd slews
@@ -168,28 +170,14 @@ class Description:
 
 
 def read_description(path, names):
-    path = Path(path)
+    """The characteriser's cell descriptions, read by its own reader."""
     try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise ViewError("description %s is missing" % path) from None
-    except tomllib.TOMLDecodeError as error:
-        raise ViewError("description %s: %s" % (path, error)) from None
-    cells = data.get("cell") or {}
-    result = {}
-    for name in names:
-        if name not in cells:
-            raise ViewError("description %s has no cell %s" % (path, name))
-        entry = cells[name]
-        outputs = entry.get("outputs") or {}
-        if len(outputs) != 1:
-            raise ViewError("description %s, cell %s: exactly one output is supported" % (path, name))
-        (output, spec), = outputs.items()
-        if "function" not in spec:
-            raise ViewError("description %s, cell %s: output %s has no function" % (path, name, output))
-        result[name] = Description(name, tuple(entry.get("inputs") or ()), output, spec["function"],
-                                   spec.get("three_state"), entry.get("latch"), entry.get("clock_gate"))
-    return result
+        cells = describe.load(path, names)
+    except CharacteriseError as error:
+        raise ViewError(str(error)) from None
+    return {name: Description(name, cell.inputs, cell.outputs[0].name, cell.outputs[0].function,
+                              cell.outputs[0].three_state, cell.latch, cell.clock_gate)
+            for name, cell in cells.items()}
 
 
 # BOOLEAN FUNCTIONS

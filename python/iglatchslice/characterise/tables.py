@@ -22,7 +22,8 @@ class Reader:
     def __call__(self, run, tag, what):
         key = name(run, tag, what)
         if key not in self.values:
-            raise CharacteriseError("ngspice printed no value for %s (slew %g ns)" % (key, self.cell.slew[run]),
+            slew = " (slew %g ns)" % self.cell.slew[run] if run < len(self.cell.slew) else ""
+            raise CharacteriseError("ngspice printed no value for %s%s" % (key, slew),
                                     cell=self.cell.name, corner=self.corner, step="measure")
         return self.values[key]
 
@@ -169,6 +170,9 @@ def capacitance(read, instances):
     it floats: charge over swing at one slew."""
     cell = read.cell
     run = CAPACITANCE_SLEW
+    if run >= len(cell.slew):
+        raise CharacteriseError("pin capacitance is taken at slew %d, and the index has %d"
+                                % (run + 1, len(cell.slew)), cell=cell.name, corner=read.corner, step="capacitance")
     sources = {}
     for instance in instances:
         if instance.purpose == "arc" and instance.arc["load_index"] == 0:
