@@ -62,7 +62,7 @@ First review
      - CI cannot end within 60 minutes on two cores.
      - high
      - Budgets in CPU-minutes, 110 for all of CI.
-     - .ci/run prints each stage's wall and CPU time; doc/budget.md records a run on this machine and one pinned to two cores. Characterisation, the flows and the bank are not in CI yet.
+     - .ci/run prints each stage's wall and CPU time; doc/budget.md records runs on this machine and pinned to two cores. With the characterisation in, the run of 81b19e6 pinned to two cores took 29 minutes. The flows and the bank are not in CI yet.
      - open until every stage exists
    * - R9
      - An unsplit bit line makes the read path slower than the hd mux tree.

@@ -87,7 +87,7 @@ The plan gives 40 CPU-minutes to the six Release 1 cells at two corners with the
 
 That is 12 ngspice processes, 84 transients and 914 s (15.2 CPU-minutes) in all. On 8 cores the two Liberty files and the six models were written 3 min 5 s after the start, with the kit reference (three kit cells at tt, 8 transients each, 96.8 s of CPU) in the same make. The clock gates take two thirds of the time, because their decks hold three side states of CLK at seven loads each, and the time of a transient grows with the number of copies.
 
-The same 12 processes pinned to two cores (`taskset -c 0,1 make -j2 liberty`, on a copy of the same tree with the cells already built) took 475 s of wall time and 923 s of CPU, extraction and both Liberty files included. A whole `signoff run` and a pytest run shared the machine's other cores meanwhile, so the wall time is if anything high. The whole of CI, run on a clean clone of commit 43841b2 on 8 cores, took 1453 s of wall time and 3263 s (54.4 CPU-minutes) of CPU:
+The same 12 processes pinned to two cores by hand (`taskset -c 0,1 make -j2 liberty`, on a copy of the same tree with the cells already built) took 475 s of wall time and 923 s of CPU, extraction and both Liberty files included. A whole `signoff run` and a pytest run shared the machine's other cores meanwhile, so the wall time is if anything high. The whole of CI, run on a clean clone of commit 43841b2 on 8 cores, took 1453 s of wall time and 3263 s (54.4 CPU-minutes) of CPU:
 
 | stage | wall | CPU |
 |---|---|---|
@@ -100,6 +100,21 @@ The same 12 processes pinned to two cores (`taskset -c 0,1 make -j2 liberty`, on
 | reference | 6.3 s | 14.4 s |
 
 It ended with SIGNOFF OPEN for the library, every failing item on signoff/pending, SIGNOFF PASS for the kit reference, and 601 tests passed.
+
+Commit 81b19e6 (the same cells, with the characteriser's input checks tightened) was run on two clean clones at once, one pinned to two cores with `taskset -c 0,1` and one to the other six. Both ended green, with SIGNOFF OPEN for the library, SIGNOFF PASS for the kit reference and 606 tests passed.
+
+| stage | wall, 2 cores | CPU, 2 cores | wall, 6 cores | CPU, 6 cores |
+|---|---|---|---|---|
+| setup | 57.9 s | 56.8 s | 55.0 s | 53.5 s |
+| cells | 66.1 s | 128.1 s | 55.8 s | 128.1 s |
+| liberty (and Verilog) | 486.7 s | 946.8 s | 245.5 s | 1021.1 s |
+| kitref | 57.0 s | 71.0 s | 70.3 s | 113.3 s |
+| check | 463.3 s | 512.9 s | 450.4 s | 535.1 s |
+| signoff | 600.0 s | 997.2 s | 431.4 s | 1098.2 s |
+| reference | 9.5 s | 14.0 s | 4.4 s | 9.9 s |
+| total | 1740.5 s | 2726.8 s | 1312.8 s | 2958.9 s |
+
+On two cores the whole of CI took 29 minutes, inside the 60 minutes of the plan, and about 46 to 49 CPU-minutes of the 110.
 
 ## Placement solver
 
