@@ -19,7 +19,7 @@ CHARACTERISER := $(filter-out %/liberty.py,$(wildcard python/iglatchslice/charac
 LIBERTY_WRITER := python/iglatchslice/characterise/liberty.py
 CHARACTERISE := $(PY) -m iglatchslice.characterise --description liberty/cells.toml --corners $(LIMITS)
 
-.PHONY: all cells prove liberty verilog kitref views block test check signoff clean FORCE
+.PHONY: all cells prove liberty verilog kitref views datasheets figures block test check signoff clean FORCE
 
 all: cells
 
@@ -110,6 +110,26 @@ kitref: $(VENV)/installed build/kitref/kitref__tt_025C_1v80.lib
 views: cells liberty verilog
 	for c in $(CELLS); do cp $(BUILD)/$$c.lef cells/$$c/$$c.lef; cp build/verilog/$$c.v cells/$$c/$$c.v; done
 	cp build/liberty/iglatchslice__*.lib liberty/
+	$(MAKE) --no-print-directory datasheets
+	for c in $(CELLS); do cp build/datasheets/$$c.md build/datasheets/$$c.png cells/$$c/; done
+
+# DATASHEETS: a page and a layout picture for each cell, from the committed views and
+# doc/figures.csv, and from the GDS that `make cells` writes
+KIT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib
+KIT_LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+datasheets: $(VENV)/installed $(foreach c,$(CELLS),$(BUILD)/$(c).gds)
+	$(PY) -m iglatchslice.datasheet pages $(CELLS) --corners $(CORNERS) \
+		--liberty 'liberty/iglatchslice__{corner}.lib' --kit-liberty '$(KIT_LIBERTY)' \
+		--description liberty/cells.toml --config $(SIGNOFF) --figures doc/figures.csv \
+		--template spec/template.toml --lef 'cells/{cell}/{cell}.lef' --cdl 'cells/{cell}/{cell}.cdl' \
+		--gds '$(BUILD)/{cell}.gds' --layer-properties $(KIT_LAYERS) --out build/datasheets
+
+# FIGURES: the spec figures of a sign-off run, for the datasheets; REPORT names another run's
+REPORT ?= build/signoff/iglatchslice/report.json
+
+figures: $(VENV)/installed
+	$(PY) -m iglatchslice.datasheet figures --report $(REPORT) --config $(SIGNOFF) --out doc/figures.csv
 
 # ROUTED BLOCK: every row cell among sky130_fd_sc_hd cells, through OpenROAD-flow-scripts
 # The flow reads the GDS that `make cells` writes, so run that first.
@@ -117,12 +137,15 @@ FLOW_HOME ?= /opt/orfs/flow
 NUM_CORES ?= $(shell nproc)
 BLOCK_CONFIG := flow/igls/config.mk
 
+# The flow's make copies results that an earlier step writes beside its
+# target, so it runs serially here; OpenROAD uses NUM_CORES threads itself.
 block:
-	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/$(BLOCK_CONFIG) \
+	$(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/$(BLOCK_CONFIG) \
 		WORK_HOME=$(CURDIR)/build/block NUM_CORES=$(NUM_CORES)
 
+# one pytest worker for each core, each test file on one worker
 test: $(VENV)/installed
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -n $(JOBS) --dist loadfile tests
 
 check: prove test
 

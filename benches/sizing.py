@@ -2,6 +2,7 @@ import argparse
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -99,14 +100,15 @@ def write_cells(folder, text, prefix, candidates, kit):
     return cells
 
 
-def deck_head(title, corner):
-    """Title, models, temperature and supply of one corner, then the kit's cells and ours."""
+def deck_head(title, corner, kit_library=True):
+    """Title, models, temperature and supply of one corner, then the kit's cells and ours.
+    Without the kit's library, cells.spice must hold the kit cell too."""
     process, temperature, vdd = CORNERS[corner]
     return ["* %s" % title,
             ".lib %s %s" % (MODELS, process),
             ".temp %g" % temperature,
             ".param vdd=%g" % vdd,
-            ".include %s" % KIT_CELLS,
+            *([".include %s" % KIT_CELLS] if kit_library else []),
             ".include cells.spice"]
 
 
@@ -205,6 +207,35 @@ def draw(copy, cell, widths, out):
         last = [line for line in output.strip().split("\n") if line.strip()][-1:] or ["no output"]
         raise BuildFailure("the generator exited with %d: %s" % (done.returncode, last[0].strip()[:400]))
     return parse_sites(output, cell)
+
+
+def set_columns(copy, cell, columns):
+    """Rewrites the column order in the cell's layout intent in copy."""
+    path = copy / "cells" / cell / ("%s.toml" % cell)
+    text, count = re.subn(r"(?m)^columns = .*$", "columns = %s" % json.dumps(columns), path.read_text())
+    if count != 1:
+        raise ValueError("%s has no single columns line" % path)
+    path.write_text(text)
+
+
+def extract(copy, cell, layout):
+    """The netlist that signoff extracts from one drawn layout, run in copy with the
+    project's configuration cut down to that cell."""
+    config = copy / "signoff" / "iglatchslice.toml"
+    text, count = re.subn(r"(?m)^cells = \[.*\]$", 'cells = ["%s"]' % cell, config.read_text(), count=1)
+    if count != 1:
+        raise ValueError("%s has no cells line" % config)
+    (copy / "signoff" / "candidate.toml").write_text(text)
+    built = copy / "build" / "cells" / ("%s.gds" % cell)
+    built.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(layout, built)
+    netlist = copy / "build" / "extracted" / ("%s.spice" % cell)
+    netlist.unlink(missing_ok=True)
+    done = subprocess.run(["signoff", "extract", "signoff/candidate.toml"], cwd=copy, capture_output=True, text=True)
+    if done.returncode or not netlist.is_file():
+        output = (done.stdout + done.stderr).strip().split("\n")[-1:] or ["no output"]
+        raise BuildFailure("signoff extract exited with %d: %s" % (done.returncode, output[0].strip()[:400]))
+    return netlist.read_text()
 
 
 # COMMAND LINE AND REPORT

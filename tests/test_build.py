@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 @functools.lru_cache(maxsize=None)
+@functools.lru_cache(maxsize=None)
 def built(cell):
     """The committed cell as the generator draws it, once per test session."""
     return generate(cell, ROOT)[0]

@@ -505,6 +505,20 @@ def test_tbuf_enables_to_and_disables_from_both_levels():
         assert deck.input_direction(copies[0], "t1") == "fall"
 
 
+def test_disable_moves_are_taken_from_the_level_before_the_edge():
+    # a pull that sags the driven level below 90 % of vdd must not hide the move
+    tbuf = cells()["igls_tbuf_1"]
+    instances = plan.plan(tbuf)
+    lines = deck.measures(tbuf, instances, 0, VDD)
+    for instance in [instance for instance in instances if instance.purpose == "disable"]:
+        fall = instance.edges[0][1] == "fall"
+        held, target = deck.name(0, instance.tag, "first_held"), deck.name(0, instance.tag, "first_target")
+        assert "meas tran %s find v(%s_z) at=%.6e" % (held, instance.tag, plan.T1) in lines
+        assert "let %s = %s %s %g" % (target, held, "-" if fall else "+", 0.1 * VDD) in lines
+        delay = [line for line in lines if line.startswith("meas tran %s " % deck.name(0, instance.tag, "first_delay"))]
+        assert len(delay) == 1 and "targ v(%s_z) val=$&%s %s=1" % (instance.tag, target, "fall" if fall else "rise") in delay[0]
+
+
 def test_icg_clock_arcs_cover_the_enabling_states():
     for name in ("igls_icg_1", "igls_icg_2"):
         gate = cells()[name]

@@ -276,8 +276,8 @@ def test_limit_before_any_solution_reads_as_a_count_limit():
 
 
 # COLUMN ORDER FROM THE INTENT
-def tbuf(template, columns=None):
-    c = read_cdl(ROOT / "cells/igls_tbuf_1/igls_tbuf_1.cdl", template, expect="igls_tbuf_1")
+def tbuf(template, columns=None, cdl=ROOT / "cells/igls_tbuf_1/igls_tbuf_1.cdl"):
+    c = read_cdl(cdl, template, expect="igls_tbuf_1")
     data = {"cell": "igls_tbuf_1"}
     if columns is not None:
         data["columns"] = columns
@@ -285,8 +285,9 @@ def tbuf(template, columns=None):
 
 
 def test_column_order_is_kept_and_breaks_fall_on_empty_columns(template):
+    # the read driver as first drawn, with its data devices at the rails
     order = ["A", "A_B", "TE_B", "TE", "TE"]
-    placement = place(*tbuf(template, order), LIMITS)
+    placement = place(*tbuf(template, order, CASES / "tbuf_rails.cdl"), LIMITS)
     assert placement.gates == order
     # the p row breaks at the n-only column, and the stack's inner n node
     # passes under the p-only column uncontacted

@@ -156,3 +156,33 @@ def test_every_candidate_resizes_its_cdl(name, cell):
     for widths in module.CANDIDATES.values():
         sizing.check_widths(widths)
         assert sizing.widths_of(sizing.resized(text, widths)) == widths
+
+
+# EXTRACTED NETLISTS
+
+def test_a_deck_without_the_kit_library_includes_only_our_cells():
+    head = sizing.deck_head("t", "tt_025C_1v80", kit_library=False)
+    assert ".include cells.spice" in head and not any(str(sizing.KIT_CELLS) in line for line in head)
+    assert ".include %s" % sizing.KIT_CELLS in sizing.deck_head("t", "tt_025C_1v80")
+
+
+def test_columns_are_rewritten_and_an_intent_without_them_fails(tmp_path):
+    intent = tmp_path / "cells" / "igls_tbuf_1" / "igls_tbuf_1.toml"
+    intent.parent.mkdir(parents=True)
+    intent.write_text('cell = "igls_tbuf_1"\ncolumns = ["A", "A_B"]\n')
+    sizing.set_columns(tmp_path, "igls_tbuf_1", ["A_B", "A"])
+    assert intent.read_text() == 'cell = "igls_tbuf_1"\ncolumns = ["A_B", "A"]\n'
+    intent.write_text('cell = "igls_tbuf_1"\n')
+    with pytest.raises(ValueError, match="no single columns line"):
+        sizing.set_columns(tmp_path, "igls_tbuf_1", ["A"])
+
+
+def test_a_drawn_layout_is_extracted_and_a_garbled_one_fails(copy, tmp_path):
+    sizing.draw(copy, "igls_tbuf_1", sizing.widths_of(TBUF.read_text()), tmp_path)
+    text = sizing.extract(copy, "igls_tbuf_1", tmp_path / "igls_tbuf_1.gds")
+    assert ".subckt igls_tbuf_1 A TE VGND VNB VPB VPWR Z" in text
+    assert sum(line.startswith("X") for line in text.split("\n")) == 8
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a layout")
+    with pytest.raises(sizing.BuildFailure, match="signoff extract"):
+        sizing.extract(copy, "igls_tbuf_1", garbled)

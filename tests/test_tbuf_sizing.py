@@ -147,3 +147,134 @@ def test_schematic_delay_matches_its_waveform(tmp_path):
     assert row["slew_rise_ps"] == pytest.approx(balance.rise_slew * 1e12, abs=2.0)
     assert 40 < row["az_rise_ps"] < 400 and 40 < row["az_fall_ps"] < 400
     assert row["holds"]
+
+
+# STACK ORDER
+
+def connections(text):
+    return {line.split()[0]: tuple(line.split()[1:4]) for line in text.split("\n") if line.startswith("M")}
+
+
+def test_the_swap_moves_the_enable_devices_between_the_rails_and_z_and_back():
+    text = CDL.read_text()
+    drawn, swapped = connections(text), connections(tbuf.swap_stack(text))
+    assert drawn["MPZE"] == ("ZP", "TE_B", "VPWR") and drawn["MPZA"] == ("Z", "A_B", "ZP")
+    assert drawn["MNZE"] == ("ZN", "TE", "VGND") and drawn["MNZA"] == ("Z", "A_B", "ZN")
+    assert swapped["MPZE"] == ("Z", "TE_B", "ZP") and swapped["MPZA"] == ("ZP", "A_B", "VPWR")
+    assert swapped["MNZE"] == ("Z", "TE", "ZN") and swapped["MNZA"] == ("ZN", "A_B", "VGND")
+    assert {name: swapped[name] for name in ("MNA", "MPA", "MNT", "MPT")} == {
+        name: connections(text)[name] for name in ("MNA", "MPA", "MNT", "MPT")}
+    assert tbuf.swap_stack(tbuf.swap_stack(text)) == text
+    assert {tbuf.order_of(tbuf.schematic(order)) for order in tbuf.ORDERS} == set(tbuf.ORDERS)
+    assert {tbuf.order_of(text), tbuf.order_of(tbuf.swap_stack(text))} == set(tbuf.ORDERS)
+    assert tbuf.schematic() == text
+
+
+def test_a_stack_without_its_enable_device_or_a_pfet_at_vpwr_fails():
+    text = "\n".join(line for line in CDL.read_text().split("\n") if not line.startswith("MNZE"))
+    with pytest.raises(ValueError, match="MNZE"):
+        tbuf.swap_stack(text)
+    with pytest.raises(ValueError, match="VPWR"):
+        tbuf.order_of(CDL.read_text().replace("VPWR VPB", "VPX VPB"))
+
+
+def test_the_cell_holds_the_chosen_kit_order_sizes():
+    text = (ROOT / "cells/igls_tbuf_1/igls_tbuf_1.cdl").read_text()
+    assert tbuf.order_of(text) == "kit"
+    assert sizing.widths_of(text) == tbuf.CANDIDATES["in64_n42_p64_e65_100"]
+    assert connections(text) == connections(sizing.resized(tbuf.schematic("kit"), sizing.widths_of(text)))
+
+
+def test_an_extracted_netlist_is_renamed_and_a_foreign_or_missing_one_fails():
+    text = "* x\n.subckt igls_tbuf_1 A TE VGND VNB VPB VPWR Z\nX0 Z a VGND VNB m w=1\n.ends igls_tbuf_1\n"
+    assert tbuf.renamed(text, "igls_tbuf_1", "tbuf_one").split("\n")[1:4] == [
+        ".subckt tbuf_one A TE VGND VNB VPB VPWR Z", "X0 Z a VGND VNB m w=1", ".ends tbuf_one"]
+    with pytest.raises(ValueError, match="igls_latp_1"):
+        tbuf.renamed(text.replace("subckt igls_tbuf_1", "subckt igls_latp_1"), "igls_tbuf_1", "tbuf_one")
+    with pytest.raises(ValueError, match="two|only"):
+        tbuf.renamed(text + text, "igls_tbuf_1", "tbuf_one")
+    with pytest.raises(ValueError, match="no subcircuit"):
+        tbuf.renamed("* empty\n", "igls_tbuf_1", "tbuf_one")
+
+
+def test_names_follow_the_first_sweep_and_mark_uneven_stacks():
+    assert tbuf.name_of((0.42, 0.64), 0.42, 0.64) == "in64_n42_p64"
+    assert tbuf.name_of((0.42, 0.64), 0.5, 0.84, (0.65, 1.0)) == "in64_n50_p84_e65_100"
+    assert tbuf.name_of((0.42, 0.64), 0.5, 0.84, None, (0.42, 1.0)) == "in64_n50_p84_te42_100"
+    uneven = tbuf.CANDIDATES["in64_n50_p84_e65_100"]
+    assert (uneven["MNZA"], uneven["MPZA"], uneven["MNZE"], uneven["MPZE"]) == (0.5, 0.84, 0.65, 1.0)
+    assert len(tbuf.SWEEPS["rails"]) == 49 and "first" in tbuf.SWEEPS["rails"]
+    for name, widths in tbuf.SWEEPS["kit"].items():
+        assert tbuf.CANDIDATES[name] == widths
+
+
+# CHOICE ON EXTRACTED NETLISTS
+
+def rows_with_energy(figures):
+    """figures: name -> (tt delay ratio, ss delay ratio, tt energy ratio, ss energy ratio)."""
+    rows = {}
+    for corner, column in (("tt_025C_1v80", 0), ("ss_100C_1v60", 1)):
+        for job in tbuf.LOADS:
+            rows[(corner, job, "kit")] = {"az_mean_ps": 100.0, "holds": True, "e_edge_fj": 10.0}
+            for name, values in figures.items():
+                rows[(corner, job, name)] = {"az_mean_ps": 100.0 * values[column], "holds": True,
+                                             "e_edge_fj": 10.0 * values[column + 2]}
+    for name in figures:
+        rows[("layout", name)] = tbuf.SITES
+    return rows
+
+
+def test_energy_just_past_the_row_is_refused_at_either_corner(two_candidates):
+    for figures in ({"one": (0.9, 0.9, 0.9, 0.9), "two": (0.8, 0.8, 0.8, 1.001)},
+                    {"one": (0.9, 0.9, 0.9, 0.9), "two": (0.8, 0.8, 1.001, 0.8)}):
+        rows = rows_with_energy(figures)
+        for names in (["one", "two"], ["two", "one"]):
+            chosen, reasons = tbuf.choose(rows, names, tbuf.ROW_LIMIT, tbuf.ROW_LIMIT)
+            assert chosen == "one" and len(reasons["two"]) == 1 and "energy" in reasons["two"][0]
+
+
+def test_delay_at_the_row_passes_and_just_past_it_is_refused(two_candidates):
+    rows = rows_with_energy({"one": (1.0, 0.95, 0.9, 0.9), "two": (0.95, 1.001, 0.5, 0.5)})
+    chosen, reasons = tbuf.choose(rows, ["two", "one"], tbuf.ROW_LIMIT, tbuf.ROW_LIMIT)
+    assert chosen == "one" and reasons["two"] == ["1.001 of kit at ss_100C_1v60 5f"]
+
+
+def test_the_kit_order_is_drawn_and_extracted_in_that_order(tmp_path):
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    found = tbuf.sites(tmp_path, ["in64_n50_p84"], tbuf.ROOT, "kit", netlists)
+    count, least, failure = found["in64_n50_p84"]
+    assert failure is None and (count - 1) * 0.46 < least <= count * 0.46
+    intent = (tmp_path / "repo/cells/igls_tbuf_1/igls_tbuf_1.toml").read_text()
+    assert 'columns = ["A", "TE_B", "A_B", "TE", "TE"]' in intent
+    devices = [line.split() for line in (netlists / "in64_n50_p84.spice").read_text().split("\n")
+               if line.startswith("X")]
+    assert len(devices) == 8
+    for words in devices:
+        channel = {words[1], words[3]}
+        if words[2] == "a_b":
+            assert "Z" in channel, words
+        if words[2] in ("te_b", "TE"):
+            assert "Z" not in channel, words
+
+
+# HELD LEVEL
+
+def test_the_worst_reading_is_judged_in_either_order():
+    high, low = [1.75, 1.63, 1.97], [0.03, 0.17, -0.05]
+    assert tbuf.held(high, low, 1.8) == (pytest.approx(1.63), pytest.approx(0.17), True)
+    assert tbuf.held(high[::-1], low[::-1], 1.8) == (pytest.approx(1.63), pytest.approx(0.17), True)
+    assert tbuf.held([1.75, 1.619], low, 1.8)[2] is False
+    assert tbuf.held(high, [0.181, 0.0], 1.8)[2] is False
+    assert tbuf.held(high, [0.0, 0.181], 1.8)[2] is False
+
+
+def test_z_is_read_after_a_moves_both_ways_under_it():
+    times = tbuf.timeline(1.0)
+    for label, (start, stop) in (("held_high", (times["te"][0], times["te"][1])),
+                                 ("held_low", (times["te"][2], times["te"][3]))):
+        moves = [edge for edge in times["a"] if start < edge < stop]
+        assert len(moves) == 3
+        readings = times[label]
+        assert all(move + sizing.RAMP < reading < following for move, reading, following
+                   in zip(moves, readings, moves[1:] + [stop]))

@@ -675,8 +675,9 @@ def test_models_from_the_committed_liberty_hold_its_entries(tmp_path):
         assert behaviour(path) == behaviour(ROOT / "cells" / path.stem / path.name)
 
 
-@pytest.mark.xfail(strict=True, raises=ViewError,
-                   reason="miss: the committed ss Liberty has a negative three_state_disable cell_fall "
-                          "for igls_tbuf_1 at the model's point (-0.0756 ns)")
 def test_models_from_the_committed_ss_liberty(tmp_path):
-    views.write_models(CELLS, ROOT / "liberty/iglatchslice__ss_100C_1v60.lib", DESCRIPTION, tmp_path)
+    slow = ROOT / "liberty/iglatchslice__ss_100C_1v60.lib"
+    written = views.write_models(CELLS, slow, DESCRIPTION, tmp_path)
+    assert sorted(path.stem for path in written) == sorted(CELLS)
+    for path in written:
+        assert views.mismatches(views.claimed_entries(path, slow)) == []

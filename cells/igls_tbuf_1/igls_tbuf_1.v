@@ -11,10 +11,10 @@ module igls_tbuf_1 (
 
   specify
     // Delays in ns at input slew 0.122475 ns and load 0.00266839 pF
-    (A +=> Z) = (0.1518, 0.1280);
+    (A +=> Z) = (0.1378, 0.1344);
     // TE to Z: 01 and z1 are enable cell_rise, 10 and z0 enable cell_fall,
     // 0z is disable cell_rise and 1z disable cell_fall
-    (TE => Z) = (0.1252, 0.0579, 0.0167, 0.1252, 0.1283, 0.0579);
+    (TE => Z) = (0.1449, 0.0658, 0.0382, 0.1449, 0.1738, 0.0658);
   endspecify
 endmodule
 `default_nettype wire

@@ -18,7 +18,7 @@ LONGEST_STEP = 1e-10     # s
 OPTIONS = "method=gear reltol=1e-4 trtol=1 chgtol=1e-16"
 LEAK_WINDOW = 0.5e-9     # s, averaged before each edge
 CAPACITANCE_SLEW = 3     # index of the slew at which pin capacitance is taken
-DISABLE_SHARE = 0.1      # of vdd that a disabled output moves, pulled to the other rail
+DISABLE_SHARE = 0.1      # of vdd that a disabled output moves from its driven level, pulled to the other rail
 PULL = 100e3             # ohm, the pull of a disabled output
 
 
@@ -128,8 +128,14 @@ def measures(cell, instances, run, vdd):
                 begin, finish = span[start], span[end]
                 into = input_direction(instance, start)
                 if instance.purpose == "disable":
-                    level = DISABLE_SHARE * vdd if direction == "rise" else (1 - DISABLE_SHARE) * vdd
-                    lines.append(_delay(name(run, tag, word + "_delay"), related, into, node, level, direction, begin, vdd))
+                    # The pull already lowers the driven level, by 12 % of vdd for igls_tbuf_1 at
+                    # ss_100C_1v60, so the move is taken from the level before the edge.
+                    held, target = name(run, tag, word + "_held"), name(run, tag, word + "_target")
+                    lines.append("meas tran %s find v(%s) at=%.6e" % (held, node, begin))
+                    lines.append("let %s = %s %s %g" % (target, held, "+" if direction == "rise" else "-",
+                                                        DISABLE_SHARE * vdd))
+                    lines.append(_delay(name(run, tag, word + "_delay"), related, into, node, "$&" + target,
+                                        direction, begin, vdd))
                     continue
                 lines.append(_delay(name(run, tag, word + "_delay"), related, into, node, vdd / 2, direction, begin, vdd))
                 low, high = (0.2 * vdd, 0.8 * vdd) if direction == "rise" else (0.8 * vdd, 0.2 * vdd)
@@ -179,7 +185,8 @@ def leakage_lines(instances):
 
 
 def _delay(label, related, into, node, level, direction, begin, vdd):
-    return ("meas tran %s trig v(%s) val=%g %s=1 td=%.6e targ v(%s) val=%g %s=1 td=%.6e"
+    level = level if isinstance(level, str) else "%g" % level
+    return ("meas tran %s trig v(%s) val=%g %s=1 td=%.6e targ v(%s) val=%s %s=1 td=%.6e"
             % (label, related, vdd / 2, into, begin, node, level, direction, begin))
 
 
