@@ -116,6 +116,24 @@ Commit 81b19e6 (the same cells, with the characteriser's input checks tightened)
 
 On two cores the whole of CI took 29 minutes, inside the 60 minutes of the plan, and about 46 to 49 CPU-minutes of the 110.
 
+### CI with constraints, the routed block and the datasheets
+
+Since the constraints, the routed block and the versus_kit bench, CI runs the Liberty, the Verilog, the kit reference and the block in one make (`views`), then the proof and pytest (`check`, with one pytest worker a core), then the datasheets. Commit 8b674ff was run on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, while helpers' generator builds and ngspice runs used four to six of the other cores. It ended green, with SIGNOFF OPEN for the library, SIGNOFF PASS for the kit reference and 1004 tests passed.
+
+| stage | wall, 2 cores | CPU, 2 cores |
+|---|---|---|
+| setup | 59.7 s | 58.2 s |
+| cells | 55.8 s | 109.4 s |
+| views (Liberty, Verilog, kit reference, block) | 2044.2 s | 3959.5 s |
+| check | 387.2 s | 735.7 s |
+| datasheets | 20.7 s | 20.8 s |
+| signoff | 807.7 s | 1395.9 s |
+| figures | 2.0 s | 1.6 s |
+| reference | 19.2 s | 32.6 s |
+| total | 3396.5 s | 6313.7 s |
+
+That is 56.6 minutes of the 60 on two cores, and 105 CPU-minutes of the 110. The characteriser's processes took up to 40% more CPU in this run than in the runs of the Characterisation section below (igls_icg_2 at ss_100C_1v60, 226 s against 162 s, and the latch's constraints at ss, 106 s against 65 s), so the figure includes the load of the other cores. The views stage holds most of the time. The datasheets add 21 s, and the versus_kit bench runs inside the signoff stage.
+
 ### Constraints
 
 Setup, hold and pulse width of the latch and the clock gates come from one more ngspice process for each cell and corner, in which one copy of the cell runs every search in a slot of its own (doc/characterisation.md). Each process runs 14 transients: both ends of every bracket and 12 halvings. The figures below are from `taskset -c 6,7 make -j2 liberty kitref` on a copy of the working tree that became the commit adding the constraints, with the cells and the extraction already built, run of 2026-12-20. Each figure is the CPU time that the characteriser prints for its process.
