@@ -19,7 +19,7 @@ CHARACTERISER := $(filter-out %/liberty.py,$(wildcard python/iglatchslice/charac
 LIBERTY_WRITER := python/iglatchslice/characterise/liberty.py
 CHARACTERISE := $(PY) -m iglatchslice.characterise --description liberty/cells.toml --corners $(LIMITS)
 
-.PHONY: all cells prove liberty verilog kitref views datasheets figures block test check signoff clean FORCE
+.PHONY: all cells prove density liberty verilog kitref views datasheets figures block test check signoff clean FORCE
 
 all: cells
 
@@ -45,6 +45,10 @@ FORCE:
 # PROOF: step 8, on the layouts just built
 prove: cells
 	$(PY) -m iglatchslice.proof --rules $(RULES) $(foreach c,$(CELLS),$(BUILD)/$(c).mag)
+
+# DENSITY SCORE: our own small cases against the kit's widths, a score and not a gate
+density: $(VENV)/installed
+	$(PY) -m iglatchslice.density --work build/density
 
 # EXTRACTION: the netlists that signoff simulates, which are the ones characterised
 build/extracted/.done: $(foreach c,$(CELLS),$(BUILD)/$(c).gds)

@@ -130,7 +130,7 @@ def test_unknown_kit_fails(tmp_path):
 @pytest.mark.parametrize("old, new, message", [
     ("height = 2.72 ", "height = 2.73 ", "not a whole multiple"),
     ("height = 2.72 ", "height = 2.7225 ", "off the 0.005 um grid"),
-    ("[rows]", "[row]", "no \\[rows\\] section"),
+    ("[rows", "[row", "no \\[rows\\] section"),   # [rows] and [rows.pads]
     ("polycont = [1.075, 1.245]", "polycont = [1.245, 1.075]", "is empty"),
     ('length = 0.15', 'length = "0.15"', "is not a number"),
 ])

@@ -319,3 +319,54 @@ def test_command_line_fails_on_a_table_for_another_kit(capsys, tmp_path):
     code = main(["--rules", str(path), "--template", str(ROOT / "spec" / "template.toml"),
                  str(INVERTER)])
     assert code == 1 and "nokit" in capsys.readouterr().out
+
+
+# POLYCONT ROWS OFF THE MIDDLE
+LOW_PAD = ROOT / "tests" / "cases" / "proof" / "low_pad.mag"
+
+
+def low_pad(down=0):
+    """The hand-drawn low pad over a 0.42 um nfet, with the pad moved down."""
+    cell = read_mag(LOW_PAD)
+    for rect in cell.rects:
+        if rect.layer in ("polycont", "locali") or (rect.layer == "poly" and rect.x0 == 81):
+            rect.y0, rect.y1 = rect.y0 - down, rect.y1 - down
+    band, bump = cell.hints["npc"]
+    cell.hints["npc"] = [band, (bump[0], bump[1] - down, bump[2], bump[3])]
+    return cell
+
+
+def test_low_pad_at_the_rule_is_proved():
+    assert prove(low_pad(), TABLE) == []
+
+
+def test_low_pad_one_unit_too_close_fails_licon14_and_npc4_on_the_nfet():
+    found = lines(prove(low_pad(1), TABLE))
+    assert any("licon.14" in line and "nfet (93 47 123 131)" in line for line in found)
+    assert any("npc.4" in line and "nfet (93 47 123 131)" in line for line in found)
+    assert all("licon.14" in line or "npc.4" in line for line in found)
+
+
+def high_pad(notch_top=None):
+    """A polycont of the high row under the psdm band, cut back to notch_top."""
+    band = (-100, 271, 200, 582)
+    boxes = [band]
+    if notch_top is not None:
+        boxes = [(-100, 271, -22, notch_top), (56, 271, 200, notch_top), (-100, notch_top, 200, 582)]
+    return layout(("polycont", (0, 283, 34, 317)), hints={"psdm": boxes})
+
+
+@pytest.mark.parametrize("notch_top, refused", [(None, True), (338, True), (339, False)])
+def test_polycont_keeps_licon9_from_psdm_as_drawn(notch_top, refused):
+    found = lines(prove(high_pad(notch_top), rules(("licon.9", "spacing"))))
+    assert bool(found) == refused
+    assert all("licon.9" in line and "polycont (0 283 34 317)" in line
+               and "psdm mask hint" in line for line in found)
+
+
+@pytest.mark.parametrize("bottom, refused", [(312, True), (269, False)])
+def test_top_bump_must_join_the_npc_band(bottom, refused):
+    cell = layout(hints={"npc": [(0, 195, 300, 269), (113, bottom, 187, 386)]})
+    found = lines(prove(cell, rules("npc.2")))
+    assert bool(found) == refused
+    assert all("npc.2" in line for line in found)

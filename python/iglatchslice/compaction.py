@@ -1,7 +1,8 @@
 from dataclasses import dataclass
 
 from . import GeneratorError
-from .geometry import Rect
+from .geometry import NOTCH, Rect
+from .rules import Rule
 
 SOURCE = 0
 
@@ -20,9 +21,33 @@ def node(shape, edge):
 
 
 def margin(layer, table):
-    """Half the largest spacing of a layer to itself, rounded up: room at each cell edge."""
+    """Half the largest spacing of a layer to itself, rounded up: room at each cell edge.
+
+    An npc bump keeps the whole npc.2 from the edge, because an abutting
+    cell's npc may reach its own side, and a psdm notch leaves psdm of full
+    width between itself and the edge.
+    """
+    if layer == NOTCH:
+        return max(r.value for r in table.of_kind("width") if "psdm" in r.a)
     values = [r.value for r in table.of_kind("spacing") if layer in r.a and layer in r.b]
+    if layer == "npc" and values:
+        return max(values)
     return -(-max(values) // 2) if values else 0
+
+
+def notch_rules(table):
+    """Spacing of psdm notches, from the psdm rules of the table: p diffusion
+    stays psd.5a inside the psdm that is left, and psdm between two notches
+    is psd.1 wide."""
+    surround = [r for r in table.of_kind("surround") if "psdm" in r.b and "pdiff" in r.a]
+    width = [r for r in table.of_kind("width") if "psdm" in r.a]
+    if not surround or not width:
+        raise GeneratorError("the rule table has no psdm surround of pdiff or psdm width",
+                             step="compaction")
+    return [Rule(surround[0].id, surround[0].magic, "spacing", (NOTCH,), surround[0].a,
+                 surround[0].value, touching="illegal"),
+            Rule(width[0].id, width[0].magic, "spacing", (NOTCH,), (NOTCH,), width[0].value,
+                 touching="ok")]
 
 
 def _x_neighbours(sketch, shape):
@@ -156,7 +181,10 @@ def build_arcs(sketch, table):
     # SPACING
     # Under touching_ok, shapes of one region (joined through the rule's own
     # layers) are one piece of material and are not spaced from each other.
-    for rule in table.of_kind("spacing"):
+    spacings = table.of_kind("spacing")
+    if any(shape.layer == NOTCH for shape in shapes):
+        spacings += notch_rules(table)
+    for rule in spacings:
         region = regions(sketch, set(rule.a) | set(rule.b)) if rule.touching == "ok" else {}
         # corner_ok: Magic skips the corner checks where a transistor fills the
         # corner, which in a row cell is where a poly end meets its gate's row
@@ -186,11 +214,15 @@ def build_arcs(sketch, table):
     return arcs
 
 
-def longest_paths(count, arcs, cell):
-    """Least positions that meet every arc, or an error naming the rules of a positive cycle."""
+def longest_paths(count, arcs, cell, previous=None):
+    """Least positions that meet every arc, or an error naming the rules of a positive cycle.
+
+    A list of count entries given as previous gets the last arc into each node.
+    """
     minus = float("-inf")
     distance = [minus] * count
-    previous = [None] * count
+    if previous is None:
+        previous = [None] * count
     distance[SOURCE] = 0
     for _ in range(count):
         changed = False

@@ -1,5 +1,7 @@
 from dataclasses import dataclass, field
 
+NOTCH = "psdm_cut"           # psdm cut back over a polycont, a hole in the psdm mask hint
+
 
 # LAYOUT DATA
 @dataclass

@@ -1,4 +1,4 @@
-from .geometry import Label, Layout, Rect
+from .geometry import NOTCH, Label, Layout, Rect
 
 PORT_CLASS = {
     "VPWR": "power bidirectional abutment",
@@ -9,8 +9,12 @@ PORT_CLASS = {
 SIGNAL_CLASS = {"input": "signal input", "output": "signal output", "inout": "signal bidirectional"}
 
 
-def assemble(cell, rects, width, template, circuit, pins):
-    """Add the frame that every cell shares: rails, wells, implant bands, labels, properties."""
+def assemble(cell, rects, width, template, circuit, pins, hints=()):
+    """Add the frame that every cell shares: rails, wells, implant bands, labels, properties.
+
+    hints are the pads' npc bumps, added to the npc band, and psdm notches,
+    cut out of the psdm band.
+    """
     height = template.height
     layout = Layout(cell, width, height, list(rects))
     metal = template.value("rails", "metal1_width") // 2
@@ -40,6 +44,10 @@ def assemble(cell, rects, width, template, circuit, pins):
     for band in ("nsdm", "psdm", "npc"):
         low, high = template.span("wells", band)
         layout.hints[band] = [(0, low, width, high)]
+    layout.hints["npc"] += sorted(hint.box() for hint in hints if hint.layer == "npc")
+    notches = [hint.box() for hint in hints if hint.layer == NOTCH]
+    if notches:
+        layout.hints["psdm"] = cut_out(layout.hints["psdm"][0], notches)
 
     # LABELS
     first = offset - half, offset + half
@@ -60,3 +68,21 @@ def assemble(cell, rects, width, template, circuit, pins):
     layout.properties = {"FIXED_BBOX": "0 0 %d %d" % (width, height), "LEFclass": "CORE",
                          "LEFsite": template.site, "LEFsymmetry": template.symmetry}
     return layout
+
+
+def cut_out(band, holes):
+    """The boxes of a band less the holes, one row of boxes between each two
+    heights where a hole starts or ends."""
+    x0, y0, x1, y1 = band
+    heights = sorted({y0, y1} | {y for hole in holes for y in (hole[1], hole[3]) if y0 < y < y1})
+    boxes = []
+    for low, high in zip(heights, heights[1:]):
+        cuts = sorted((hole[0], hole[2]) for hole in holes if hole[1] <= low and hole[3] >= high)
+        left = x0
+        for start, end in cuts:
+            if start > left:
+                boxes.append((left, low, min(start, x1), high))
+            left = max(left, end)
+        if left < x1:
+            boxes.append((left, low, x1, high))
+    return boxes

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from . import GeneratorError
 from .access import met2_grid, met2_straps, patch_size
-from .geometry import Sketch
+from .geometry import NOTCH, Sketch
 from .tracks import SUPPLY, gate_key
 
 CONTACT = 34                 # licon, mcon squares (0.17 um)
@@ -37,8 +37,8 @@ class RowPlan:
         # middle band has room, so that neighbouring pads sit closer in x.
         self.poly_over_pc = max(self.poly_over_pc_all,
                                 self.rule("surround", "polycont", "poly", mode="directional"))
-        li_over_pc = self.rule("surround", "polycont", "locali", mode="directional")
-        self.li_pad = (self.polycont[0] - li_over_pc, self.polycont[1] + li_over_pc)
+        self.li_over_pc = self.rule("surround", "polycont", "locali", mode="directional")
+        self.li_pad = (self.polycont[0] - self.li_over_pc, self.polycont[1] + self.li_over_pc)
         self.gate_length = template.length
         self.met1_width = self.width("metal1")
         self.met1_space = self.rule("spacing", "metal1", "metal1", rule_id="met1.2")
@@ -55,10 +55,42 @@ class RowPlan:
             self.stub = (pitch + 2 * half_x, half_y)
         self.limits = {"nfet": (template.width_min, self.ndiff_top_max - self.ndiff_bottom),
                        "pfet": (template.width_min, self.pdiff_top - self.pdiff_bottom_min)}
+        self.pads = pad_rows(template, self)
+        self.poly_space = self.rule("spacing", "poly", "poly", rule_id="poly.2")
+        self.npc_space = self.rule("spacing", "npc", "npc", rule_id="npc.2")
+        self.npc_over_pc = self.rule("surround", "polycont", "npc")
+        self.npc_to_gate = self.rule("spacing", "npc", "nfet", rule_id="npc.4")
+        self.pc_to_n = self.rule("spacing", "polycont", "nfet", rule_id="licon.14")
+        self.pc_to_p = self.rule("spacing", "polycont", "pfet", rule_id="licon.9")
+        self.pc_to_psdm = self.rule("spacing", "polycont", "psdm", rule_id="licon.9")
+        self.psdm_over_pdiff = self.rule("surround", "pdiff", "psdm")
+        self.psdm_width = self.width("psdm")
         if self.ndiff_bottom - self.poly_over_gate < self.poly_end:
             raise GeneratorError("the n gate's poly end crosses the cell edge margin", step="sketch")
         if self.pdiff_top + self.poly_over_gate > self.height - self.poly_end:
             raise GeneratorError("the p gate's poly end crosses the cell edge margin", step="sketch")
+
+    def pad_li(self, row):
+        """A tall li1 pad over a polycont of the given row."""
+        return row.polycont[0] - self.li_over_pc, row.polycont[1] + self.li_over_pc
+
+    def pad_poly(self, row):
+        return row.polycont[0] - self.poly_over_pc, row.polycont[1] + self.poly_over_pc
+
+    def pad_meets_devices(self, row, n_top, p_bottom, gate_top, gate_bottom):
+        """Whether a pad of the row comes within a rule in y of the devices at a
+        neighbouring key, so that compaction must space them in x."""
+        low, high = row.polycont
+        if n_top is not None and low - n_top < self.pc_to_n:
+            return True
+        if p_bottom is not None and p_bottom - high < self.pc_to_p:
+            return True
+        if row.notch and p_bottom is not None and p_bottom - row.notch[1] < self.psdm_over_pdiff:
+            return True
+        if row.bump and gate_top is not None and row.bump[0] - gate_top < self.npc_to_gate:
+            return True
+        return bool(row.bump and gate_bottom is not None
+                    and gate_bottom - row.bump[1] < self.npc_to_gate)
 
     def rule(self, kind, a, b, mode=None, rule_id=None):
         values = [r.value for r in self.rules.of_kind(kind)
@@ -127,6 +159,89 @@ class RowPlan:
 
 
 @dataclass(frozen=True)
+class PadRow:
+    """One polycont row, with what it needs of the devices at its key."""
+    name: str
+    polycont: tuple
+    n_top: int               # highest n diffusion or gate top at the pad's key
+    p_bottom: int            # lowest p diffusion or gate bottom
+    bump: tuple = None       # npc beyond the band, from the band edge
+    notch: tuple = None      # psdm cut back over the polycont, from the band bottom
+
+    def fits(self, n_top, p_bottom):
+        return n_top <= self.n_top and p_bottom >= self.p_bottom
+
+
+def pad_rows(template, plan):
+    """The middle row and the rows of [rows.pads], with limits from the rule table."""
+    spacing = lambda a, b, rule_id: plan.rule("spacing", a, b, rule_id=rule_id)
+    to_n = spacing("polycont", "nfet", "licon.14")
+    to_p = spacing("polycont", "pfet", "licon.9")
+    to_psdm = spacing("polycont", "psdm", "licon.9")
+    npc_over = plan.rule("surround", "polycont", "npc")
+    npc_to_gate = spacing("npc", "nfet", "npc.4")
+    poly_to_diff = spacing("poly", "ndiff", "poly.4")
+    psdm_over = plan.rule("surround", "pdiff", "psdm")
+    psdm_space = spacing("psdm", "psdm", "psd.2")
+    npc_band = template.span("wells", "npc")
+    psdm_band = template.span("wells", "psdm")
+    if CONTACT + 2 * to_psdm < psdm_space:
+        raise GeneratorError("a psdm notch over one polycont is narrower than psd.2",
+                             step="template")
+
+    spans = {"middle": plan.polycont}
+    table = template.data["rows"].get("pads", {})
+    if not isinstance(table, dict):
+        raise GeneratorError("%s: [rows.pads] must be a table of spans" % template.path,
+                             step="template")
+    for name in table:
+        if name == "middle":
+            raise GeneratorError("%s: [rows.pads] middle is the polycont row of [rows]"
+                                 % template.path, step="template")
+        spans[name] = _pad_span(template, name)
+    rows = {}
+    for name, (low, high) in spans.items():
+        if high - low != CONTACT:
+            raise GeneratorError("%s: pad row %s is not one contact tall"
+                                 % (template.path, name), step="template")
+        bump = None
+        if low - npc_over < npc_band[0]:
+            bump = (low - npc_over, npc_band[0])
+        elif high + npc_over > npc_band[1]:
+            bump = (npc_band[1], high + npc_over)
+        notch = (psdm_band[0], high + to_psdm) if high + to_psdm > psdm_band[0] else None
+        npc_low = min(npc_band[0], bump[0]) if bump else npc_band[0]
+        npc_high = max(npc_band[1], bump[1]) if bump else npc_band[1]
+        n_top = min(low - to_n, npc_low - npc_to_gate, low - plan.poly_over_pc - poly_to_diff)
+        p_bottom = max(high + to_p, npc_high + npc_to_gate,
+                       high + plan.poly_over_pc + poly_to_diff)
+        if notch:
+            p_bottom = max(p_bottom, notch[1] + psdm_over)
+        row = PadRow(name, (low, high), n_top, p_bottom, bump, notch)
+        if name == "middle" and not row.fits(plan.ndiff_top_max, plan.pdiff_bottom_min):
+            raise GeneratorError("the middle polycont row does not clear the widest devices "
+                                 "of the template", step="template")
+        if not row.fits(plan.ndiff_bottom + template.width_min, plan.pdiff_bottom_min) and \
+                not row.fits(plan.ndiff_top_max, plan.pdiff_top - template.width_min):
+            raise GeneratorError("%s: pad row %s clears no device of the template's widths"
+                                 % (template.path, name), step="template")
+        rows[name] = row
+    return rows
+
+
+def _pad_span(template, name):
+    pair = template.data["rows"]["pads"][name]
+    if not isinstance(pair, list) or len(pair) != 2:
+        raise GeneratorError("%s: [rows.pads] %s must be [low, high]" % (template.path, name),
+                             step="template")
+    low, high = (template.units(v, "rows.pads.%s" % name) for v in pair)
+    if low >= high:
+        raise GeneratorError("%s: [rows.pads] %s is empty" % (template.path, name),
+                             step="template")
+    return low, high
+
+
+@dataclass(frozen=True)
 class Level:
     """A horizontal routing level: the middle li1 track or a free met1 track."""
     name: str
@@ -166,9 +281,10 @@ def routing_levels(template, polycont, row=None):
 def build_sketch(placement, routing, plan, ports):
     """Rectangles on Magic's layers, their y fixed by the row plan and x left to compaction."""
     sketch = Sketch(placement.cell)
-    pc_low, pc_high = plan.polycont
-    middle = (pc_low, pc_high)
+    middle = plan.polycont
     gates = {}
+    row_of = {c: plan.pads[group.height] for group in routing.groups
+              for c in range(group.first, group.last + 1)}
 
     # GATES AND POLY COLUMNS
     # A column is drawn as its gates and the plain poly between and beyond
@@ -185,6 +301,7 @@ def build_sketch(placement, routing, plan, ports):
                       else (plan.pdiff_top - width, plan.pdiff_top))
             gates[column][kind] = sketch.add(kind, y0, y1, key, net=net,
                                              name="%s %s" % (kind, placed.finger.label))
+        pc_low, pc_high = row_of[column].polycont
         low = gates[column]["nfet"].y1 if n else pc_low - plan.poly_over_pc
         high = gates[column]["pfet"].y0 if p else pc_high + plan.poly_over_pc
         parts = [sketch.add("poly", low, high, key, net=net, name="gate column %d" % column)]
@@ -341,16 +458,19 @@ def build_sketch(placement, routing, plan, ports):
             sketch.pull.update(range(first, len(sketch.shapes)))
 
     # POLYCONT PADS AND POLY BARS
-    # A pad reaches a via off the middle track through a contact-wide li1 drop.
+    # A pad reaches a via, or the li1 track from a row off the middle, through
+    # a contact-wide li1 drop.
     pads = {}
     for index, group in enumerate(routing.groups):
+        row = plan.pads[group.height]
+        pc_low, pc_high = row.polycont
         cut = sketch.add("polycont", pc_low, pc_high, group.pad, net=group.net,
                          name="polycont %s" % group.net)
         sketch.exact[cut.id] = CONTACT
         poly_pad = sketch.add("poly", pc_low - plan.poly_over_pc,
                               pc_high + plan.poly_over_pc, group.pad, net=group.net,
                               name="poly pad %s" % group.net)
-        li_pad = sketch.add("locali", *(plan.li_pad if group.tall else plan.polycont),
+        li_pad = sketch.add("locali", *(plan.pad_li(row) if group.tall else row.polycont),
                             group.pad, net=group.net,
                             name="li1 pad %s" % group.net)
         for outer in (poly_pad, li_pad):
@@ -371,10 +491,21 @@ def build_sketch(placement, routing, plan, ports):
         sketch.same(members[-1][1], 1, bar, 1)
         for _, member in members:
             sketch.join(bar, member)
-        pads.setdefault(group.net, []).append((group.pad, li_pad))
 
-        def reach(y):
-            (v0, v1), _ = plan.via_box(y)
+        # npc past the band and psdm cut back, both centred on the polycont
+        if row.bump:
+            bump = sketch.add("npc", *row.bump, group.pad, net=group.net,
+                              name="npc bump %s" % group.net)
+            sketch.same(bump, 0, cut, 0, plan.npc_over_pc)
+            sketch.same(cut, 1, bump, 1, plan.npc_over_pc)
+        if row.notch:
+            notch = sketch.add(NOTCH, *row.notch, group.pad, net=group.net,
+                               name="psdm notch %s" % group.net)
+            sketch.same(notch, 0, cut, 0, plan.pc_to_psdm)
+            sketch.same(cut, 1, notch, 1, plan.pc_to_psdm)
+
+        def reach(y, target=None):
+            v0, v1 = target or plan.via_box(y)[0]
             if v0 >= pc_low and v1 <= pc_high:
                 return li_pad
             low, high = min(v0, pc_low), max(v1, pc_high)
@@ -387,6 +518,10 @@ def build_sketch(placement, routing, plan, ports):
             return drop
 
         level = routing.level(group.net)
+        link = li_pad
+        if level is not None and level.layer == "locali" and row.polycont != middle:
+            link = reach(None, middle)
+        pads.setdefault(group.net, []).append((group.pad, link))
         if level is not None and level.layer == "metal1":
             shape = reach(level.y)
             met1_pads.setdefault(group.net, []).append(

@@ -10,7 +10,7 @@ REQUIRED = {
     "rails": ["metal1_width", "locali_width", "mcon_pitch", "mcon_offset"],
     "wells": ["nwell", "nwell_overhang", "pwell", "nsdm", "psdm", "npc"],
     "rows": ["ndiff_bottom", "pdiff_top", "ndiff_top_max", "pdiff_bottom_min",
-             "polycont", "poly_end_min"],
+             "polycont", "poly_end_min", "pad_moves"],
     "devices": ["models", "length", "width_min", "marker"],
 }
 
@@ -80,6 +80,14 @@ class Template:
             raise GeneratorError("%s: [%s] %s is empty" % (self.path, section, key),
                                  step="template")
         return low, high
+
+    def value_count(self, section, key):
+        """A whole count of at least zero."""
+        value = self.data[section][key]
+        if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+            raise GeneratorError("%s: %s.%s must be a whole count" % (self.path, section, key),
+                                 step="template")
+        return value
 
     def value(self, section, key):
         return self.units(self.data[section][key], "%s.%s" % (section, key))

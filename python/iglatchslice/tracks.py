@@ -3,7 +3,7 @@ from dataclasses import dataclass, field, replace
 from ortools.sat.python import cp_model
 
 from . import GeneratorError
-from .solver import solve
+from .solver import Infeasible, solve
 
 SUPPLY = {"pfet": "VPWR", "nfet": "VGND"}
 CROWDING_WEIGHT = 20         # per pair of boxes that compaction must spread in x
@@ -46,6 +46,7 @@ class PolyGroup:
     last: int
     pad: int = 0             # slot key of its polycont
     tall: bool = True        # li1 pad overlaps the polycont in y rather than in x
+    height: str = "middle"   # polycont row, a name of RowPlan.pads
 
 
 @dataclass
@@ -145,6 +146,54 @@ def _cover(box, target):
     return min(box[0], target[0]), max(box[1], target[1])
 
 
+def device_extents(placement, pieces, plan):
+    """Top of the n and bottom of the p diffusion at each slot key, gates and
+    shoulders included, and the same for the gates alone."""
+    n_top, p_bottom, gate_top, gate_bottom = {}, {}, {}, {}
+    for column in range(placement.columns):
+        key = gate_key(column)
+        if placement.n[column]:
+            top = plan.ndiff_bottom + placement.n[column].finger.width
+            n_top[key] = gate_top[key] = top
+        if placement.p[column]:
+            bottom = plan.pdiff_top - placement.p[column].finger.width
+            p_bottom[key] = gate_bottom[key] = bottom
+    for piece in pieces:
+        low, high = plan.diffusion_box(piece, placement.row(piece.kind), max)
+        for key in range(piece.keys[0], piece.keys[1] + 1):
+            if piece.kind == "nfet":
+                n_top[key] = max(n_top.get(key, high), high)
+            else:
+                p_bottom[key] = min(p_bottom.get(key, low), low)
+    return n_top, p_bottom, gate_top, gate_bottom
+
+
+def pad_options(placement, groups, pieces, plan, rows):
+    """Each group's legal (key, row name) pairs: the row must clear the
+    devices at every key that its poly bar crosses."""
+    n_top, p_bottom, _, _ = device_extents(placement, pieces, plan)
+    options = {}
+    for index, group in enumerate(groups):
+        choices = [gate_key(c) for c in range(group.first, group.last + 1)]
+        choices += [region_key(r) for r in range(group.first, group.last + 2)]
+        found = []
+        for key in choices:
+            span = range(min(key, gate_key(group.first)), max(key, gate_key(group.last)) + 1)
+            for row in rows:
+                if all(row.fits(n_top.get(k, -1), p_bottom.get(k, plan.height)) for k in span):
+                    found.append((key, row.name))
+        options[index] = found
+    return options
+
+
+def staggers(placement, ports, plan):
+    """Whether any pad of the placement may leave the middle row."""
+    rows = list(plan.pads.values())
+    options = pad_options(placement, poly_groups(placement), diffusion_pieces(placement, ports),
+                          plan, rows)
+    return any(name != "middle" for found in options.values() for _, name in found)
+
+
 class _Model:
     """CP-SAT model of the routing levels, with the shapes that each choice puts at each key."""
 
@@ -154,6 +203,7 @@ class _Model:
         # layer: key: [(net, box, literal)]; "cut" holds contacts and vias, which
         # must not stack whatever their nets
         self.shapes = {"locali": {}, "metal1": {}, "viali": {}, "cut": {}}
+        # poly, npc and notch (psdm cut back) hold the pad shapes of rows off the middle
 
     def both(self, *literals):
         literals = [x for x in literals if x is not True]
@@ -167,7 +217,7 @@ class _Model:
         return flag
 
     def add(self, layer, key, net, box, literal=True):
-        self.shapes[layer].setdefault(key, []).append((net, box, literal))
+        self.shapes.setdefault(layer, {}).setdefault(key, []).append((net, box, literal))
 
     def crowding(self, spacing, reach=2):
         """Pairs of boxes of two nets a slot or two apart that compaction must space in x."""
@@ -223,7 +273,7 @@ class _Model:
 
 
 def routings(placement, ports, plan, straps=None, count=1, on_met1=(), apart=(),
-             distinct_levels=False, levels_of=None):
+             distinct_levels=False, levels_of=None, pad_rows=("middle",), explain=False):
     """Give each net with two or more terminals one trunk on a routing level, with CP-SAT.
 
     The levels are the middle li1 track and the free met1 tracks of the template.
@@ -234,7 +284,8 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=(), apart=(),
     ones before in a pad, a pad's shape or a level, or with distinct_levels in
     the level of some net. levels_of fixes the level of each net it names. Nets
     in on_met1 take a met1 level, and each pair in apart pays for its boxes in
-    neighbouring slots.
+    neighbouring slots. pad_rows names the polycont rows a pad may take; with
+    the middle row alone the model is the one of a single row.
     """
     straps = straps or {}
     pieces = diffusion_pieces(placement, ports)
@@ -262,19 +313,36 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=(), apart=(),
             bases[net, key] = box
 
     # POLYCONT PADS
-    pad_at = {}
+    for name in pad_rows:
+        if name not in plan.pads:
+            raise GeneratorError("polycont row %s is not in the template" % name,
+                                 cell=placement.cell, step="tracks")
+    rows = [plan.pads[name] for name in pad_rows]
+    several = len(rows) > 1
+    options = pad_options(placement, groups, pieces, plan, rows)
+    pad_at, placed = {}, {}
     for index, group in enumerate(groups):
-        choices = [gate_key(c) for c in range(group.first, group.last + 1)]
-        choices += [region_key(r) for r in range(group.first, group.last + 2)]
-        for key in choices:
-            pad_at[index, key] = model.NewBoolVar("pad_%d_%d" % (index, key))
-        model.AddExactlyOne(pad_at[index, key] for key in choices)
+        if not options[index]:
+            raise GeneratorError("no polycont row clears the devices of %s (columns %d to %d)"
+                                 % (group.net, group.first, group.last),
+                                 cell=placement.cell, step="tracks")
+        for key, name in options[index]:
+            label = "pad_%d_%d" % (index, key) + ("" if name == "middle" else "_" + name)
+            pad_at[index, key, name] = model.NewBoolVar(label)
+        literals = [pad_at[index, key, name] for key, name in options[index]]
+        if explain:
+            placed[index] = model.NewBoolVar("placed_%d" % index)
+            model.Add(sum(literals) == 1).OnlyEnforceIf(placed[index])
+            model.Add(sum(literals) == 0).OnlyEnforceIf(placed[index].Not())
+        else:
+            model.AddExactlyOne(literals)
     pad_key = {}
     for index, group in enumerate(groups):
-        choices = sorted(k for (i, k) in pad_at if i == index)
+        chosen = sorted((k, name) for (i, k, name) in pad_at if i == index)
+        choices = sorted({k for k, _ in chosen} | ({0} if explain else set()))
         pad_key[index] = model.NewIntVarFromDomain(cp_model.Domain.FromValues(choices),
                                                    "padkey_%d" % index)
-        model.Add(pad_key[index] == sum(k * pad_at[index, k] for k in choices))
+        model.Add(pad_key[index] == sum(k * pad_at[index, k, name] for k, name in chosen))
 
     # TRUNKS
     nets = sorted(set(strips) | {group.net for group in groups})
@@ -319,7 +387,7 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=(), apart=(),
                 covers[net, level.name, key] = flag
                 m.add(level.layer, key, net, plan.track_box(level), flag)
 
-    def reach(net, key, base, literal, polycont=False):
+    def reach(net, key, base, literal, polycont=None):
         """Boxes of a terminal for each level its net may take."""
         if net not in level_of:
             return
@@ -329,9 +397,12 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=(), apart=(),
                 m.add("locali", key, net, _cover(base, middle), chosen)
                 continue
             via, pad = plan.via_box(level.y)
-            if polycont and _gap(via, plan.polycont) < 0:
+            if polycont is not None and _gap(via, polycont) < 0:
                 # a via over the polycont would stack two contacts
-                model.Add(level_of[net][level.name] == 0)
+                if several or explain:
+                    model.AddBoolOr([literal.Not(), level_of[net][level.name].Not()])
+                else:
+                    model.Add(level_of[net][level.name] == 0)
                 continue
             m.add("locali", key, net, _cover(base, via), chosen)
             m.add("viali", key, net, via, chosen)
@@ -353,12 +424,30 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=(), apart=(),
     # A tall li1 pad is narrow but reaches strips of wide devices in y; a
     # flat one keeps clear of them in y and is wider.
     tall = {index: model.NewBoolVar("tall_%d" % index) for index in range(len(groups))}
-    for (index, key), literal in pad_at.items():
-        net = groups[index].net
-        for shape, flag in ((plan.li_pad, tall[index]), (plan.polycont, tall[index].Not())):
+    for (index, key, name), literal in pad_at.items():
+        net, row = groups[index].net, plan.pads[name]
+        for shape, flag in ((plan.pad_li(row), tall[index]), (row.polycont, tall[index].Not())):
             chosen = m.both(literal, flag)
             m.add("locali", key, net, shape, chosen)
-            reach(net, key, shape, chosen, polycont=True)
+            reach(net, key, shape, chosen, polycont=row.polycont)
+
+    # PADS OFF THE MIDDLE ROW
+    # Their poly, npc bump and psdm notch meet those of other pads, and the
+    # polycont, bump and notch meet devices at the neighbouring keys.
+    beside = []
+    if several:
+        n_top, p_bottom, gate_top, gate_bottom = device_extents(placement, pieces, plan)
+        for (index, key, name), literal in pad_at.items():
+            net, row = groups[index].net, plan.pads[name]
+            m.add("poly", key, net, plan.pad_poly(row), literal)
+            if row.bump:
+                m.add("npc", key, net, row.bump, literal)
+            if row.notch:
+                m.add("notch", key, net, row.notch, literal)
+            for other in (key - 2, key - 1, key + 1, key + 2):
+                if plan.pad_meets_devices(row, n_top.get(other), p_bottom.get(other),
+                                          gate_top.get(other), gate_bottom.get(other)):
+                    beside.append(literal)
 
     # STRAP ACCESS
     chosen_strap = {}
@@ -368,8 +457,9 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=(), apart=(),
                                  % (pin, strap), cell=placement.cell, step="tracks")
         via, pad = plan.via_box(plan.straps[strap])
         options = [(("strip", key), True, bases[pin, key]) for key in strips.get(pin, {})]
-        options += [(("pad", key), literal, plan.li_pad) for (index, key), literal in pad_at.items()
-                    if groups[index].net == pin]
+        options += [(("pad", key), literal, plan.pad_li(plan.pads[name]))
+                    for (index, key, name), literal in pad_at.items()
+                    if groups[index].net == pin and _gap(via, plan.pads[name].polycont) >= 0]
         if not options:
             raise GeneratorError("pin %s has no terminal for its %s access" % (pin, strap),
                                  cell=placement.cell, step="tracks")
@@ -388,8 +478,10 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=(), apart=(),
 
     spacing = {"locali": plan.li_space, "metal1": plan.met1_space, "viali": plan.via_space,
                "cut": 0}
+    if several:
+        spacing.update(poly=plan.poly_space, npc=plan.npc_space, notch=plan.psdm_width)
     m.forbid_conflicts(spacing)
-    crowded = m.crowding(spacing)
+    crowded = m.crowding(spacing) + beside
     coupled = [pair for a, b in apart for pair in m.near(a, b, 2, 2 * plan.li_space)]
 
     # COST
@@ -401,9 +493,9 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=(), apart=(),
         for level in levels:
             if level.layer == "metal1":
                 cost.append(6 * choice[level.name])
-    for index, group in enumerate(groups):
-        for c in range(group.first, group.last + 1):
-            cost.append(pad_at[index, gate_key(c)])
+    for (index, key, name), literal in pad_at.items():
+        if key % 4 == 2:
+            cost.append(literal)
     cost.append(CROWDING_WEIGHT * sum(crowded))
     cost.append(FLAT_PAD_WEIGHT * sum(x.Not() for x in tall.values()))
     cost.append(APART_WEIGHT * sum(coupled))
@@ -417,22 +509,35 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=(), apart=(),
     level_decisions = [x for choice in level_of.values() for x in choice.values()]
     decisions = level_decisions if distinct_levels else (
         list(pad_at.values()) + list(tall.values()) + level_decisions)
+    if explain:
+        names = {literal: "%s (columns %d to %d)" % (groups[index].net, groups[index].first,
+                                                      groups[index].last)
+                 for index, literal in placed.items()}
+        solve(model, placement.cell, "tracks", assumptions=names)
+        return []
     for _ in range(count):
         try:
             solver = solve(model, placement.cell, "tracks")
-        except GeneratorError as error:
-            if "infeasible" not in str(error):
-                raise
+        except Infeasible:
             if found:
                 break        # every routing of this placement is listed
-            raise GeneratorError("the li1 track and the free met1 tracks cannot hold every "
-                                 "join, polycont and strap access of this placement",
-                                 cell=placement.cell, step="tracks", solver="CP-SAT") from None
+            message = ("the li1 track and the free met1 tracks cannot hold every join, "
+                       "polycont and strap access of this placement")
+            try:
+                routings(placement, ports, plan, straps, on_met1=on_met1, apart=apart,
+                         levels_of=levels_of, pad_rows=pad_rows, explain=True)
+            except Infeasible as error:
+                if error.core:
+                    message += "; no polycont row holds the pad of %s" % ", ".join(error.core)
+            raise Infeasible(message, cell=placement.cell, step="tracks",
+                             solver="CP-SAT") from None
         routing = Routing(placement.cell, pieces, [replace(g) for g in groups],
                           crossings=dict(crossings))
         for index, group in enumerate(routing.groups):
             group.pad = solver.Value(pad_key[index])
             group.tall = bool(solver.Value(tall[index]))
+            group.height = next(name for (i, _, name), literal in pad_at.items()
+                                if i == index and solver.Value(literal))
         for net, choice in level_of.items():
             level = next(lv for lv in levels if solver.Value(choice[lv.name]))
             routing.trunks[net] = (level, solver.Value(low_of[net]), solver.Value(high_of[net]))

@@ -1,0 +1,1 @@
+cell = "density_xor2"

@@ -19,6 +19,8 @@ On a fresh machine, from the repository's root:
 
 `make liberty` characterises the six cells at tt_025C_1v80 and ss_100C_1v60 into build/liberty, setup, hold and pulse width of the latch and the clock gates included (one ngspice process for each cell and corner and one more for each set of constraints, so `make -j` shares the cores), `make verilog` writes the Verilog models with their specify delays and timing checks from the typical Liberty, and `make kitref` characterises the kit's clkinv_2, clkinv_4, ebufn_1, dlxtp_1 and sdlclkp_1 with the same code for `signoff run signoff/kitref.toml`, which holds our tables, setup and hold included, against the kit's. doc/characterisation.md gives the conventions. `make block` takes rtl/igls_block.v, two latch words on every row cell among sky130_fd_sc_hd cells, through OpenROAD-flow-scripts ($FLOW_HOME) on the sky130hd platform into build/block, reading the committed LEF and Liberty and the GDS that `make cells` writes (flow/igls/README.md). `make datasheets` writes each cell's one-page datasheet and layout picture (cells/CELL/CELL.md and CELL.png) from the committed views and doc/figures.csv, which `make figures` copies from a sign-off run. `make signoff` runs the sign-off on the cells and the block just built, and `make views` copies the rebuilt LEF, Liberty, Verilog and datasheets over the committed ones after a change. `.ci/run` does all of this from a clean clone and prints each stage's time.
 
+Two studies of the generator run outside CI. `make density` builds the small gates of tests/cases/density and scores their widths against the kit's (doc/density.md), and `PYTHONPATH=python .venv/bin/python -m iglatchslice.widthpath CELL` prints the longest path of a cell's compaction arcs, the rules on it and the spans between gates (doc/icg_area.md).
+
 ## Cells
 
 | cell | function | sites | area (um²) | kit counterpart |

@@ -19,6 +19,21 @@ The build columns are from the generator as it was after the proof columns were 
 
 The clock gates miss the 30 s budget by about half again. Their rows were measured at the commit that added them, on a machine that was otherwise running a test suite on one core. Track assignment takes about 50 s of each: 16 routings of a 12- or 13-column cell, each a CP-SAT solve of 1 to 3.5 s (8 level assignments, then 9 pad variants), and the sixth routing of igls_icg_1 is the narrowest, so fewer candidates would draw it wider. Hints from the previous routing made the solves slower, and CP-SAT's linearization_level 0, set for every solve, saved a quarter of the track time of igls_icg_1 but placed and drew the latch differently, so neither was kept. `make cells` builds the cells as parallel jobs, so the clock gates build side by side in CI.
 
+Pad moves (Polycont pads at several heights, section Build) are off in the template (`pad_moves` 0), and the build then takes the same track solves and CPU as before. With 400 moves the clock gates took 147 and 152 s of CPU against 63 and 65 s without, the latch 31 s against 10 s, and no cell gained a site (runs of 2026-12-21 on the working tree of the pad rows change, one core each, four builds at a time on cores 2 to 5, figures in Polycont pads at several heights, section Results). Switched on in CI, the extra 85 s per clock gate and 21 s for the latch, in each of the seven builds of the six cells, would add about 22 CPU-minutes.
+
+The generator's own figures for each cell, as `make cells` printed them with the pad rows in the generator and `pad_moves` 0 (`taskset -c 2-7 make -j6 cells`, 2026-12-21, on the working tree that became the commit adding the pad rows, while a test run and ngspice runs used the same cores). CPU is the generator's own process time without Magic, and wall includes Magic's GDS and LEF.
+
+| cell | sites | CPU | of it, tracks | wall |
+|---|---|---|---|---|
+| igls_clkinv_2 | 4 | 0.25 s | 0.08 s | 2.19 s |
+| igls_clkinv_4 | 7 | 0.71 s | 0.17 s | 2.86 s |
+| igls_tbuf_1 | 8 | 2.63 s | 2.02 s | 6.67 s |
+| igls_latp_1 | 12 | 7.29 s | 5.09 s | 14.09 s |
+| igls_icg_1 | 19 | 51.40 s | 45.61 s | 54.27 s |
+| igls_icg_2 | 20 | 51.99 s | 45.38 s | 59.06 s |
+
+The clock gates still miss the 30 s budget, and the pad rows add nothing to it while `pad_moves` is 0.
+
 ## CI stages
 
 Each run was `.ci/run` on a clean clone with an empty HOME and shared/ beside it, as CI runs it. `cells` is `make cells`, `check` is `make check` (the cells again, the z3 proof and pytest), and `signoff` is `signoff run signoff/iglatchslice.toml`.

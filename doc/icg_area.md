@@ -37,7 +37,7 @@ We traced the longest path of the compaction arcs back from the right edge of th
 | poly.1a and diff/tap.1 (gates) | 4 | 0.600 |
 | met1.2 and met1.5 (vias of M and CLK on neighbouring tracks) | 6 | 0.520 |
 | licon.11, licon.5a, diff/tap.3 and the two edge margins | 12 | 0.975 |
-| pads centred on gates (join offsets) | 14 | 0.010 |
+| joins of contacts to their strips, vias and gates (one carries length, the CLK pad centred on gate 10) | 14 | 0.010 |
 
 The path of igls_icg_2 (least width 8.935 um) also has 11 li.3 arcs (1.870 um), with 5 poly.2 arcs (1.050 um).
 
@@ -75,3 +75,72 @@ The two bounds show that a middle band with no cost at all would only just reach
 - No half columns. One poly shape that joins a p gate in one column to an n gate in the next would hold the latch in 11 columns, as the kit does. Track assignment and the sketch would need a poly run between columns.
 
 Either is a change to every cell's generator path, and the four cells that are built now would have to stay byte-identical. Neither was attempted here.
+
+## Pad rows
+
+The generator now has polycont rows below and above the middle one (Polycont pads at several heights). Its build moves pads of the narrowest routing to other keys and rows, and keeps the result only when it saves a site. We ran the study again with the longest-path command, `PYTHONPATH=python .venv/bin/python -m iglatchslice.widthpath CELL`, and with `--moved` for the routing that the moves end on. The runs were on 2026-12-21, pinned with `taskset -c 6,7`, in a copy of the working tree of the pad rows change with `pad_moves` set to 400 in spec/template.toml. The command rebuilds the cell through `build.generate`, walks the compaction arcs of the routing back from the right edge, and stops unless the path comes to the least width that generation reports.
+
+The kept layouts are the ones of the first study, figure for figure, because no move saved a site. The moves end here:
+
+| cell | least width, middle row (um) | least width after moves (um) | one site less needs (um) | short by (um) |
+|---|---|---|---|---|
+| igls_icg_1 | 8.515 | 8.370 | 8.280 | 0.090 |
+| igls_icg_2 | 8.935 | 8.745 | 8.740 | 0.005 |
+
+Rules on the path after the moves:
+
+| rule | igls_icg_1 arcs | um | igls_icg_2 arcs | um |
+|---|---|---|---|---|
+| contact and via squares | 15 | 2.550 | 18 | 3.060 |
+| li.3 | 8 | 1.360 | 9 | 1.530 |
+| poly.2 | 4 | 0.840 | 5 | 1.050 |
+| li.1 | 3 | 0.510 | 3 | 0.510 |
+| met1.2 and met1.5 | 8 | 0.720 | 6 | 0.520 |
+| licon.8 | 6 | 0.300 | 8 | 0.400 |
+| licon.11, licon.5a, diff/tap.3 and the edge margins | 11 | 0.870 | 14 | 1.085 |
+| gates (diff/tap.1, poly.1a) | 3 | 0.450 | 4 | 0.600 |
+| met2 access stub of GCLK | 1 | 0.780 | | |
+| joins | 10 | -0.010 | 11 | -0.010 |
+| total | 69 | 8.370 | 78 | 8.745 |
+
+The moves take three li.3 arcs off the path of igls_icg_1 and two off that of igls_icg_2, and shorten the span from gate 8 to gate 9 to the 0.95 um that the diffusion break needs. The poly.2 arcs stay. They lie between pads that cannot stagger: EN_B and CLK_B, and CLK and GCLK_B, whose columns allow the low and middle rows only, which face each other, and M_B's pad between two full columns. The rest is the strips and strap drops that cross the middle band at every height, as the second bound of the design review's Pad heights review (P4) found, and the vias of M and CLK side by side on neighbouring met1 tracks. The spans after the moves:
+
+| span | columns | igls_icg_1 built (um) | igls_icg_2 built (um) | device rows need (um) |
+|---|---|---|---|---|
+| cell edge to gate 0 | SCE | 0.710 | 0.750 | 0.40 |
+| 0 to 1 | SCE, GATE | 0.680 | 0.680 | 0.43 |
+| 1 to 2 | GATE, EN_B | 0.475 | 0.475 | 0.43 |
+| 2 to 3 | EN_B, CLK_B (n only) | 0.425 | 0.425 | 0.36 |
+| 3 to 4 | CLK_B, CLK | 0.830 | 0.830 | 0.43 |
+| 4 to 5 | CLK, CLK_B (p only) | 0.645 | 0.645 | 0.43 |
+| 5 to 6 | CLK_B, M_B | 0.360 | 0.360 | 0.36 |
+| 6 to 7 | M_B, M | 0.480 | 0.480 | 0.43 |
+| 7 to 8 | M, CLK (break in both rows) | 1.110 | 1.110 | 0.95 |
+| 8 to 9 | CLK, M (break in the n row) | 0.950 | 0.950 | 0.95 |
+| 9 to 10 | M, CLK | 0.555 | 0.555 | 0.43 |
+| 10 to 11 | CLK, GCLK_B | 0.605 | 0.605 | 0.43 |
+| 11 to 12 | GCLK_B, GCLK_B | | 0.555 | 0.43 |
+| last gate to cell edge | GCLK_B | 0.915 | 0.780 | 0.55 |
+
+The built column is the layout padded to whole sites (8.740 and 9.200 um), so the last span holds the padding.
+
+More moves and other column orders were tried with the same generator, each built once with `python -m iglatchslice.build` in a copy of the working tree of the pad rows change, one core each on cores 2 to 7, on 2026-12-21. CPU includes Magic.
+
+| change, with pad moves | cell | sites | least width, middle row to moves (um) | CPU |
+|---|---|---|---|---|
+| `pad_moves` 800 or 1600 (the search ends by itself after 623 and 640 moves) | igls_icg_1, igls_icg_2 | 19, 20 | as with 400 | 171 to 176 s |
+| mirror of the present order | igls_icg_1, igls_icg_2 | 19, 20 | as unmirrored | 118, 124 s |
+| clock inverter at the left end, `CLK GATE SCE EN_B CLK_B CLK CLK_B M_B M M CLK GCLK_B` | igls_icg_1 | 19 | 8.640 to 8.320 | 292 s |
+| the same order with the second GCLK_B column | igls_icg_2 | 19 | 8.925 to 8.605 | 318 s |
+| the same order, `pad_moves` 0 | igls_icg_2 | 20 | 8.925 | 198 s |
+| NAND columns as CLK then M, `... M_B M CLK CLK M GCLK_B` | igls_icg_1, igls_icg_2 | 19, 20 | 8.395 to 8.345, 8.825 to 8.775 | 128, 148 s |
+| LEVEL_CANDIDATES and PAD_CANDIDATES 24 each, present order | igls_icg_1, igls_icg_2 | 19, 20 | as with 8 each | 206, 214 s |
+| output inverter or clock inverter at the right end, `... M_B M M CLK CLK GCLK_B`, `... M_B CLK M M CLK GCLK_B`, or no column order | igls_icg_1 | no routing | | 5 to 9 s |
+
+With the clock inverter at the left end and 400 moves, igls_icg_2 draws 19 sites (GATE's pad in the high row, CLK_B's in the top row). That layout proved against the 64 rules of the table, KLayout's full deck of the kit found nothing, and Magic's DRC reported the tap rules only, as for every cell of ours. igls_icg_1 comes no closer than 8.320 um, 0.040 um over 18 sites. The change was not taken: it would leave igls_icg_1 as wide as now, and igls_icg_2 would build in about 320 s of CPU against 60 s, in each of the seven builds of the six cells that CI makes. Its track solves reach 93,348 conflicts and 5.1 deterministic units of the limits of 200,000 and 20. The bench rows of that layout were not run.
+
+## What a poly run could save
+
+A poly run that joins the p gate of one column to the n gate of the next, as in sdlclkp_1, would turn columns 3 to 5 of igls_icg_1 (the two CLK_B half columns and CLK between them) into two full columns. One would hold MPIC (p, CLK) and MNIC (n, CLK_B), the other MPFC (p, CLK_B) and MNFC (n, CLK), and the run would join the gates of MPIC and MNFC. The stretch from gate 2 to gate 6 is 2.260 um in the layouts above, and its three new spans need 0.36, 0.43 and 0.36 um in the device rows, 1.150 um in all. So the run can save at most 1.110 um. This is a bound. It holds only if everything outside the stretch keeps its place, and it counts nothing for the run's own poly, the CLK_B pads of the two new columns or the M and CLK vias beside MPIC's 1.00 um p device.
+
+At that bound igls_icg_1 would be at least 7.260 um after the moves (16 sites, 7.360 um), and 7.405 um without them (17 sites), against 6.900 um for the 15 sites of its row. igls_icg_2 would be at least 7.635 um (17 sites, 7.820 um) against 7.360 um for its 16. The run alone cannot bring either clock gate to its row. It would have to come with a placement that lets the pads that face each other today (EN_B and CLK_B, CLK and GCLK_B) take rows that clear each other, or with a via that may sit over its own pad (P5 of the same review). No poly run was built or compacted for this note.
