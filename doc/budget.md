@@ -149,6 +149,22 @@ Since the constraints, the routed block and the versus_kit bench, CI runs the Li
 
 That is 56.6 minutes of the 60 on two cores, and 105 CPU-minutes of the 110. The characteriser's processes took up to 40% more CPU in this run than in the runs of the Characterisation section below (igls_icg_2 at ss_100C_1v60, 226 s against 162 s, and the latch's constraints at ss, 106 s against 65 s), so the figure includes the load of the other cores. The views stage holds most of the time. The datasheets add 21 s, and the versus_kit bench runs inside the signoff stage.
 
+Commit dccf19b (the pad rows in the generator, off in the template, with their tests, the longest-path command and the density score) was run the same way, pinned to two cores with `taskset -c 0,1`, with nothing else running on the machine. It ended green, with SIGNOFF OPEN for the library, SIGNOFF PASS for the kit reference and 1101 tests passed.
+
+| stage | wall, 2 cores | CPU, 2 cores |
+|---|---|---|
+| setup | 51.3 s | 50.0 s |
+| cells | 55.7 s | 106.0 s |
+| views (Liberty, Verilog, kit reference, block) | 1533.0 s | 2992.9 s |
+| check | 359.5 s | 650.6 s |
+| datasheets | 28.2 s | 28.1 s |
+| signoff | 848.2 s | 1432.6 s |
+| figures | 2.0 s | 1.8 s |
+| reference | 21.6 s | 37.1 s |
+| total | 2899.5 s | 5299.1 s |
+
+That is 48.3 minutes of the 60 on two cores and 88 CPU-minutes of the 110. In the same run the characteriser's processes for the six cells took 852 s for the delay, energy, leakage and capacitance tables at both corners and 1294 s for the constraints, 35.8 CPU-minutes of the 40 that design review R7 allows.
+
 ### Constraints
 
 Setup, hold and pulse width of the latch and the clock gates come from one more ngspice process for each cell and corner, in which one copy of the cell runs every search in a slot of its own (doc/characterisation.md). Each process runs 14 transients: both ends of every bracket and 12 halvings. The figures below are from `taskset -c 6,7 make -j2 liberty kitref` on a copy of the working tree that became the commit adding the constraints, with the cells and the extraction already built, run of 2026-12-20. Each figure is the CPU time that the characteriser prints for its process.
