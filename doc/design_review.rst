@@ -196,7 +196,7 @@ The plan in Pad heights was read against the generator at commit 32ef5ef by a re
      - The test of one pad more than the band can hold blocks a pad with a foreign li1 trunk, but that trunk's level is a model choice, and a flat high pad (1.415 um) passes under an li1 trunk at exactly li.3. A case whose foreign net can move to met1, or whose pad can go high, is feasible. The plan expects ``CELL: tracks:``, while a GeneratorError reads ``CELL / tracks / CP-SAT:``. ``solve`` raises on INFEASIBLE before the assumptions can be read, and a hit count limit gives the count-limit message with no pad named.
      - medium
      - ``solve`` takes assumption literals and reports CP-SAT's sufficient assumptions. An infeasible routing is solved again with one assumption per pad group, and the message names the groups of the core. The case is a column of p 1.0 and n 0.65 um with crossing strips of W and Y either side and Z fixed on the li1 track over it.
-     - tests/test_pad_rows.py test_a_pad_that_no_row_holds_fails_with_its_net (``blocked / tracks / CP-SAT:`` and ``no polycont row holds the pad of A (columns 1 to 1)``), the same case routing once Z may leave li1, and the count-limit case. The case runs at the track step, not through the build command, so the no-view check is the build's existing one.
+     - tests/test_pad_rows.py test_a_pad_that_no_row_holds_fails_with_its_net (``blocked / tracks / CP-SAT:`` and ``no routing holds the pads of A (columns 1 to 1), Z (columns 0 to 0), Z (columns 2 to 2) together``), the same case routing once Z may leave li1, and the count-limit case. The case runs at the track step, not through the build command, so the no-view check is the build's existing one.
      - closed
    * - P12
      - At a gate key the shape under a low pad is the nfet tile, not ndiff, and the npc bump reaches licon.15 (0.10 um) below the polycont, so licon.15 and npc.4 together give the same 0.19 um as licon.14. A low polycont 0.185 um over a 0.42 um gate (or a 0.425 um gate under the template's low span) also puts the bump 0.085 um from the gate, so the proof reports licon.14 and npc.4, both against the nfet. The plan's case expects licon.14 against the ndiff alone.

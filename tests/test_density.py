@@ -4,10 +4,8 @@ from pathlib import Path
 import pytest
 
 from iglatchslice import GeneratorError, density
-from iglatchslice.density import (Case, DensityError, Outcome, build_case, drc_counts,
-                                  kit_sites, lef_widths, magic_drc, read_cases, run, share)
-from iglatchslice.geometry import Layout, Rect
-from iglatchslice.magic import write_mag
+from iglatchslice.density import (Case, DensityError, Outcome, build_case, kit_sites,
+                                  lef_widths, read_cases, run, share)
 from iglatchslice.template import load_template
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -84,7 +82,7 @@ def test_missing_kit_lef_stops_the_command(tmp_path, capsys):
 # SHARE AT THE LIMIT
 def outcome(sites, kit, stopped=None):
     return Outcome(Case("case", Path("."), "kit_cell", kit), sites=sites,
-                   reached="drc" if stopped is None else None, stopped=stopped)
+                   reached="proof" if stopped is None else None, stopped=stopped)
 
 
 def test_equal_width_counts_and_one_site_over_does_not():
@@ -97,7 +95,7 @@ def test_equal_width_counts_and_one_site_over_does_not():
 
 def test_narrow_case_that_stopped_is_a_miss():
     assert not outcome(3, 4, stopped="proof").at_or_under
-    assert share([outcome(3, 4, stopped="drc"), outcome(None, 4, stopped="tracks")]) == (0, 2)
+    assert share([outcome(3, 4, stopped="proof"), outcome(None, 4, stopped="tracks")]) == (0, 2)
 
 
 # CASES
@@ -183,31 +181,3 @@ def test_failing_case_is_a_miss_and_the_others_go_on(tmp_path, monkeypatch):
     assert "stopped at tracks" in printed[0]
 
 
-# MAGIC DRC
-def test_drc_output_parses():
-    assert drc_counts("DRC_COUNT 0\n", "c") == (0, {})
-    total, rules = drc_counts("noise\nDRC_COUNT 3\nDRC_RULE 2 Metal1 width < 0.14um (met1.1)\n"
-                              "DRC_RULE 1 Local interconnect width < 0.17um (li.1)\n", "c")
-    assert total == 3
-    assert rules == {"Metal1 width < 0.14um (met1.1)": 2,
-                     "Local interconnect width < 0.17um (li.1)": 1}
-
-
-@pytest.mark.parametrize("output", ["", "DRC_RULE 1 x\n", "DRC_COUNT many\n", "DRC_COUNT 2\n"])
-def test_drc_output_without_a_count_fails(output):
-    with pytest.raises(DensityError):
-        drc_counts(output, "c")
-
-
-@pytest.mark.parametrize("width, fails", [(33, True), (34, False)])
-def test_magic_drc_finds_li_just_under_its_width(tmp_path, template, width, fails):
-    # Runs Magic, about a second: a li1 strip 0.165 um wide breaks li.1, 0.17 um does not
-    cell = "density_li_%d" % width
-    layout = Layout(cell, 276, 544, [Rect("locali", 120, 150, 120 + width, 400)],
-                    properties={"FIXED_BBOX": "0 0 276 544"})
-    write_mag(layout, tmp_path / ("%s.mag" % cell))
-    total, rules = magic_drc(cell, tmp_path, layout,
-                             template.kit_root / "libs.ref/sky130_fd_sc_hd/mag",
-                             template.kit_root)
-    assert any("li.1" in rule for rule in rules) == fails
-    assert total >= (1 if fails else 0)

@@ -178,7 +178,7 @@ def test_a_pad_that_no_row_holds_fails_with_its_net(plan):
                  pad_rows=ALL_ROWS)
     message = str(error.value)
     assert message.startswith("blocked / tracks / CP-SAT: ")
-    assert "no polycont row holds the pad of A (columns 1 to 1)" in message
+    assert "no routing holds the pads of A (columns 1 to 1), Z (columns 0 to 0), Z (columns 2 to 2) together" in message
 
 
 def test_the_same_pad_routes_when_the_trunk_may_leave_li1(plan):
@@ -194,7 +194,7 @@ def test_a_pad_never_takes_the_row_under_its_own_via(plan):
                            pad_rows=rows)[0]
         assert routing.trunks["A"][0].name == "met1 0.85"
         assert all(g.height != "low" for g in routing.groups if g.net == "A")
-    with pytest.raises(GeneratorError, match="via / tracks / CP-SAT.*pad of A"):
+    with pytest.raises(GeneratorError, match="via / tracks / CP-SAT.*no routing holds the pads? of .*A "):
         routings(placement, {"A", "B", "Z"}, plan, levels_of={"A": "met1 0.85"},
                  pad_rows=("low",))
 

@@ -1,7 +1,6 @@
 import argparse
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
 import traceback
@@ -18,45 +17,7 @@ from .rules import load_rules
 from .template import load_template
 
 KIT_LIBRARY = "sky130_fd_sc_hd"
-KIT_TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
-STEPS = ("generation", "magic", "proof", "drc")
-
-# Our cells have no taps, so Magic's full rules find latch-up and nwell tap
-# faults in a lone cell. The cell is checked between two kit taps instead, as
-# signoff's drc check places a row cell.
-WRAPPER = """\
-magic
-tech sky130A
-magscale 1 2
-timestamp 0
-use {tap} left_tap
-timestamp 0
-transform 1 0 0 0 1 0
-box 0 0 {tap_width} {height}
-use {cell} cell
-timestamp 0
-transform 1 0 {tap_width} 0 1 0
-box 0 0 {width} {height}
-use {tap} right_tap
-timestamp 0
-transform 1 0 {right} 0 1 0
-box 0 0 {tap_width} {height}
-<< end >>
-"""
-
-DRC_SCRIPT = """\
-addpath {kit_mag}
-load {top}
-select top cell
-expand
-drc style drc(full)
-drc euclidean on
-drc check
-drc catchup
-puts "DRC_COUNT [drc list count total]"
-foreach {{why boxes}} [drc listall why] {{ puts "DRC_RULE [expr {{[llength $boxes]}}] $why" }}
-quit -noprompt
-"""
+STEPS = ("generation", "magic", "proof")
 
 
 class DensityError(Exception):
@@ -171,59 +132,7 @@ def read_cases(folder, template, widths, site_um, lef_name="kit LEF"):
 
 
 # ONE CASE
-def drc_counts(output, cell):
-    """Magic's total and the count of each rule, from the DRC script's output."""
-    total, rules = None, {}
-    for line in output.splitlines():
-        if line.startswith("DRC_COUNT"):
-            words = line.split()
-            if len(words) != 2 or not words[1].isdigit():
-                raise DensityError("%s: Magic DRC count is not a number: %r" % (cell, line))
-            total = int(words[1])
-        elif line.startswith("DRC_RULE"):
-            match = re.fullmatch(r"DRC_RULE (\d+) (.+)", line.strip())
-            if not match:
-                raise DensityError("%s: Magic DRC rule line not understood: %r" % (cell, line))
-            rules[match.group(2)] = rules.get(match.group(2), 0) + int(match.group(1))
-    if total is None:
-        raise DensityError("%s: Magic DRC printed no count" % cell)
-    if total and not rules:
-        raise DensityError("%s: Magic DRC counted %d errors and named no rule" % (cell, total))
-    return total, rules
-
-
-def magic_drc(cell, folder, layout, kit_mag, tech_root):
-    """Magic's full DRC of the cell between two kit taps: (total, {rule: count})."""
-    if shutil.which("magic") is None:
-        raise DensityError("magic is not on PATH, so the drc step cannot run")
-    tap = kit_mag / ("%s.mag" % KIT_TAP)
-    match = re.search(r"FIXED_BBOX 0 0 (\d+) (\d+)", tap.read_text()) if tap.is_file() else None
-    if match is None:
-        raise DensityError("kit tap %s is missing or has no FIXED_BBOX" % tap)
-    tap_width = int(match.group(1))
-    top = "density_drc_%s" % cell
-    (folder / ("%s.mag" % top)).write_text(WRAPPER.format(
-        tap=KIT_TAP, tap_width=tap_width, cell=cell, width=layout.width, height=layout.height,
-        right=tap_width + layout.width))
-    (folder / ("%s.tcl" % top)).write_text(DRC_SCRIPT.format(kit_mag=kit_mag, top=top))
-    rcfile = tech_root / "libs.tech/magic/sky130A.magicrc"
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile),
-                             "%s.tcl" % top], cwd=folder, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL)
-    log = result.stdout + result.stderr
-    (folder / ("%s.log" % top)).write_text(log)
-    if result.returncode:
-        raise DensityError("%s: Magic DRC exited with %d (log %s.log)"
-                           % (cell, result.returncode, folder / top))
-
-    # Magic checks an unread subcell as an empty one and goes on
-    if "Failure to read" in log:
-        raise DensityError("%s: Magic did not read every cell of %s (log %s.log)"
-                           % (cell, top, folder / top))
-    return drc_counts(result.stdout, cell)
-
-
-def build_case(case, root, work, through="drc", table=None):
+def build_case(case, root, work, through="proof", table=None):
     """Run the steps through `through` on one case; a failing step is a miss, not an error."""
     template = load_template(root / "spec/template.toml")
     table = table or load_rules(root / "rules/sky130A.toml", kit=template.kit)
@@ -276,16 +185,6 @@ def build_case(case, root, work, through="drc", table=None):
     if findings:
         return stop("proof", "%d violations, the first: %s" % (len(findings), findings[0]))
     outcome.reached = "proof"
-    if through == "proof":
-        return outcome
-
-    total, rules = magic_drc(case.name, out, layout,
-                             template.kit_root / "libs.ref" / KIT_LIBRARY / "mag",
-                             template.kit_root)
-    if total:
-        return stop("drc", "%d Magic DRC errors: %s" % (total, "; ".join(
-            "%s (%d)" % item for item in sorted(rules.items()))))
-    outcome.reached = "drc"
     return outcome
 
 
@@ -295,7 +194,7 @@ def share(outcomes):
     return sum(1 for outcome in outcomes if outcome.at_or_under), len(outcomes)
 
 
-def run(cases, root, work, through="drc", build=build_case, report=print):
+def run(cases, root, work, through="proof", build=build_case, report=print):
     """Build every case in turn; one that fails stays in the list as a miss."""
     outcomes = []
     for case in cases:
@@ -333,7 +232,7 @@ def main(argv=None):
                         help="kit LEF (default: the template kit's %s LEF)" % KIT_LIBRARY)
     parser.add_argument("--work", default="build/density",
                         help="run folder; each case's folder in it is emptied first")
-    parser.add_argument("--through", choices=STEPS, default="drc",
+    parser.add_argument("--through", choices=STEPS, default="proof",
                         help="last step to run (default %(default)s)")
     args = parser.parse_args(argv)
     root, work = Path(args.root), Path(args.work)

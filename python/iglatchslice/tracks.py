@@ -528,7 +528,9 @@ def routings(placement, ports, plan, straps=None, count=1, on_met1=(), apart=(),
                          levels_of=levels_of, pad_rows=pad_rows, explain=True)
             except Infeasible as error:
                 if error.core:
-                    message += "; no polycont row holds the pad of %s" % ", ".join(error.core)
+                    message += ("; no routing holds the pad of %s" % error.core[0]
+                                if len(error.core) == 1 else
+                                "; no routing holds the pads of %s together" % ", ".join(error.core))
             raise Infeasible(message, cell=placement.cell, step="tracks",
                              solver="CP-SAT") from None
         routing = Routing(placement.cell, pieces, [replace(g) for g in groups],

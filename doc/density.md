@@ -9,11 +9,10 @@ The density score measures the generator on small static cells that it was not t
 | generation | steps 1 to 7 of the generator (`build.generate`): schematic, intent, placement, tracks, compaction, jogs | `make cells` |
 | magic | the .mag written, then Magic's GDS and LEF | `make cells` |
 | proof | the z3 proof of the written .mag against the rule table | `make prove` |
-| drc | Magic's full rules (`drc(full)`) on the cell placed between two kit tapvpwrvgnd_1 cells | signoff's drc check |
 
-The taps are there because our cells have none, and a lone cell shows Magic's latch-up and nwell tap faults. Our width is the generator's own, the compacted least width rounded up to whole sites. The kit's width is the macro's SIZE in the kit's sky130_fd_sc_hd LEF divided by the template's 0.46 um site.
+The score runs no DRC of its own, because DRC of our layouts is signoff's. The runs recorded below also ran Magic's full rules on each case between two kit tap cells, as a fourth step that has since been taken out. Our width is the generator's own, the compacted least width rounded up to whole sites. The kit's width is the macro's SIZE in the kit's sky130_fd_sc_hd LEF divided by the template's 0.46 um site.
 
-A case counts towards the score when it passes every step and is no wider than its counterpart in sites. A case that stops at a step, or that passes and is wider, stays in the list as a miss with the step that stopped it. A missing kit LEF, a counterpart that the LEF lacks, a width that is not a whole number of sites, a case folder with no counterpart, a case whose CDL or intent does not read, and Magic output that gives no error count are errors, and the command exits with 1. A miss never changes the exit status, because the score is a measure and not a gate. A Python exception inside the generator other than its own error is listed as a miss at generation, marked as an internal error. Each case is built in its own folder under the run folder (build/density/CASE), from a copy of the case, spec/ and rules/.
+A case counts towards the score when it passes every step and is no wider than its counterpart in sites. A case that stops at a step, or that passes and is wider, stays in the list as a miss with the step that stopped it. A missing kit LEF, a counterpart that the LEF lacks, a width that is not a whole number of sites, a case folder with no counterpart, and a case whose CDL or intent does not read are errors, and the command exits with 1. A miss never changes the exit status, because the score is a measure and not a gate. A Python exception inside the generator other than its own error is listed as a miss at generation, marked as an internal error. Each case is built in its own folder under the run folder (build/density/CASE), from a copy of the case, spec/ and rules/.
 
 ## Score
 

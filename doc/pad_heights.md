@@ -24,7 +24,7 @@ A pad may take a row at a key only if the row clears every diffusion shape at ev
 
 ## Track model
 
-`tracks.routings` takes the rows a pad may use. With the middle row alone it builds exactly the model it built before. With more rows, each pad literal is a group, a key and a row, and its polycont, li1 pad, li1 drop to the li1 track and via stack take the row's height. A via never stacks on its own pad's polycont, per row. The pads' poly, npc bumps and psdm notches are layers of the model with poly.2, npc.2 and psd.1, and a pad whose polycont, bump or notch comes within a rule of the devices at a neighbouring key counts as crowded. An infeasible model is solved again with one assumption literal per pad group, and the failure names the groups in CP-SAT's sufficient assumptions (`CELL / tracks / CP-SAT: ... no polycont row holds the pad of NET (columns A to B)`).
+`tracks.routings` takes the rows a pad may use. With the middle row alone it builds exactly the model it built before. With more rows, each pad literal is a group, a key and a row, and its polycont, li1 pad, li1 drop to the li1 track and via stack take the row's height. A via never stacks on its own pad's polycont, per row. The pads' poly, npc bumps and psdm notches are layers of the model with poly.2, npc.2 and psd.1, and a pad whose polycont, bump or notch comes within a rule of the devices at a neighbouring key counts as crowded. An infeasible model is solved again with one assumption literal per pad group, and the failure names the groups in CP-SAT's sufficient assumptions (`CELL / tracks / CP-SAT: ... no routing holds the pad of NET (columns A to B)`).
 
 We measured this model in the build (every row, 8 level assignments and 8 pad variants, one core each, working tree of this change):
 
