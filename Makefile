@@ -19,7 +19,7 @@ CHARACTERISER := $(filter-out %/liberty.py,$(wildcard python/iglatchslice/charac
 LIBERTY_WRITER := python/iglatchslice/characterise/liberty.py
 CHARACTERISE := $(PY) -m iglatchslice.characterise --description liberty/cells.toml --corners $(LIMITS)
 
-.PHONY: all cells prove density liberty verilog kitref views datasheets figures block test check signoff clean FORCE
+.PHONY: all cells prove density liberty constraint-loads verilog kitref views datasheets figures block test check signoff clean FORCE
 
 all: cells
 
@@ -63,11 +63,13 @@ build/liberty/parts/$(2)/$(1).json: build/extracted/.done liberty/cells.toml $(C
 endef
 $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call PART,$(c),$(k)))))
 
-# setup, hold and pulse width of the latch and the clock gates, a process each
+# setup, hold and pulse width of the latch and the clock gates, each search at the
+# load that liberty/constraint_loads.toml gives it, a process for each load
+LOADS := liberty/constraint_loads.toml
 define CONSTRAINTS
-build/liberty/parts/$(2)/$(1).constraints.json: build/extracted/.done liberty/cells.toml $(CHARACTERISER)
+build/liberty/parts/$(2)/$(1).constraints.json: build/extracted/.done liberty/cells.toml $(LOADS) $(CHARACTERISER)
 	$$(CHARACTERISE) --corner $(2) constraints $(1) --netlist build/extracted/$(1).spice \
-		--work build/liberty/work/$(2)/$(1).constraints --out $$@
+		--work build/liberty/work/$(2)/$(1).constraints --loads $(LOADS) --out $$@
 endef
 $(foreach c,$(CONSTRAINED),$(foreach k,$(CORNERS),$(eval $(call CONSTRAINTS,$(c),$(k)))))
 
@@ -99,8 +101,11 @@ build/kitref/extracted.done: signoff/kitref.toml
 build/kitref/parts/%.json: build/kitref/extracted.done liberty/kitref.toml $(CHARACTERISER)
 	$(KITREF_CHARACTERISE) cell $* --netlist build/extracted/$*.spice --work build/kitref/work/$* --out $@
 
-build/kitref/parts/%.constraints.json: build/kitref/extracted.done liberty/kitref.toml $(CHARACTERISER)
-	$(KITREF_CHARACTERISE) constraints $* --netlist build/extracted/$*.spice --work build/kitref/work/$*.constraints --out $@
+KITREF_LOADS := liberty/kitref_constraint_loads.toml
+build/kitref/parts/%.constraints.json: build/kitref/extracted.done liberty/kitref.toml $(KITREF_LOADS) $(CHARACTERISER)
+	$(KITREF_CHARACTERISE) constraints $* --netlist build/extracted/$*.spice --work build/kitref/work/$*.constraints \
+		--loads $(KITREF_LOADS) --out $@
+
 
 build/kitref/kitref__tt_025C_1v80.lib: $(foreach c,$(KITREF),build/kitref/parts/$(c).json) \
 		$(foreach c,$(KITREF_CONSTRAINED),build/kitref/parts/$(c).constraints.json) $(LIBERTY_WRITER)
@@ -109,6 +114,32 @@ build/kitref/kitref__tt_025C_1v80.lib: $(foreach c,$(KITREF),build/kitref/parts/
 		--lef '$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef' --out $@
 
 kitref: $(VENV)/installed build/kitref/kitref__tt_025C_1v80.lib
+
+# CONSTRAINT LOADS: every search at every load of the delay table, then the load at
+# which each needs the largest offset. Run after a constrained cell changes size.
+SEVEN := 0 1 2 3 4 5 6
+define STUDY
+build/constraint_loads/$(2)/$(1).$(3).json: build/extracted/.done liberty/cells.toml $(CHARACTERISER)
+	$$(CHARACTERISE) --corner $(2) constraints $(1) --netlist build/extracted/$(1).spice \
+		--work build/constraint_loads/work/$(2)/$(1).$(3) --at $(3) --out $$@
+endef
+$(foreach c,$(CONSTRAINED),$(foreach k,$(CORNERS),$(foreach i,$(SEVEN),$(eval $(call STUDY,$(c),$(k),$(i))))))
+
+define KITREF_STUDY
+build/constraint_loads/kitref/$(1).$(2).json: build/kitref/extracted.done liberty/kitref.toml $(CHARACTERISER)
+	$$(KITREF_CHARACTERISE) constraints $(1) --netlist build/extracted/$(1).spice \
+		--work build/constraint_loads/work/kitref/$(1).$(2) --at $(2) --out $$@
+endef
+$(foreach c,$(KITREF_CONSTRAINED),$(foreach i,$(SEVEN),$(eval $(call KITREF_STUDY,$(c),$(i)))))
+
+constraint-loads: $(VENV)/installed \
+		$(foreach c,$(CONSTRAINED),$(foreach k,$(CORNERS),$(foreach i,$(SEVEN),build/constraint_loads/$(k)/$(c).$(i).json))) \
+		$(foreach c,$(KITREF_CONSTRAINED),$(foreach i,$(SEVEN),build/constraint_loads/kitref/$(c).$(i).json))
+	$(PY) -m iglatchslice.characterise --description liberty/cells.toml --corners $(LIMITS) \
+		$(foreach k,$(CORNERS),--corner $(k)) worst-loads $(CONSTRAINED) \
+		--parts 'build/constraint_loads/{corner}/{cell}.{index}.json' --out $(LOADS)
+	$(KITREF_CHARACTERISE) worst-loads $(KITREF_CONSTRAINED) \
+		--parts 'build/constraint_loads/kitref/{cell}.{index}.json' --out $(KITREF_LOADS)
 
 # COMMITTED VIEWS: copy the rebuilt LEF, Liberty and Verilog over the committed ones
 views: cells liberty verilog

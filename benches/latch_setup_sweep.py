@@ -13,11 +13,13 @@ import re
 import resource
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBERTY = ROOT / "build" / "liberty" / "iglatchslice__tt_025C_1v80.lib"
 NETLIST = ROOT / "build" / "extracted" / "igls_latp_1.spice"
+LOADS = ROOT / "liberty" / "constraint_loads.toml"
 CELL = "igls_latp_1"
 SUPPLIES = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0"}
 
@@ -25,7 +27,7 @@ SUPPLIES = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0"}
 PROCESS = "tt"
 TEMPERATURE = 25
 VDD = 1.8
-LOAD = 0.5e-15            # F on Q
+LOAD = 0.5e-15            # F on Q, the least of the delay table
 OPTIONS = "method=gear reltol=1e-4 trtol=1 chgtol=1e-16"
 
 # SLEWS
@@ -59,6 +61,9 @@ SHUT = 0.3e-9             # s, GATE falls in the old and new histories
 SWAP = 0.6e-9             # s, D moves to the old level in the new history
 OPEN = 0.9e-9             # s, GATE rises again
 EARLIEST = 1.6e-9         # s, the reference D ramp begins
+# Q's own edge after GATE opens again in the new history takes longer under a
+# heavy load, so the reference D ramp begins STRETCH times the load over LOAD later.
+STRETCH = 25e3            # s per F, 25 ns per pF
 LEAD = 1e-9               # s, from the end of the reference D ramp to GATE's ramp
 READ = 3e-9               # s after GATE's 50 % point, where the end level is read
 TIME_STEP = 1e-11         # s
@@ -88,10 +93,11 @@ class Lane:
     pair: tuple
     history: str
     edge: str                 # of D
+    load: float = LOAD        # F on Q
 
     @property
     def name(self):
-        return "%s_%s_%s" % (pair_name(self.pair), self.history, self.edge)
+        return "%s_%s_%s_q%d" % (pair_name(self.pair), self.history, self.edge, round(self.load * 1e18))
 
 
 def pair_name(pair):
@@ -118,11 +124,11 @@ def ramp(slew):
     return slew * 1e-9 / SLEW_SHARE
 
 
-def timeline(pair):
-    """The reference offset and GATE's 50 % point, in s, for a pair."""
+def timeline(pair, load=LOAD):
+    """The reference offset and GATE's 50 % point, in s, for a pair and a load on Q."""
     gate, data = ramp(pair[0]), ramp(pair[1])
     far = (gate + data) / 2 + LEAD
-    return far, EARLIEST + far + data / 2
+    return far, EARLIEST + STRETCH * (load - LOAD) + far + data / 2
 
 
 # LIBERTY
@@ -206,15 +212,17 @@ def offsets(centre, below, above, step=STEP, fine=FINE):
     return [place * PS for place in sorted(places)]
 
 
-def sweeps(entries, pairs=PAIRS, histories=HISTORIES, step=STEP, fine=FINE):
-    """Offsets of every lane, from the Liberty entries {(pair, edge): s} and {pair: (below, above)}."""
+def sweeps(entries, pairs=PAIRS, histories=HISTORIES, step=STEP, fine=FINE, loads=None):
+    """Offsets of every lane, from the Liberty entries {(pair, edge): s} and {pair: (below, above)},
+    each at its load from {(pair, edge): F} (LOAD where none is given)."""
     found = {}
     for pair, (below, above) in pairs.items():
         for history in histories:
             if history not in HISTORIES:
                 raise SweepError("history %r is not one of %s" % (history, ", ".join(HISTORIES)))
             for edge in EDGES:
-                found[Lane(check_pair(pair), history, edge)] = offsets(entries[(pair, edge)], below, above, step, fine)
+                lane = Lane(check_pair(pair), history, edge, (loads or {}).get((pair, edge), LOAD))
+                found[lane] = offsets(entries[(pair, edge)], below, above, step, fine)
     return found
 
 
@@ -249,14 +257,14 @@ def _step(start, old, new):
 # take stay at their level.
 
 def gate_points(lane, vdd=VDD):
-    _, close = timeline(lane.pair)
+    _, close = timeline(lane.pair, lane.load)
     shut = vdd if lane.history == "open" else 0
     return [(0, vdd)] + _step(SHUT, vdd, shut) + _step(OPEN, shut, vdd) + _edge(close, vdd, 0, ramp(lane.pair[0]))
 
 
 def data_points(lane, offset, vdd=VDD):
     """D's points with its 50 % point offset (s) before GATE's, or the reference offset for None."""
-    far, close = timeline(lane.pair)
+    far, close = timeline(lane.pair, lane.load)
     old, new = (0, vdd) if lane.edge == "rise" else (vdd, 0)
     first = new if lane.history == "new" else old
     edge = _edge(close - (far if offset is None else offset), old, new, ramp(lane.pair[1]))
@@ -268,7 +276,7 @@ def data_points(lane, offset, vdd=VDD):
 
 def measures(lane, offset, vdd=VDD):
     """The last crossing of vdd/2 towards the new level after D starts to move, and the end level."""
-    far, close = timeline(lane.pair)
+    far, close = timeline(lane.pair, lane.load)
     start = close - (far if offset is None else offset) - ramp(lane.pair[1]) / 2
     stem = label(lane, offset)
     return ["meas tran %s_cross when v(q)=%g %s=last from=%.3fp" % (stem, vdd / 2, lane.edge, start / PS),
@@ -296,12 +304,13 @@ def deck(chosen, models, netlist=NETLIST, vdd=VDD):
              "Vgate gate 0 %s" % _pwl(gate_points(first, vdd)),
              "Vd d 0 %s" % _pwl(data_points(first, None, vdd)),
              "Xlatch %s %s" % (" ".join(SUPPLIES.get(port) or nodes[port] for port in order), CELL),
-             "Cload q 0 %g" % LOAD,
+             "Cload q 0 %g" % first.load,
              ".control",
              "set num_threads=1",
              "save v(q)"]
     for lane, places in chosen.items():
-        _, close = timeline(lane.pair)
+        _, close = timeline(lane.pair, lane.load)
+        lines.append("alter cload = %g" % lane.load)
         lines.append("alter @vgate[pwl] = %s" % _vector(gate_points(lane, vdd)))
         for offset in [None] + list(places):
             lines += ["alter @vd[pwl] = %s" % _vector(data_points(lane, offset, vdd)),
@@ -384,7 +393,7 @@ def reference_delay(measured, lane):
     if stem not in measured:
         raise SweepError("no reference measure for %s" % lane.name)
     cross, end = measured[stem]
-    far, close = timeline(lane.pair)
+    far, close = timeline(lane.pair, lane.load)
     if cross is None or not settled(end, lane.edge):
         raise SweepError("the reference transient of %s, D %.4g ns early, does not switch Q" % (lane.name, far * 1e9))
     return cross - (close - far)
@@ -394,7 +403,7 @@ def judge(chosen, measured, lane, push_out=PUSH_OUT, vdd=VDD):
     """(offset, passes the setup criterion, Q ends at its new rail) for each offset of a lane."""
     delay = reference_delay(measured, lane)
     allowed = delay + push_out * max(abs(delay), FLOOR)
-    _, close = timeline(lane.pair)
+    _, close = timeline(lane.pair, lane.load)
     rows = []
     for offset in chosen[lane]:
         stem = label(lane, offset)
@@ -438,6 +447,28 @@ def liberty_entries(liberty=LIBERTY, pairs=PAIRS):
     return {(pair, edge): liberty_setup(text, edge, *pair) * 1e-9 for pair in pairs for edge in EDGES}
 
 
+def liberty_loads(path=LOADS, pairs=PAIRS):
+    """The load in F at which the characteriser searched each pair's setup, for each D edge, at
+    the bench's corner."""
+    for pair in pairs:
+        check_pair(pair)
+    try:
+        table = tomllib.loads(Path(path).read_text())[CELL]["%s_025C_1v80" % PROCESS]
+    except FileNotFoundError:
+        raise SweepError("%s is missing" % path) from None
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise SweepError("%s gives no loads of %s at tt_025C_1v80: %s" % (path, CELL, error)) from None
+    found = {}
+    for pair in pairs:
+        for edge in EDGES:
+            key = "%s setup of D to GATE (GATE slew %g ns, D slew %g ns)" % (edge, pair[0], pair[1])
+            load = table.get(key)
+            if isinstance(load, bool) or not isinstance(load, (int, float)) or not load > 0:
+                raise SweepError("%s gives no load for %s" % (path, key))
+            found[(pair, edge)] = load * 1e-12
+    return found
+
+
 def simulate(folder, chosen, models=None, netlist=NETLIST):
     """The measures of every lane of {lane: offsets} and ngspice's CPU seconds, from one run."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -450,24 +481,50 @@ def simulate(folder, chosen, models=None, netlist=NETLIST):
 
 
 def sweep(folder, liberty=LIBERTY, models=None, netlist=NETLIST, pairs=PAIRS, histories=HISTORIES,
-          step=STEP, fine=FINE):
+          step=STEP, fine=FINE, loads=LOADS, extra=None):
     """Liberty values {(pair, edge): s}, the offsets of every lane, their measures and
-    ngspice's CPU seconds."""
+    ngspice's CPU seconds. Each pair and edge runs at the load of its Liberty entry, and the
+    lanes of extra {lane: offsets} run with them."""
     entries = liberty_entries(liberty, pairs)
-    chosen = sweeps(entries, pairs, histories, step, fine)
+    chosen = sweeps(entries, pairs, histories, step, fine, liberty_loads(loads, pairs))
+    chosen.update(extra or {})
     measured, cpu = simulate(folder, chosen, models, netlist)
     return entries, chosen, measured, cpu
 
 
-def summary(entries, chosen, measured, push_out=PUSH_OUT):
+# OTHER LOADS
+# The Liberty's setup must hold at any load that Q drives. Its entry at GATE and
+# D 0.01 ns with D rising is swept at loads off the table as well.
+
+HEAVY_PAIR = (0.01, 0.01)
+HEAVY_EDGE = "rise"
+HEAVY_LOADS = (0.5e-15, 2e-15, 5e-15)       # F
+HEAVY_RANGE = (48, 48)                      # ps under and over the Liberty entry
+
+
+def heavy_lanes(liberty=LIBERTY, loads=HEAVY_LOADS, span=HEAVY_RANGE, step=STEP, fine=FINE):
+    """The Liberty entry in s and {lane: offsets} of the entry's pair and edge at each load."""
+    entry = liberty_entries(liberty, {HEAVY_PAIR: span})[(HEAVY_PAIR, HEAVY_EDGE)]
+    return entry, {Lane(HEAVY_PAIR, COMPARED, HEAVY_EDGE, load): offsets(entry, *span, step, fine) for load in loads}
+
+
+def summary(entries, chosen, measured, push_out=PUSH_OUT, outside=False):
     """Per lane: reference delay, least passing offset, the greatest failing offset under it,
     least storing offset, the offset where Q first misses its new rail (None where Q stores
-    at every offset), and the Liberty value, in s."""
+    at every offset), and the Liberty value, in s. With outside, a lane whose sweep passes
+    or fails everywhere gives its top or bottom offset with the word "over" or "under"
+    instead of failing."""
     result = {}
     for lane in chosen:
         rows = judge(chosen, measured, lane, push_out)
         places = [place for place, _, _ in rows]
-        setup, fails = boundary(places, [good for _, good, _ in rows])
+        passes = [good for _, good, _ in rows]
+        if outside and all(passes):
+            setup, fails = min(places), "under"
+        elif outside and not any(passes):
+            setup, fails = max(places), "over"
+        else:
+            setup, fails = boundary(places, passes)
         if all(stored for _, _, stored in rows):
             stores, lost = min(places), None
         else:
@@ -480,6 +537,8 @@ def summary(entries, chosen, measured, push_out=PUSH_OUT):
 def _setup(row):
     """The least passing offset in ps, with the width of its bracket where that is over 1 ps."""
     text = "%.0f" % (row["setup"] / PS)
+    if isinstance(row["fails"], str):
+        return "%s %s" % (row["fails"], text)
     if row["setup"] - row["fails"] > 1.5 * PS:
         text += " (fails at %.0f)" % (row["fails"] / PS)
     return text
@@ -489,13 +548,13 @@ def table(results):
     """Markdown rows from {push_out: summary}, with the setup at each push-out."""
     shares = list(results)
     compared = results[PUSH_OUT]
-    lines = ["| GATE, D slew (ns) | history | D edge | D to Q delay (ps) | %s | Liberty setup (ps) "
+    lines = ["| GATE, D slew (ns) | Q load (fF) | history | D edge | D to Q delay (ps) | %s | Liberty setup (ps) "
              "| sweep less Liberty at %g %% (ps) | Q first misses its new rail at (ps) |"
              % (" | ".join("setup at %g %% (ps)" % (share * 100) for share in shares), PUSH_OUT * 100),
-             "|---|---|---|---|%s---|---|---|" % ("---|" * len(shares))]
+             "|---|---|---|---|---|%s---|---|---|" % ("---|" * len(shares))]
     for lane, row in compared.items():
-        lines.append("| %g, %g | %s | %s | %.2f | %s | %.3f | %+.3f | %s |" % (
-            lane.pair[0], lane.pair[1], lane.history, lane.edge, row["delay"] / PS,
+        lines.append("| %g, %g | %g | %s | %s | %.2f | %s | %.3f | %+.3f | %s |" % (
+            lane.pair[0], lane.pair[1], lane.load * 1e15, lane.history, lane.edge, row["delay"] / PS,
             " | ".join(_setup(results[share][lane]) for share in shares), row["liberty"] / PS,
             (row["setup"] - row["liberty"]) / PS,
             "under %.0f" % (row["stores"] / PS) if row["lost"] is None else "%.0f" % (row["lost"] / PS)))
@@ -510,9 +569,11 @@ def main(argv=None):
     parser.add_argument("--history", action="append", choices=HISTORIES, help="the default is all three")
     args = parser.parse_args(argv)
     try:
+        entry, heavy = heavy_lanes(step=args.step, fine=args.fine)
         entries, chosen, measured, cpu = sweep(args.folder, histories=args.history or HISTORIES,
-                                               step=args.step, fine=args.fine)
-        results = {share: summary(entries, chosen, measured, share) for share in STUDIED}
+                                               step=args.step, fine=args.fine, extra=heavy)
+        entries[(HEAVY_PAIR, HEAVY_EDGE)] = entry
+        results = {share: summary(entries, chosen, measured, share, outside=True) for share in STUDIED}
     except SweepError as error:
         print("latch_setup_sweep: %s" % error, file=sys.stderr)
         return 1

@@ -117,6 +117,26 @@ These cases were found by reading the plan and the specification. Each held for 
      - The icg_glitch bench (rows icg_1_glitch and icg_2_glitch, 0 for both cells at both corners on the extracted cells) counts partial, missing and extra pulses against GATE OR SCE at each rising edge (benches/icg_glitch.md). Its counter is checked against a deck with a known count of 4 glitches per cell in tests/test_icg_glitch.py, and the icg_wrong_phase fault in ``signoff run`` (faults check) fails icg_1_glitch.
      - closed
 
+Later findings
+--------------
+
+These were found in the built library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 34 18 8
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - L1
+     - Constraint tables have no load index, yet every search ran at 0.5 fF, so the latch's setups fell short at heavier loads.
+     - Each search runs at its worst table load.
+     - latch_setup_sweep tests at 2 and 5 fF.
+     - fixed
+
 Pad heights review
 ------------------
 

@@ -23,10 +23,10 @@ module igls_icg_1 (
 
     // Limits in ns at related and constrained pin slew 0.122475 ns
     // $setuphold, since $setup and $hold take no negative limit (IEEE 1364-2005 Verilog standard, section 15.3)
-    $setuphold(posedge CLK, posedge GATE, 0.2928, -0.2168);
-    $setuphold(posedge CLK, negedge GATE, 0.2557, -0.1483);
-    $setuphold(posedge CLK, posedge SCE, 0.2813, -0.2078);
-    $setuphold(posedge CLK, negedge SCE, 0.2487, -0.1422);
+    $setuphold(posedge CLK, posedge GATE, 0.2933, -0.2168);
+    $setuphold(posedge CLK, negedge GATE, 0.2557, -0.1477);
+    $setuphold(posedge CLK, posedge SCE, 0.2825, -0.2078);
+    $setuphold(posedge CLK, negedge SCE, 0.2491, -0.1415);
     $width(negedge CLK, 0.3327);
   endspecify
 endmodule

@@ -23,11 +23,11 @@ module igls_icg_2 (
 
     // Limits in ns at related and constrained pin slew 0.122475 ns
     // $setuphold, since $setup and $hold take no negative limit (IEEE 1364-2005 Verilog standard, section 15.3)
-    $setuphold(posedge CLK, posedge GATE, 0.3003, -0.2168);
-    $setuphold(posedge CLK, negedge GATE, 0.2557, -0.1453);
-    $setuphold(posedge CLK, posedge SCE, 0.2888, -0.2078);
-    $setuphold(posedge CLK, negedge SCE, 0.2489, -0.1382);
-    $width(negedge CLK, 0.3376);
+    $setuphold(posedge CLK, posedge GATE, 0.3007, -0.2168);
+    $setuphold(posedge CLK, negedge GATE, 0.2557, -0.1451);
+    $setuphold(posedge CLK, posedge SCE, 0.2901, -0.2078);
+    $setuphold(posedge CLK, negedge SCE, 0.2489, -0.1378);
+    $width(negedge CLK, 0.3368);
   endspecify
 endmodule
 `default_nettype wire

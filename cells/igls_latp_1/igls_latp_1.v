@@ -19,9 +19,9 @@ module igls_latp_1 (
 
     // Limits in ns at related and constrained pin slew 0.122475 ns
     // $setuphold, since $setup and $hold take no negative limit (IEEE 1364-2005 Verilog standard, section 15.3)
-    $setuphold(negedge GATE, posedge D, 0.1291, -0.0777);
-    $setuphold(negedge GATE, negedge D, 0.0699, -0.0366);
-    $width(posedge GATE, 0.2676);
+    $setuphold(negedge GATE, posedge D, 0.1604, -0.0777);
+    $setuphold(negedge GATE, negedge D, 0.1308, -0.0366);
+    $width(posedge GATE, 0.3109);
   endspecify
 endmodule
 `default_nettype wire

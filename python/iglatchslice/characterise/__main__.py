@@ -53,19 +53,76 @@ def characterise(cell, corner, netlist, work, root):
     return part
 
 
-def constrain(cell, corner, netlist, work, root):
-    """Setup, hold and pulse width tables of a latch or clock gate at one corner."""
+def constrain(cell, corner, netlist, work, root, loads=None, at=None):
+    """Setup, hold and pulse width tables of a latch or clock gate at one corner. Each search
+    runs at its load from the worst-loads file, one ngspice process a load, or every search at
+    the delay table's load number at, for the study."""
     try:
-        searches = constraints.plan(cell)
-        text = constraints.write(cell, corner, searches, netlist, root)
-        offsets, cpu = constraints.run(work, text, searches, cell.name, corner["name"])
+        digest = constraints.devices(netlist, cell.name)
+        if at is not None:
+            if not 0 <= at < len(cell.load):
+                raise CharacteriseError("the delay table has no load number %d" % at, step="loads")
+            groups = {cell.load[at]: constraints.plan(cell, cell.load[at])}
+        elif loads is None:
+            raise CharacteriseError("no constraint loads file is given", step="loads")
+        else:
+            groups = constraints.grouped(cell, constraints.assigned(loads, cell, corner["name"], digest))
+        searches, offsets, cpu = [], {}, 0.0
+        for number, (load, group) in enumerate(groups.items()):
+            text = constraints.write(cell, corner, group, netlist, root)
+            found, spent = constraints.run(Path(work) / ("load%d" % cell.load.index(load)), text, group,
+                                           cell.name, corner["name"])
+            searches += group
+            offsets.update(found)
+            cpu += spent
+        searches.sort(key=lambda search: int(search.tag[1:]))
         part = {"cell": cell.name, "corner": corner["name"], "slew": list(cell.constraint_slew),
+                "devices": digest,
                 "constraints": constraints.tables(cell, searches, offsets),
-                "runs": {"processes": 1, "transients": constraints.STEPS + 2, "instances": 1,
-                         "searches": len(searches), "cpu_s": round(cpu, 2)}}
+                "searches": {search.label: {"load": search.load, "offset": offsets[search.tag] * constraints.NS}
+                             for search in searches},
+                "runs": {"processes": len(groups), "transients": (constraints.STEPS + 2) * len(groups),
+                         "instances": 1, "searches": len(searches), "cpu_s": round(cpu, 2)}}
     except CharacteriseError as error:
         raise error.at(cell=cell.name, corner=corner["name"]) from None
     return part
+
+
+def worst_loads(description, corners, names, pattern, out):
+    """The worst-loads file of every cell and corner, from the study's parts at every load."""
+    cells = describe.load(description, names)
+    chosen, digests = {}, {}
+    for cell in cells.values():
+        chosen[cell.name] = {}
+        for corner in corners:
+            runs = {}
+            for number, load in enumerate(cell.load):
+                path = Path(str(pattern).format(cell=cell.name, corner=corner, index=number))
+                try:
+                    part = json.loads(path.read_text())
+                except FileNotFoundError:
+                    raise CharacteriseError("no study part %s" % path, cell=cell.name, corner=corner,
+                                            step="loads") from None
+                except json.JSONDecodeError as error:
+                    raise CharacteriseError("study part %s does not read: %s" % (path, error), cell=cell.name,
+                                            corner=corner, step="loads") from None
+                try:
+                    found = {label: entry["offset"] / constraints.NS for label, entry in part["searches"].items()
+                             if entry["load"] == load}
+                    digest = part["devices"]
+                except (KeyError, TypeError, AttributeError):
+                    raise CharacteriseError("study part %s lacks its searches or devices" % path, cell=cell.name,
+                                            corner=corner, step="loads") from None
+                if part.get("cell") != cell.name or part.get("corner") != corner or len(found) != len(part["searches"]):
+                    raise CharacteriseError("study part %s is not %s at %s and %g pF" % (path, cell.name, corner, load),
+                                            cell=cell.name, corner=corner, step="loads")
+                if digests.setdefault(cell.name, digest) != digest:
+                    raise CharacteriseError("study parts of %s hold two device lists" % cell.name, cell=cell.name,
+                                            step="loads")
+                runs[load] = found
+            chosen[cell.name][corner] = constraints.choose(cell, runs)
+    write_atomic(out, constraints.text(chosen, digests, corners, GENERATOR + " worst-loads"))
+    return chosen
 
 
 def _plain(value):
@@ -204,7 +261,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR)
     parser.add_argument("--description", required=True, help="cell description TOML")
     parser.add_argument("--corners", required=True, help="TOML file whose [[corner]] entries give the corner")
-    parser.add_argument("--corner", required=True)
+    parser.add_argument("--corner", action="append", required=True, help="one, or each corner of the study")
     parser.add_argument("--kit", default="sky130A")
     sub = parser.add_subparsers(dest="step", required=True)
     one = sub.add_parser("cell", help="characterise one cell into a JSON part")
@@ -224,20 +281,37 @@ def main(argv=None):
     limits.add_argument("--netlist", required=True, help="extracted netlist, {cell} is replaced")
     limits.add_argument("--work", required=True, help="run folder of this cell and corner")
     limits.add_argument("--out", required=True, help="JSON part")
+    limits.add_argument("--loads", help="worst-loads file that gives each search its load")
+    limits.add_argument("--at", type=int, help="run every search at this load number of the delay table")
+    study = sub.add_parser("worst-loads", help="the load of each constraint search, from the study's parts")
+    study.add_argument("cells", nargs="+")
+    study.add_argument("--parts", required=True, help="JSON parts, {cell}, {corner} and {index} are replaced")
+    study.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
 
     try:
-        corner = corner_of(arguments.corners, arguments.corner)
+        if arguments.step == "worst-loads":
+            for name in arguments.corner:
+                corner_of(arguments.corners, name)
+            worst_loads(arguments.description, arguments.corner, arguments.cells, arguments.parts, arguments.out)
+            print("wrote %s for %d cells at %d corners" % (arguments.out, len(arguments.cells), len(arguments.corner)))
+            return 0
+        if len(arguments.corner) != 1:
+            raise CharacteriseError("%s takes one corner, and %d are given" % (arguments.step, len(arguments.corner)),
+                                    step="corner")
+        corner = corner_of(arguments.corners, arguments.corner[0])
         if arguments.step in ("cell", "constraints"):
             root = kit_root(arguments.kit)
             cell = describe.load(arguments.description, [arguments.cell])[arguments.cell]
             netlist = arguments.netlist.format(cell=cell.name)
-            step = characterise if arguments.step == "cell" else constrain
-            part = step(cell, corner, netlist, arguments.work, root)
+            if arguments.step == "cell":
+                part = characterise(cell, corner, netlist, arguments.work, root)
+            else:
+                part = constrain(cell, corner, netlist, arguments.work, root, arguments.loads, arguments.at)
             write_atomic(arguments.out, json.dumps(_plain(part), indent=1) + "\n")
             runs = part["runs"]
             searches = " with %d searches" % runs["searches"] if "searches" in runs else ""
-            print("%s %s: %d instances%s, %d transients in %d ngspice process, %.1f s of CPU"
+            print("%s %s: %d instances%s, %d transients in %d ngspice processes, %.1f s of CPU"
                   % (cell.name, corner["name"], runs["instances"], searches, runs["transients"], runs["processes"],
                      runs["cpu_s"]))
         else:

@@ -1,6 +1,8 @@
 import dataclasses
+import hashlib
 import math
 import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -56,6 +58,11 @@ TIME_STEP = 1e-11        # s
 # came out at 1.70 ns where a 20 ps step gave 0.15 ns.
 LONGEST_STEP = 5e-10     # s
 QUANTUM = 1e-13          # s, the grid of every breakpoint
+# A heavy load slows the output's own edges. At 0.16 pF and ss_100C_1v60 the
+# latch's Q takes about 3.7 ns from GATE's edge to come within 10 % of vdd of its
+# rail, so every wait of a slot in which the output settles is lengthened by
+# STRETCH times the load.
+STRETCH = 25e-9          # s per pF
 
 NS = 1e9
 
@@ -93,6 +100,8 @@ class Search:
     lag: float                # s
     stored: int | None = None
     tag: str = ""
+    load: float = 0.0         # pF on the output
+    stretch: float = 0.0      # s added to each wait in which the output settles
 
     @property
     def label(self):
@@ -128,35 +137,42 @@ def _race(kind, related, constrained):
     return passing, failing, lead + GUARD, lag
 
 
-def _conditioned(enable, data, opened, start, condition):
+def _conditioned(enable, data, opened, start, condition, stretch):
     """Starting levels and settling steps of a setup or hold slot: the latch closes on condition
     and opens again with data at start."""
     closed = 1 - opened
     levels = {enable: opened, data: condition}
-    waves = {enable: _step("ready-%.9g" % CLOSE, opened, closed) + _step("ready-%.9g" % OPEN, closed, opened),
-             data: _step("ready-%.9g" % SWAP, condition, start) if condition != start else []}
+    waves = {enable: _step("ready-%.9g" % (CLOSE + stretch), opened, closed)
+             + _step("ready-%.9g" % (OPEN + stretch), closed, opened),
+             data: _step("ready-%.9g" % (SWAP + stretch), condition, start) if condition != start else []}
     return levels, waves
 
 
-def _pulse(whole):
+def _pulse(whole, stretch):
     """Offsets and room of a pulse x wide between 50 % points, after two set-up steps. The
     floor keeps the two ramps apart, since a narrower pulse never reaches the other rail."""
     passing, failing = whole + LEAD, whole + 2 * QUANTUM
-    return passing, failing, 2 * SETUP_GAP + whole / 2 + GUARD, passing + whole / 2
+    return passing, failing, 2 * SETUP_GAP + stretch + whole / 2 + GUARD, passing + whole / 2
 
 
 # PLANS
 
-def plan(cell):
-    """Every search of a latch or clock gate."""
+def plan(cell, load=None):
+    """Every search of a latch or clock gate, with load pF on the output (the least of the
+    delay table unless given)."""
+    load = cell.load[0] if load is None else load
+    if load not in cell.load:
+        raise CharacteriseError("%g pF is not a load of the delay table" % load, cell=cell.name, step="plan")
+    stretch = STRETCH * load
     if cell.latch:
-        searches = _latch(cell)
+        searches = _latch(cell, stretch)
     elif cell.clock_gate:
-        searches = _clock_gate(cell)
+        searches = _clock_gate(cell, stretch)
     else:
         raise CharacteriseError("only a latch or a clock gate has constraints", cell=cell.name, step="plan")
     for number, search in enumerate(searches):
         search.tag = "k%d" % number
+        search.load, search.stretch = load, stretch
     return searches
 
 
@@ -165,7 +181,7 @@ def _pairs(cell):
     return [((row, column), slews[row], slews[column]) for row in range(len(slews)) for column in range(len(slews))]
 
 
-def _latch(cell):
+def _latch(cell, stretch):
     enable, data = cell.latch["enable"], cell.latch["data_in"]
     if enable not in cell.inputs:
         raise CharacteriseError("only a latch that is open while its enable is high is planned",
@@ -177,7 +193,7 @@ def _latch(cell):
         for edge, start in (("rise", 0), ("fall", 1)):
             # setup: the new level must get in, with the delay from D's edge
             passing, failing, lead, lag = _race("setup", gate_ramp, data_ramp)
-            levels, waves = _conditioned(enable, data, 1, start, start)
+            levels, waves = _conditioned(enable, data, 1, start, start, stretch)
             waves[enable] += closing
             waves[data] += _centred("tclk-X", start, 1 - start, data_ramp)
             searches.append(Search("setup", data, enable, edge, position, related, constrained,
@@ -185,7 +201,7 @@ def _latch(cell):
                                    passing, failing, lead, lag))
             # hold: the stored level must stay
             passing, failing, lead, lag = _race("hold", gate_ramp, data_ramp)
-            levels, waves = _conditioned(enable, data, 1, start, 1 - start)
+            levels, waves = _conditioned(enable, data, 1, start, 1 - start, stretch)
             waves[enable] += closing
             waves[data] += _centred("tclk+X", start, 1 - start, data_ramp)
             searches.append(Search("hold", data, enable, edge, position, related, constrained,
@@ -193,7 +209,7 @@ def _latch(cell):
                                    passing, failing, lead, lag))
     for row, slew in enumerate(cell.constraint_slew):
         whole = ramp(slew)
-        passing, failing, lead, lag = _pulse(whole)
+        passing, failing, lead, lag = _pulse(whole, stretch)
         for stored in (1, 0):
             # closed on the other level with D already at the new one, then a high pulse
             waves = {enable: _step("ready", 1, 0) + _centred("tclk", 0, 1, whole) + _centred("tclk+X", 1, 0, whole),
@@ -204,7 +220,7 @@ def _latch(cell):
     return searches
 
 
-def _clock_gate(cell):
+def _clock_gate(cell, stretch):
     clock = cell.clock_gate["clock"]
     enable, test = cell.clock_gate["enable"], cell.clock_gate["test"]
     searches = []
@@ -216,7 +232,7 @@ def _clock_gate(cell):
                 # a rising enable passes the clock's pulse, a falling one stops it
                 for kind, centre in (("setup", "tclk-X"), ("hold", "tclk+X")):
                     passing, failing, lead, lag = _race(kind, clock_ramp, pin_ramp)
-                    levels, waves = _conditioned(clock, pin, 0, start, start if kind == "setup" else 1 - start)
+                    levels, waves = _conditioned(clock, pin, 0, start, start if kind == "setup" else 1 - start, stretch)
                     levels[other] = 0
                     waves[clock] += closing
                     waves[pin] += _centred(centre, start, 1 - start, pin_ramp)
@@ -230,7 +246,7 @@ def _clock_gate(cell):
                     searches.append(search)
     for row, slew in enumerate(cell.constraint_slew):
         whole = ramp(slew)
-        passing, failing, lead, lag = _pulse(whole)
+        passing, failing, lead, lag = _pulse(whole, stretch)
         for stored in (1, 0):
             # latched on the other level while CLK is high, then a low pulse lets the new one in
             waves = {clock: _step("ready", 0, 1) + _centred("tclk", 1, 0, whole) + _centred("tclk+X", 0, 1, whole),
@@ -260,9 +276,9 @@ def slots(searches):
     """Each search's slot, one after the other, and the end of the transient."""
     found, start = [], 0.0
     for search in searches:
-        ready = start + PRESET
+        ready = start + PRESET + 2 * search.stretch
         clock = ready + search.lead
-        end = clock + search.lag + SETTLE
+        end = clock + search.lag + SETTLE + search.stretch
         found.append(Slot(start, ready, clock, end))
         start = end
     return found, start
@@ -332,20 +348,26 @@ def write(cell, corner, searches, netlist, kit_root=None):
     nodes = [("0" if deck.SUPPLY_PORTS[port] == "0" else "vp") if port in deck.SUPPLY_PORTS else port.lower()
              for port in order]
     lines.append("Xcell %s %s" % (" ".join(nodes), cell.name))
-    lines.append("Cload %s 0 %gp" % (output, cell.load[0]))
+    loads = {search.load for search in searches}
+    if len(loads) != 1:
+        raise CharacteriseError("one deck runs its searches at one load, and these ask for %s pF"
+                                % ", ".join("%g" % load for load in sorted(loads)), cell=cell.name, step="deck")
+    lines.append("Cload %s 0 %gp" % (output, loads.pop()))
 
     transient = "tran %g %.9g 0 %g" % (TIME_STEP, stop, LONGEST_STEP)
     lines += [".control", "set num_threads=1", "save %s" % output]
     for search in searches:
         lines.append("let %s_p = %.9g" % (search.tag, search.passing))
         lines.append("let %s_f = %.9g" % (search.tag, search.failing))
-        lines += ["let %s_%s = -1" % (search.tag, word) for word in ("c", "d", "a", "first", "second", "ok")]
+        lines += ["let %s_%s = -1" % (search.tag, word) for word in ("c", "d", "a", "s", "first", "second", "ok")]
 
     # the passing end, which also gives each switching output its nominal delay
     lines += [transient]
     for search, slot in zip(searches, layout):
         if search.outcome == "switch":
             lines += _nominal(search, slot, output, vdd)
+        elif search.kind == "pulse":
+            lines += _settled(search, slot, output, vdd)
         lines += _judge(search, slot, output, vdd, "%.9g" % search.passing, "first")
     lines += ["destroy all"]
 
@@ -393,6 +415,21 @@ def _nominal(search, slot, output, vdd):
             "let %s_a = %g * (%s_a + (%g - %s_a) * (%s_a lt %g))" % (tag, PUSH_OUT, tag, FLOOR, tag, tag, FLOOR)]
 
 
+def _settled(search, slot, output, vdd):
+    """Where an output that must stand after a pulse comes within half of GLITCH of its level,
+    at the passing end. The pulse's first edge moves it there (a clock gate's GCLK follows CLK
+    down), and under a heavy load it may still be on its way when the pulse ends, so its
+    standing is judged from the later of the two. Half the band leaves the judge a margin
+    where the output enters the band itself."""
+    tag = search.tag
+    if search.level:
+        band, direction = (1 - GLITCH / 2) * vdd, "rise"
+    else:
+        band, direction = GLITCH / 2 * vdd, "fall"
+    return ["meas tran %s_s when v(%s)=%g %s=1 from=%.9g to=%.9g"
+            % (tag, output, band, direction, slot.ready, slot.end)]
+
+
 def _judge(search, slot, output, vdd, offset, result):
     """Lines that set TAG_result to 1 where the cell does the right thing at the offset."""
     tag = search.tag
@@ -411,7 +448,10 @@ def _judge(search, slot, output, vdd, offset, result):
         reading, test = "min", "%s_w gt %g" % (tag, (1 - GLITCH) * vdd)
     else:
         reading, test = "max", "%s_w lt %g" % (tag, GLITCH * vdd)
-    return ["let %s_from = %s" % (tag, at),
+    lines = ["let %s_from = %s" % (tag, at)]
+    if search.kind == "pulse":
+        lines.append("let %s_from = %s_from + (%s_s - %s_from) * (%s_s gt %s_from)" % ((tag,) * 6))
+    return lines + [
             "meas tran %s_w %s %s from=$&%s_from to=%.9g" % (tag, reading, node, tag, slot.end),
             "let %s_%s = %s" % (tag, result, test)]
 
@@ -526,3 +566,115 @@ def tables(cell, searches, offsets):
             group["%s_constraint" % edge] = values
         result.append(group)
     return result
+
+
+# LOADS
+# Each search runs at the load of the delay table at which it needs the largest
+# offset. A study runs every search at every load (worst-loads) and writes the
+# choice for each cell and corner, with the cell's device list, so that a resized
+# cell fails until the study is run again.
+
+def devices(netlist, name):
+    """A digest of the subcircuit's devices (a transistor's model, width and length, a code
+    model's name), whatever their order and names."""
+    try:
+        text = Path(netlist).read_text()
+    except FileNotFoundError:
+        raise CharacteriseError("netlist %s is missing" % netlist, cell=name, step="netlist") from None
+    match = re.search(r"(?ims)^\.subckt\s+%s\s[^\n]*\n(.*?)^\.ends" % re.escape(name), text)
+    if not match:
+        raise CharacteriseError("%s holds no subcircuit %s" % (netlist, name), cell=name, step="netlist")
+    found = []
+    for line in match[1].splitlines():
+        fields = line.split()
+        if not fields or fields[0][0].upper() not in "XMA":
+            continue
+        if fields[0][0].upper() == "A":
+            found.append(fields[-1])
+            continue
+        model = next((field for field in fields[1:] if "=" not in field and "__" in field), None)
+        try:
+            sizes = {key.lower(): float(value) for key, value in
+                     (field.split("=", 1) for field in fields if "=" in field)}
+        except ValueError:
+            sizes = {}
+        if model is None or "w" not in sizes or "l" not in sizes:
+            raise CharacteriseError("%s: a device line does not read: %s" % (netlist, line.strip()),
+                                    cell=name, step="netlist")
+        found.append("%s w=%.4g l=%.4g" % (model, sizes["w"], sizes["l"]))
+    if not found:
+        raise CharacteriseError("%s: subcircuit %s holds no device" % (netlist, name), cell=name, step="netlist")
+    return hashlib.sha256("\n".join(sorted(found)).encode()).hexdigest()[:16]
+
+
+def choose(cell, runs):
+    """The load of the largest offset for each search, from {load: {label: offset}} with every
+    load of the delay table. An offset is known only to the width of its last bracket, so of
+    the loads within that width of the largest the least is kept."""
+    if sorted(runs) != sorted(cell.load):
+        raise CharacteriseError("the study ran at %s pF and the delay table's loads are %s pF"
+                                % (", ".join("%g" % load for load in sorted(runs)),
+                                   ", ".join("%g" % load for load in cell.load)), cell=cell.name, step="loads")
+    chosen = {}
+    for search in plan(cell):
+        found = {}
+        for load in cell.load:
+            if search.label not in runs[load]:
+                raise CharacteriseError("the study at %g pF has no offset for %s" % (load, search.label),
+                                        cell=cell.name, step="loads")
+            found[load] = runs[load][search.label]
+        width = (search.passing - search.failing) / 2 ** STEPS
+        largest = max(found.values())
+        chosen[search.label] = min(load for load, offset in found.items() if offset >= largest - width)
+    return chosen
+
+
+def assigned(path, cell, corner, digest):
+    """{label: load} of one cell and corner from a worst-loads file. A missing or garbled file,
+    another device list, and a missing, extra or unknown entry fail."""
+    def fail(message):
+        return CharacteriseError("constraint loads %s: %s" % (path, message), cell=cell.name, corner=corner,
+                                 step="loads")
+
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise fail("missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise fail(str(error)) from None
+    entry = data.get(cell.name)
+    if not isinstance(entry, dict) or not isinstance(entry.get(corner), dict):
+        raise fail("no loads for %s at %s" % (cell.name, corner))
+    if entry.get("devices") != digest:
+        raise fail("chosen for the device list %s, and the netlist's is %s; run make constraint-loads"
+                   % (entry.get("devices"), digest))
+    table = entry[corner]
+    labels = [search.label for search in plan(cell)]
+    missing = [label for label in labels if label not in table]
+    extra = sorted(set(table) - set(labels))
+    if missing or extra:
+        raise fail("; ".join(part for part in ("lacks %s" % ", ".join(missing) if missing else "",
+                                                "has no search %s" % ", ".join(extra) if extra else "") if part))
+    for label, load in table.items():
+        if isinstance(load, bool) or not isinstance(load, (int, float)) or float(load) not in cell.load:
+            raise fail("%r for %s is not a load of the delay table" % (load, label))
+    return {label: float(load) for label, load in table.items()}
+
+
+def grouped(cell, loads):
+    """The searches at each load, from {label: load}, each planned at its own load."""
+    groups = {}
+    for load in sorted(set(loads.values())):
+        groups[load] = [search for search in plan(cell, load) if loads[search.label] == load]
+    return groups
+
+
+def text(loads, digests, corners, generator):
+    """The worst-loads file from {cell: {corner: {label: load}}} and {cell: digest}."""
+    lines = ["# Generated by %s from searches at every load of each cell's delay table" % generator]
+    for name, by_corner in loads.items():
+        lines += ["", "[%s]" % name, 'devices = "%s"' % digests[name]]
+        for corner in corners:
+            lines += ["", "[%s.%s]" % (name, corner)]
+            lines += ['"%s" = %.9g' % (label, load) for label, load in by_corner[corner].items()]
+    return "\n".join(lines) + "\n"

@@ -17,9 +17,9 @@ On a fresh machine, from the repository's root:
     make          # builds the Python environment and every cell into build/cells
     make check    # rebuilds the cells, runs the z3 proof on every layout and the pytest suite
 
-`make liberty` characterises the six cells at tt_025C_1v80 and ss_100C_1v60 into build/liberty, setup, hold and pulse width of the latch and the clock gates included (one ngspice process for each cell and corner and one more for each set of constraints, so `make -j` shares the cores), `make verilog` writes the Verilog models with their specify delays and timing checks from the typical Liberty, and `make kitref` characterises the kit's clkinv_2, clkinv_4, ebufn_1, dlxtp_1 and sdlclkp_1 with the same code for `signoff run signoff/kitref.toml`, which holds our tables, setup and hold included, against the kit's. doc/characterisation.md gives the conventions. `make block` takes rtl/igls_block.v, two latch words on every row cell among sky130_fd_sc_hd cells, through OpenROAD-flow-scripts ($FLOW_HOME) on the sky130hd platform into build/block, reading the committed LEF and Liberty and the GDS that `make cells` writes (flow/igls/README.md). `make datasheets` writes each cell's one-page datasheet and layout picture (cells/CELL/CELL.md and CELL.png) from the committed views and doc/figures.csv, which `make figures` copies from a sign-off run. `make signoff` runs the sign-off on the cells and the block just built, and `make views` copies the rebuilt LEF, Liberty, Verilog and datasheets over the committed ones after a change. `.ci/run` does all of this from a clean clone and prints each stage's time.
+`make liberty` characterises the six cells at tt_025C_1v80 and ss_100C_1v60 into build/liberty, setup, hold and pulse width of the latch and the clock gates included (one ngspice process for each cell and corner, and for the constraints one more for each load at which they are searched, so `make -j` shares the cores), `make verilog` writes the Verilog models with their specify delays and timing checks from the typical Liberty, and `make kitref` characterises the kit's clkinv_2, clkinv_4, ebufn_1, dlxtp_1 and sdlclkp_1 with the same code for `signoff run signoff/kitref.toml`, which holds our tables, setup and hold included, against the kit's. doc/characterisation.md gives the conventions. `make block` takes rtl/igls_block.v, two latch words on every row cell among sky130_fd_sc_hd cells, through OpenROAD-flow-scripts ($FLOW_HOME) on the sky130hd platform into build/block, reading the committed LEF and Liberty and the GDS that `make cells` writes (flow/igls/README.md). `make datasheets` writes each cell's one-page datasheet and layout picture (cells/CELL/CELL.md and CELL.png) from the committed views and doc/figures.csv, which `make figures` copies from a sign-off run. `make signoff` runs the sign-off on the cells and the block just built, and `make views` copies the rebuilt LEF, Liberty, Verilog and datasheets over the committed ones after a change. `.ci/run` does all of this from a clean clone and prints each stage's time.
 
-Two studies of the generator run outside CI. `make density` builds the small gates of tests/cases/density and scores their widths against the kit's (doc/density.md), and `PYTHONPATH=python .venv/bin/python -m iglatchslice.widthpath CELL` prints the longest path of a cell's compaction arcs, the rules on it and the spans between gates (doc/icg_area.md).
+Three studies run outside CI. `make constraint-loads` runs every constraint search of the latch, the clock gates and the kit's dlxtp_1 and sdlclkp_1 at each load of its delay table and writes the load at which each needs the largest offset (liberty/constraint_loads.toml and liberty/kitref_constraint_loads.toml, generated), which `make liberty` and `make kitref` then use. It must be run again after a constrained cell changes size, since the characteriser fails on a cell whose transistors differ from those the file was made for (doc/characterisation.md, Loads). `make density` builds the small gates of tests/cases/density and scores their widths against the kit's (doc/density.md), and `PYTHONPATH=python .venv/bin/python -m iglatchslice.widthpath CELL` prints the longest path of a cell's compaction arcs, the rules on it and the spans between gates (doc/icg_area.md).
 
 ## Cells
 
@@ -41,7 +41,7 @@ The latch's D meets the write-data strap (WD, met1 at y = 0.51 um) through a met
 | spec/template.toml | the cell template: height, rails, wells, rows, tracks, P/N ratios |
 | rules/sky130A.toml | the design-rule table, with the Magic tech rule and SKY130 rule ID of each entry |
 | cells/CELL/ | CELL.cdl (schematic), CELL.toml (layout intent: fingers, pin straps, nets kept apart, the bank row of a control cell and a column order where one is given), CELL.lef, CELL.v (generated from the Liberty) |
-| liberty/ | the Liberty of both corners (generated), cells.toml (each cell's logic and table loads for the characteriser) and kitref.toml (the same for the kit's cells) |
+| liberty/ | the Liberty of both corners (generated), cells.toml (each cell's logic and table loads for the characteriser), kitref.toml (the same for the kit's cells) and the load of each constraint search for both (constraint_loads.toml and kitref_constraint_loads.toml, generated) |
 | python/iglatchslice/ | the generator, the characteriser (characterise/) and the Verilog writer (views.py) |
 | benches/ | ngspice benches of the specification rows |
 | signoff/ | the sign-off configurations (the library and the kit reference), the locked limits and the pending list |

@@ -1,12 +1,12 @@
 # latch_setup_sweep
 
-This bench is a second simulation of the setup of D to the falling GATE edge of igls_latp_1, next to the values that the characteriser wrote into the tt_025C_1v80 Liberty (rise_constraint and fall_constraint of setup_falling). It covers two slew pairs of the table's index, GATE 0.01 ns with D 0.5 ns and GATE 0.5 ns with D 0.01 ns. benches/latch_setup_sweep.py writes its own ngspice deck and does not use the characteriser's code.
+This bench is a second simulation of the setup of D to the falling GATE edge of igls_latp_1, next to the values that the characteriser wrote into the tt_025C_1v80 Liberty (rise_constraint and fall_constraint of setup_falling). It covers two slew pairs of the table's index, GATE 0.01 ns with D 0.5 ns and GATE 0.5 ns with D 0.01 ns, each D edge at the load on Q at which the characteriser searched it (liberty/constraint_loads.toml), and the entry at GATE and D 0.01 ns with D rising at loads off the table. benches/latch_setup_sweep.py writes its own ngspice deck and does not use the characteriser's code.
 
 ## Deck
 
-The deck holds one copy of the extracted latch at tt, 25 C and 1.8 V, with a 0.5 fF load on Q. The simulator options are those of the characteriser (`method=gear reltol=1e-4 trtol=1 chgtol=1e-16`), with a 10 ps longest step, and ngspice runs once with one thread in its own folder. The copy runs one transient for each offset, and between transients the control section alters the PWL points of the GATE and D sources. The kit's models are therefore read once (about 5.6 s), and each transient holds a single D edge. An earlier form of the deck ran every offset as a copy of its own in one transient, and its cost grew with the square of the copies (70 s of CPU for 48 copies, against 18 s for the same 48 offsets as transients).
+The deck holds one copy of the extracted latch at tt, 25 C and 1.8 V, and the control section sets the load on Q for each lane. The simulator options are those of the characteriser (`method=gear reltol=1e-4 trtol=1 chgtol=1e-16`), with a 10 ps longest step, and ngspice runs once with one thread in its own folder. The copy runs one transient for each offset, and between transients the control section alters the PWL points of the GATE and D sources. The kit's models are therefore read once (about 5.6 s), and each transient holds a single D edge. An earlier form of the deck ran every offset as a copy of its own in one transient, and its cost grew with the square of the copies (70 s of CPU for 48 copies, against 18 s for the same 48 offsets as transients).
 
-Both inputs are straight ramps whose whole length is the 20 to 80 % slew over 0.6. The D edge has its 50 % point x before GATE's. A lane is one history and D edge at one slew pair, and its first transient puts x at half the two ramps plus 1 ns, so that D's ramp ends 1 ns before GATE's begins. That is the passing end of the characteriser's bracket, and it gives the D to Q delay d. The lane then runs x in whole picoseconds from 12 ps under to 16 ps over the Liberty entry at GATE 0.01 ns, and from 60 ps under to 60 ps over it at GATE 0.5 ns, in 1 ps steps. These ranges also hold the setups at push-outs of 5 and 20 %.
+Both inputs are straight ramps whose whole length is the 20 to 80 % slew over 0.6. The D edge has its 50 % point x before GATE's. A lane is one history and D edge at one slew pair, and its first transient puts x at half the two ramps plus 1 ns, so that D's ramp ends 1 ns before GATE's begins. That is the passing end of the characteriser's bracket, and it gives the D to Q delay d. The lane then runs x in whole picoseconds from 12 ps under to 16 ps over the Liberty entry at GATE 0.01 ns, and from 60 ps under to 60 ps over it at GATE 0.5 ns, in 1 ps steps. A setup at a push-out of 5 or 20 % that lies beyond these ranges is printed as over or under the sweep's end. Under a heavy load Q's own edge after the new history's steps takes longer, so the reference ramp, and with it GATE, begins 25 ns per pF of load over 0.5 fF later.
 
 ngspice measures the last crossing of vdd/2 by Q towards its new level and the level of Q 3 ns after GATE's 50 % point. Python takes the delay from D's 50 % point and judges each x. An offset passes when the crossing comes no later than d + 0.1 max(|d|, 100 ps) after D's 50 % point and Q ends within 10 % of vdd of its new rail. The setup is the least passing x, and the sweep must pass at its top offset, fail lower down and not pass again below its first failure, or the bench fails. The capture boundary is the greatest x at which Q does not end at its new rail. Note that the characteriser reads Q at the deadline instead of timing the crossing, which gives the same verdict when Q crosses vdd/2 only once.
 
@@ -28,45 +28,48 @@ At GATE 0.01 ns and D 0.5 ns the pass gate turns off abruptly, and Q goes from m
 
 ## Result
 
-From the run of 2026-12-21, `.venv/bin/python benches/latch_setup_sweep.py --folder /tmp/latch_setup_sweep`, on the extracted netlist and Liberty in build/ as they were that day. It ran 912 transients in 173 s of ngspice CPU (195 s of user time for the whole command, 201 s wall). Times in ps.
+From the run of 2026-12-21, `.venv/bin/python benches/latch_setup_sweep.py --folder /tmp/latch_setup_sweep`, on the extracted netlist and the Liberty of the commit that searches each constraint at its own load. It ran 1206 transients in 110 s of ngspice CPU. Times in ps.
 
-| GATE, D slew (ns) | history | D edge | D to Q delay | setup at 5 % | setup at 10 % | setup at 20 % | Liberty setup | sweep less Liberty at 10 % | Q first misses its new rail at |
-|---|---|---|---|---|---|---|---|---|---|
-| 0.01, 0.5 | old | rise | 178.51 | 155 | 155 | 155 | 155.908 | −0.908 | 154 |
-| 0.01, 0.5 | old | fall | 274.88 | 201 | 199 | 199 | 198.364 | +0.636 | 197 |
-| 0.01, 0.5 | new | rise | 178.63 | 151 | 151 | 151 | 155.908 | −4.908 | 150 |
-| 0.01, 0.5 | new | fall | 274.76 | 190 | 190 | 190 | 198.364 | −8.364 | 188 |
-| 0.01, 0.5 | open | rise | 178.60 | 151 | 151 | 151 | 155.908 | −4.908 | 150 |
-| 0.01, 0.5 | open | fall | 274.88 | 194 | 193 | 193 | 198.364 | −5.364 | 191 |
-| 0.5, 0.01 | old | rise | 76.32 | 350 | 304 | 255 | 303.931 | +0.069 | under 244 |
-| 0.5, 0.01 | old | fall | 135.63 | −11 | −36 | −53 | −36.865 | +0.865 | −62 |
-| 0.5, 0.01 | new | rise | 76.37 | 351 | 304 | 255 | 303.931 | +0.069 | under 244 |
-| 0.5, 0.01 | new | fall | 135.56 | −20 | −41 | −56 | −36.865 | −4.135 | −64 |
-| 0.5, 0.01 | open | rise | 76.37 | 350 | 304 | 255 | 303.931 | +0.069 | under 244 |
-| 0.5, 0.01 | open | fall | 135.62 | −16 | −39 | −55 | −36.865 | −2.135 | −64 |
+| GATE, D slew (ns) | Q load (fF) | history | D edge | D to Q delay | setup at 5 % | setup at 10 % | setup at 20 % | Liberty setup | sweep less Liberty at 10 % | Q first misses its new rail at |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.01, 0.5 | 23.4 | old | rise | 325.96 | over 213 | 197 | under 185 | 197.217 | −0.217 | under 185 |
+| 0.01, 0.5 | 61.3 | old | fall | 639.87 | over 273 | 256 | under 245 | 256.885 | −0.885 | under 245 |
+| 0.01, 0.5 | 23.4 | new | rise | 327.91 | over 213 | 201 | under 185 | 197.217 | +3.783 | under 185 |
+| 0.01, 0.5 | 61.3 | new | fall | 639.86 | over 273 | under 245 | under 245 | 256.885 | under −11.885 | under 245 |
+| 0.01, 0.5 | 23.4 | open | rise | 327.71 | over 213 | 201 | under 185 | 197.217 | +3.783 | under 185 |
+| 0.01, 0.5 | 61.3 | open | fall | 639.93 | over 273 | 249 | under 245 | 256.885 | −7.885 | under 245 |
+| 0.5, 0.01 | 3.42 | old | rise | 98.84 | 363 | 318 | 269 | 317.700 | +0.300 | under 258 |
+| 0.5, 0.01 | 61.3 | old | fall | 488.53 | 67 | 29 | −10 | 29.688 | −0.688 | under −30 |
+| 0.5, 0.01 | 3.42 | new | rise | 99.04 | 364 | 318 | 269 | 317.700 | +0.300 | under 258 |
+| 0.5, 0.01 | 61.3 | new | fall | 488.38 | 61 | 25 | −14 | 29.688 | −4.688 | under −30 |
+| 0.5, 0.01 | 3.42 | open | rise | 98.99 | 364 | 318 | 269 | 317.700 | +0.300 | under 258 |
+| 0.5, 0.01 | 61.3 | open | fall | 488.58 | 64 | 27 | −13 | 29.688 | −2.688 | under −30 |
+| 0.01, 0.01 | 0.5 | old | rise | 76.32 | 57 | 56 | 56 | 88.281 | −32.281 | 55 |
+| 0.01, 0.01 | 2 | old | rise | 88.77 | 66 | 63 | 59 | 88.281 | −25.281 | 54 |
+| 0.01, 0.01 | 5 | old | rise | 108.99 | 77 | 72 | 68 | 88.281 | −16.281 | 54 |
 
-- The "old" history needs the largest setup at both pairs and on both edges, and the Liberty lies within 0.91 ps of it. The other two histories need the same setup on the rise at GATE 0.5 ns and 3 to 9 ps less elsewhere, so the Liberty now covers every history within the bound.
-- At GATE 0.01 ns the rise passes at the first offset that stores (155 ps) and the fall 2 ps above its capture boundary. A 20 % push-out changes neither, and a 5 % one moves only the fall, by 2 ps.
-- At GATE 0.5 ns the push-out sets the setup. Q still stores 60 ps under the rise setup, at the bottom of the sweep, and 25 ps under the fall setup.
+- The "old" history, which the characteriser's setup slot uses, agrees with the Liberty within 0.89 ps at both pairs and on both edges, each at its own load.
+- At GATE 0.01 ns, D 0.5 ns and D rising, at 23.4 fF, the other two histories need 201 ps against the Liberty's 197.217, and the D to Q delay after them is 2 ps longer. They are the only lanes that the Liberty does not cover within 2 ps. At 0.5 fF the old history needed the most.
+- At GATE and D 0.01 ns the Liberty's entry, searched at 23.4 fF, holds at 0.5, 2 and 5 fF with 16 to 32 ps to spare. Searched at 0.5 fF alone, as before, it was 55.3 ps, and the same sweep on that Liberty with 2 ps steps put the least passing setup at 63 ps with 2 fF and at 73 ps with 5 fF.
+- Under these loads the push-out sets the setup at both pairs, GATE 0.01 ns included, and a 5 % or 20 % push-out moves every setup past the sweep's end or far from the Liberty.
 
 ## Agreement
 
-tests/test_latch_setup_sweep.py runs a shorter sweep of its own and judges only what it simulates. The "old" history runs over the bench's ranges in 1 ps steps within 3 ps of each entry and 4 ps steps beyond. The "new" and "open" histories run only from the Liberty value plus 2 ps to 16 ps above it, where every offset must pass. That is 154 transients. On 2026-12-21 the whole file took 28 to 30 s wall and as much CPU on one core in two runs on an otherwise idle machine, and 42 s while another test run shared it.
+tests/test_latch_setup_sweep.py runs a shorter sweep of its own and judges only what it simulates. Every lane runs at the load of its Liberty entry. The "old" history runs over the bench's ranges in 1 ps steps within 3 ps of each entry and 4 ps steps beyond. The "new" and "open" histories run only from the Liberty value plus 2 ps to 16 ps above it, where every offset must pass, and so does the entry at GATE and D 0.01 ns with D rising at 2 and 5 fF, from the Liberty value plus 5 % or 2 ps, whichever is more. That is 166 transients.
 
-The test requires the "old" history to agree with the Liberty within 2 ps on both D edges at both pairs, with the least passing offset found to 1 ps. The sweep's value lies up to 1 ps above its own boundary on the grid. The characteriser's bracket starts at half the two ramps plus 1 ns on the passing side and plus 0.5 ns on the failing side, so after 11 halvings it is (0.85 ns + 1.5 ns) / 2048 = 1.15 ps wide at both pairs, and the Liberty's value lies up to 1.15 ps above the characteriser's boundary. That leaves 0.85 ps for the differences between the two decks. The four differences are −0.908, +0.636, +0.069 and +0.865 ps.
+The test requires the "old" history to agree with the Liberty within 2 ps on both D edges at both pairs, with the least passing offset found to 1 ps. The sweep's value lies up to 1 ps above its own boundary on the grid. The characteriser's bracket starts at half the two ramps plus 1 ns on the passing side and plus 0.5 ns on the failing side, so after 11 halvings it is (0.85 ns + 1.5 ns) / 2048 = 1.15 ps wide at both pairs, and the Liberty's value lies up to 1.15 ps above the characteriser's boundary. That leaves 0.85 ps for the differences between the two decks. The four differences are −0.217, −0.885, +0.300 and −0.688 ps. The second is 0.035 ps more than that estimate leaves, and still 1.1 ps inside the bound.
 
 The bound is tight enough to catch each of these faults.
 
-- Swapped rise and fall entries miss by 43.1 and 43.4 ps at GATE 0.01 ns and by 339.9 and 340.9 ps at GATE 0.5 ns.
-- A wrong sign misses by at least 72.9 ps (the fall at GATE 0.5 ns, −36 against +36.865).
-- A push-out off by a factor of 2 is caught at GATE 0.5 ns on both edges. At 5 % the setups move to 350 and −11 ps (46.1 and 25.9 ps over the Liberty), and at 20 % to 255 and −53 ps (48.9 and 16.1 ps under it). The test asks that the whole bracket between the greatest failing and the least passing offset lie beyond the bound, which the 4 ps steps of its own sweep meet with room.
-- At GATE 0.01 ns the same fault is not caught. At 5 % the fall bracket is 200 to 201 ps, which straddles 198.364 + 2 ps, and at 20 % nothing moves. Those two cases stay in the test file as strict expected failures.
+- Swapped rise and fall entries miss by 58.8 and 59.9 ps at GATE 0.01 ns and by 288.3 and 288.7 ps at GATE 0.5 ns.
+- A wrong sign misses by at least 58.7 ps (the fall at GATE 0.5 ns, −29 against +29.688).
+- A push-out off by a factor of 2 is caught at both pairs. At 5 % the setups at GATE 0.5 ns move to 363 and 67 ps (45.3 and 37.3 ps over the Liberty), and at 20 % to 269 and −10 ps, and at GATE 0.01 ns they move past the sweep's ends, which lie 16 ps over and 12 ps under the Liberty.
+
+The new and open histories at GATE 0.01 ns with D rising, and the spread of the reference delay over the three histories on that lane (1.95 ps against 0.5 ps), stay in the test file as strict expected failures.
 
 ## Limits
 
-- Only one corner and two of the nine slew pairs are swept.
-- On the rise at GATE 0.5 ns the delay grows by only 0.14 ps per ps of x, so a difference of 0.12 ps between the two decks' delays moves the setup by the 0.85 ps left in the bound. The sweep and the Liberty differ there by 0.069 ps today.
-- The bench takes its history times and its reference offset from the characteriser's setup slot. A change to the slot's settling, its conditioning steps or its LEAD needs the same change here, or the two will disagree.
-- The 5 % fall bracket at GATE 0.01 ns lies only 0.36 ps inside the bound, so a small change of the netlist could turn that expected failure into a pass and fail the test file until its reason is updated.
-- At GATE 0.01 ns and 153 or 154 ps on the rise, Q crosses vdd/2 and falls back. The bench fails those offsets on the end level, as the characteriser does with its own end reading.
-- We did not re-run the characteriser's deck for this note. The bracket width above was checked against the ends that its log in build/liberty/work prints for the rise at GATE 0.01 ns and D 0.5 ns (154.761 and 155.908 ps).
+- Only one corner and two of the nine slew pairs are swept, and the loads off the table only at one entry.
+- On the rise at GATE 0.5 ns the delay grows by only 0.14 ps per ps of x at 0.5 fF, so a small difference between the two decks' delays moves the setup by the 0.85 ps left in the bound.
+- The bench takes its history times and its reference offset from the characteriser's setup slot. A change to the slot's settling, its conditioning steps or its LEAD needs the same change here, or the two will disagree. Under a heavy load the bench delays its reference ramp by the characteriser's 25 ns per pF, but from the load over 0.5 fF, where the characteriser adds it to every slot.
+- The fall at GATE 0.01 ns differs from the Liberty by more than the 0.85 ps that the estimate above leaves for the two decks, so part of the bound now covers differences between them that are not explained.

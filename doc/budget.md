@@ -178,6 +178,16 @@ Setup, hold and pulse width of the latch and the clock gates come from one more 
 
 In the same run the delay, energy, leakage and capacitance tables of the six cells took 1059 s, so the six cells at both corners took 2019 s (33.6 CPU-minutes) of the 40 that design review R7 allows. The kit reference, now five kit cells with the constraints of sky130_fd_sc_hd__dlxtp_1 and sky130_fd_sc_hd__sdlclkp_1, took 708 s (11.8 CPU-minutes). Both stages together took 1490 s of wall time on the two cores and 2765 s of CPU, Liberty and extraction steps included. A first deck with one copy of the cell for each search took 93 s for one transient of the latch's 42 copies with the characteriser's tolerances (10 s with ngspice's own, which set the latch's setup far off), because every time point evaluates every copy and every copy's edges add time points. With one copy in slots the latch's whole process of 14 transients takes about a minute.
 
+Since each constraint search runs at its own load (doc/characterisation.md, Loads), a cell and corner takes one process for each load that its searches use. In `taskset -c 0-3 make -j4 liberty kitref verilog` of 2026-12-21, on the working tree of the commit that added the loads, the constraints took these processes and CPU seconds, while two helpers' runs used the other four cores. The study that chooses the loads, `make constraint-loads`, runs outside CI and took 7736 s (129 CPU-minutes) in 56 processes on the same tree.
+
+| cell | processes, tt_025C_1v80 | CPU, tt_025C_1v80 | processes, ss_100C_1v60 | CPU, ss_100C_1v60 |
+|---|---|---|---|---|
+| igls_latp_1 | 4 | 62.0 s | 6 | 67.9 s |
+| igls_icg_1 | 4 | 167.0 s | 3 | 160.5 s |
+| igls_icg_2 | 3 | 176.9 s | 4 | 186.9 s |
+| sky130_fd_sc_hd__dlxtp_1 | 4 | 99.9 s | | |
+| sky130_fd_sc_hd__sdlclkp_1 | 4 | 200.7 s | | |
+
 ## Routed block
 
 `make block` takes rtl/igls_block.v (16 of our cells, 4 hd multiplexers, 10 CTS buffers, an input buffer, 14 taps and 125 fill cells) through OpenROAD-flow-scripts. Measured with `/usr/bin/time` from an empty build/block on 2026-12-21, on the working tree of the commit adding the block:

@@ -38,15 +38,36 @@ Setup and hold of D to the falling edge of GATE, and the least high pulse of GAT
 A constraint is the least offset at which the cell still does the right thing:
 
 - An output that must switch crosses 50 % of vdd no later than its nominal delay plus 10 % of it, and ends within 10 % of vdd of its new rail. The nominal delay is the one at the far end of the search, taken from D's edge for the latch's setup, from CLK's rising edge for the clock gates and from GATE's rising edge for the latch's pulse. A slow D edge can move Q before D's own 50 % point, and 10 % of so short a delay is less than the simulator resolves, so the push-out is at least 10 ps (10 % of 100 ps).
-- An output that must stand never moves by more than 10 % of vdd.
+- An output that must stand never moves by more than 10 % of vdd. After a clock gate's low pulse GCLK must stay low, but it follows CLK down at the pulse's first edge and under a heavy load may still be falling when the pulse ends. It is judged from the later of the pulse's end and the time at which it came within 5 % of vdd of ground at the far end of the search.
 
 The latch's setup, the clock gates' setup of a rising enable, their hold of a falling enable and both pulses are switching cases. The latch's hold and the clock gates' setup of a falling enable and hold of a rising one are standing cases. A pulse is searched for both levels that it can store, and the table takes the wider. The kit's hd Liberty states the same 10 % push-out (violation_delay_degrade_pct) for its latches and clock gates.
 
-Each cell and corner is one ngspice process on the extracted netlist, with the same integration settings as the delay tables. Without chgtol = 1e-16 the latch's setups moved by up to 9 ps, and with ngspice's default tolerances and a long step one came out at 1.70 ns instead of 0.15 ns. A single copy of the cell runs every search in a time slot of its own: its inputs step to the starting levels, the cell settles for 1.5 ns, the search's edges follow, and the output has 2 ns after the last of them. One copy is much cheaper than one copy per search, because each time point of a transient evaluates every copy, and every copy's edges add time points.
+Each cell and corner takes one ngspice process on the extracted netlist for each load at which its searches run (Loads, below), with the same integration settings as the delay tables. Without chgtol = 1e-16 the latch's setups moved by up to 9 ps, and with ngspice's default tolerances and a long step one came out at 1.70 ns instead of 0.15 ns. A single copy of the cell runs every search in a time slot of its own: its inputs step to the starting levels, the cell settles for 1.5 ns, the search's edges follow, and the output has 2 ns after the last of them. A heavy load slows the output's own edges (at 0.16 pF and ss_100C_1v60 the latch's Q takes about 3.7 ns from GATE's edge to come within 10 % of vdd of its rail), so every wait in which the output settles is lengthened by 25 ns per pF of load, twice in the settling and once after the last edge. One copy is much cheaper than one copy per search, because each time point of a transient evaluates every copy, and every copy's edges add time points.
 
-The middle nodes of the feedback stacks float while a latch is open and keep what they held when it last closed. With the latch closed on the old level the setup of a D fall at GATE 0.01 ns and D 0.5 ns came out 10 ps later than with it closed on the new one (benches/latch_setup_sweep.md), and without care each slot would inherit that state from the search before it, at whatever offset that search had reached. So each setup and hold slot closes the latch and opens it again during its settling, a setup slot on the old level and a hold slot on the new one, which is the harder case for each.
+The middle nodes of the feedback stacks float while a latch is open and keep what they held when it last closed. With the latch closed on the old level the setup of a D fall at GATE 0.01 ns and D 0.5 ns came out 10 ps later than with it closed on the new one (benches/latch_setup_sweep.md), and without care each slot would inherit that state from the search before it, at whatever offset that search had reached. So each setup and hold slot closes the latch and opens it again during its settling, a setup slot on the old level and a hold slot on the new one, which is the harder case for each at 0.5 fF. At 23.4 fF, with GATE at 0.01 ns and D at 0.5 ns rising, latch_setup_sweep found the other two histories 2 to 4 ps harder than the old one, and the Liberty short of them by up to 2 ps over its bound, which stands as a listed miss.
 
 Each search's offset is a parameter. The process simulates the far end of every bracket, which must pass, and the near end, which must fail, then halves every bracket 11 times with `alterparam`, one transient a step. The brackets reach 1 ns past both ramps on the side where the constrained edge comes first and 0.5 ns on the other, at most 6.5 ns in all, so the last bracket is under 3.2 ps wide (under 1.2 ps where one slew is 0.01 ns and the other at most 0.5 ns), and its passing end is the table entry. A bracket whose ends do not pass and fail stops the run with an error that names the cell, pin, corner and slews, and so does a result line that is missing, repeated, not a number or still wider than 11 halvings leave. A pulse may already pass at its floor, the width of its own ramps (a narrower pulse would not reach the other rail), and then the floor is the entry, as in the kit's own tables. PWL breakpoints are rounded to 0.1 ps, because two edges that meet in exact arithmetic but not in the last bit of their sums made ngspice stop with a timestep too small.
+
+### Loads
+
+A constraint table has no load index, so STA applies each entry at whatever load the output drives, up to its max_capacitance. Near the capture boundary the latch's STORE resolves slowly, and the Q inverter's delay then grows with its load faster than the nominal delay does. With GATE and D at 0.01 ns and D rising at tt_025C_1v80, the least passing setup was 56 ps with 0.5 fF on Q, 64 ps with 2 fF and 72 ps with 5 fF (benches/latch_setup_sweep.md).
+
+Each search therefore runs at the load of the delay table at which it needs the largest offset, and the tables hold by the criterion above at all seven loads of each cell's delay table, from 0.5 fF to 0.16 pF (0.30 pF for igls_icg_2). Between two loads of the table no search was run. `make constraint-loads` runs every search at each of the seven loads, one ngspice process a load, and writes the load of the largest offset for each search into liberty/constraint_loads.toml, and into liberty/kitref_constraint_loads.toml for the kit's cells. Equal offsets keep the lesser load. The file also holds a digest of each cell's transistors (model, width and length), and the characteriser stops on a netlist whose transistors differ, so a resized cell must be studied again before it is characterised.
+
+An offset is known only to the width of its last bracket (Constraints, above), so of the loads whose offsets lie within that width of the largest the least is kept. In the study of 2026-12-21 (`make constraint-loads` on the working tree of the commit that added it, 129 CPU-minutes), the searches ran at these loads, counted by the load's place in the delay table, and the last column gives the most that any entry grew over its value at the least load:
+
+| cell | corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | most over the least load |
+|---|---|---|---|---|---|---|---|---|---|
+| igls_latp_1 | tt_025C_1v80 | 23 | 0 | 3 | 0 | 4 | 12 | 0 | 108 ps |
+| igls_latp_1 | ss_100C_1v60 | 22 | 1 | 1 | 1 | 5 | 12 | 0 | 168 ps |
+| igls_icg_1 | tt_025C_1v80 | 69 | 5 | 3 | 0 | 0 | 1 | 0 | 4 ps |
+| igls_icg_1 | ss_100C_1v60 | 71 | 0 | 0 | 0 | 0 | 4 | 3 | 2 ps |
+| igls_icg_2 | tt_025C_1v80 | 69 | 8 | 0 | 0 | 0 | 0 | 1 | 3 ps |
+| igls_icg_2 | ss_100C_1v60 | 68 | 0 | 0 | 2 | 0 | 3 | 5 | 3 ps |
+| sky130_fd_sc_hd__dlxtp_1 | tt_025C_1v80 | 31 | 1 | 3 | 7 | 0 | 0 | 0 | 8 ps |
+| sky130_fd_sc_hd__sdlclkp_1 | tt_025C_1v80 | 75 | 1 | 0 | 0 | 1 | 1 | 0 | 14 ps |
+
+Every hold of the latch needed the most at the least load, and most of its setups and pulses at 23.4 or 61.3 fF. In the clock gates the latch drives only an input of the NAND, so the GCLK load does not reach it, and no entry moved by more than 4 ps between loads, about two widths of the last bracket. The kit's latch moved by at most 8 ps, and its clock gate's pulse of a stored 0 by 14 ps, so our latch is far more sensitive to its load than the kit's.
 
 The same code characterises the kit's sky130_fd_sc_hd__dlxtp_1 and sky130_fd_sc_hd__sdlclkp_1 for the kit reference. In the `signoff run signoff/kitref.toml` of 2026-12-21 on the working tree of the constraints commit, the reference check put their constraints at a median of 19 % from the kit's own tables at tt_025C_1v80 (114 entries), against the goal of 25 % in signoff/kitref.toml. The latch's tables lie at medians of 11 to 18 % and its pulse at 0 %, and the clock gate's holds at 6 to 16 %. The clock gate's setups lie 29 to 47 % above the kit's and its pulse 76 % above (233 against 132 ps), so our criterion is the more cautious for a clock gate.
 

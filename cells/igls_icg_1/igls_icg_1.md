@@ -58,15 +58,15 @@ Setup, hold and pulse width from the Liberty, with both pins at the slew named i
 | check | corner | 0.01 ns (ps) | kit 0.01 ns (ps) | 0.5 ns (ps) | kit 0.5 ns (ps) |
 |---|---|---|---|---|---|
 | CLK low pulse width | tt_025C_1v80 | 183.3 | 131.6 | 834.0 | 833.3 |
-| CLK low pulse width | ss_100C_1v60 | 306.4 | 262.8 | 834.0 | — |
-| setup of GATE to CLK rising | tt_025C_1v80 | 239.5 | 174.1 | 472.7 | 277.9 |
-| setup of GATE to CLK rising | ss_100C_1v60 | 393.8 | 410.3 | 639.6 | — |
-| hold of GATE to CLK rising | tt_025C_1v80 | -124.2 | -49.3 | -229.9 | -107.9 |
-| hold of GATE to CLK rising | ss_100C_1v60 | -181.9 | -107.9 | -251.5 | — |
-| setup of SCE to CLK rising | tt_025C_1v80 | 229.8 | 185.1 | 452.6 | 264.5 |
-| setup of SCE to CLK rising | ss_100C_1v60 | 378.8 | 430.5 | 614.9 | — |
-| hold of SCE to CLK rising | tt_025C_1v80 | -113.7 | -59.0 | -239.2 | -132.3 |
-| hold of SCE to CLK rising | ss_100C_1v60 | -166.9 | -128.0 | -253.1 | — |
+| CLK low pulse width | ss_100C_1v60 | 306.8 | 262.8 | 834.0 | — |
+| setup of GATE to CLK rising | tt_025C_1v80 | 240.3 | 174.1 | 472.7 | 277.9 |
+| setup of GATE to CLK rising | ss_100C_1v60 | 397.5 | 410.3 | 638.1 | — |
+| hold of GATE to CLK rising | tt_025C_1v80 | -123.5 | -49.3 | -231.4 | -107.9 |
+| hold of GATE to CLK rising | ss_100C_1v60 | -192.3 | -107.9 | -251.5 | — |
+| setup of SCE to CLK rising | tt_025C_1v80 | 231.3 | 185.1 | 454.1 | 264.5 |
+| setup of SCE to CLK rising | ss_100C_1v60 | 380.3 | 430.5 | 613.4 | — |
+| hold of SCE to CLK rising | tt_025C_1v80 | -113.0 | -59.0 | -239.2 | -132.3 |
+| hold of SCE to CLK rising | ss_100C_1v60 | -178.9 | -128.0 | -254.6 | — |
 
 The kit's ss_100C_1v60 tables hold no such point where a dash stands.
 

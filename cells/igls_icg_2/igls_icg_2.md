@@ -57,16 +57,16 @@ Setup, hold and pulse width from the Liberty, with both pins at the slew named i
 
 | check | corner | 0.01 ns (ps) | kit 0.01 ns (ps) | 0.5 ns (ps) | kit 0.5 ns (ps) |
 |---|---|---|---|---|---|
-| CLK low pulse width | tt_025C_1v80 | 189.7 | 131.6 | 834.0 | 833.3 |
+| CLK low pulse width | tt_025C_1v80 | 188.7 | 131.6 | 834.0 | 833.3 |
 | CLK low pulse width | ss_100C_1v60 | 307.3 | 262.8 | 834.0 | — |
-| setup of GATE to CLK rising | tt_025C_1v80 | 249.3 | 175.3 | 474.2 | 279.1 |
-| setup of GATE to CLK rising | ss_100C_1v60 | 395.2 | 414.0 | 642.7 | — |
+| setup of GATE to CLK rising | tt_025C_1v80 | 250.0 | 175.3 | 472.7 | 279.1 |
+| setup of GATE to CLK rising | ss_100C_1v60 | 398.2 | 414.0 | 639.6 | — |
 | hold of GATE to CLK rising | tt_025C_1v80 | -120.5 | -49.3 | -229.9 | -107.9 |
-| hold of GATE to CLK rising | ss_100C_1v60 | -179.6 | -109.7 | -251.5 | — |
-| setup of SCE to CLK rising | tt_025C_1v80 | 239.5 | 186.3 | 454.1 | 264.5 |
-| setup of SCE to CLK rising | ss_100C_1v60 | 378.8 | 432.3 | 618.0 | — |
-| hold of SCE to CLK rising | tt_025C_1v80 | -109.2 | -59.0 | -237.6 | -133.5 |
-| hold of SCE to CLK rising | ss_100C_1v60 | -165.4 | -128.0 | -253.1 | — |
+| hold of GATE to CLK rising | ss_100C_1v60 | -192.3 | -109.7 | -259.3 | — |
+| setup of SCE to CLK rising | tt_025C_1v80 | 241.0 | 186.3 | 454.1 | 264.5 |
+| setup of SCE to CLK rising | ss_100C_1v60 | 381.0 | 432.3 | 614.9 | — |
+| hold of SCE to CLK rising | tt_025C_1v80 | -108.5 | -59.0 | -237.6 | -133.5 |
+| hold of SCE to CLK rising | ss_100C_1v60 | -178.9 | -128.0 | -253.1 | — |
 
 The kit's ss_100C_1v60 tables hold no such point where a dash stands.
 

@@ -62,12 +62,12 @@ Setup, hold and pulse width from the Liberty, with both pins at the slew named i
 
 | check | corner | 0.01 ns (ps) | kit 0.01 ns (ps) | 0.5 ns (ps) | kit 0.5 ns (ps) |
 |---|---|---|---|---|---|
-| setup of D to GATE falling | tt_025C_1v80 | 63.6 | 194.9 | 282.5 | 190.0 |
-| setup of D to GATE falling | ss_100C_1v60 | 99.5 | 426.8 | 390.7 | — |
+| setup of D to GATE falling | tt_025C_1v80 | 121.2 | 194.9 | 321.1 | 190.0 |
+| setup of D to GATE falling | ss_100C_1v60 | 177.4 | 426.8 | 471.1 | — |
 | hold of D to GATE falling | tt_025C_1v80 | -35.9 | -26.1 | -28.9 | -12.6 |
 | hold of D to GATE falling | ss_100C_1v60 | -54.6 | -56.6 | -41.3 | — |
-| GATE high pulse width | tt_025C_1v80 | 98.9 | 177.5 | 834.0 | 833.3 |
-| GATE high pulse width | ss_100C_1v60 | 156.5 | 398.3 | 834.0 | — |
+| GATE high pulse width | tt_025C_1v80 | 155.0 | 177.5 | 834.0 | 833.3 |
+| GATE high pulse width | ss_100C_1v60 | 233.6 | 398.3 | 834.0 | — |
 
 The kit's ss_100C_1v60 tables hold no such point where a dash stands.
 
