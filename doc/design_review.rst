@@ -136,6 +136,11 @@ These were found in the built library.
      - Each search runs at its worst table load.
      - latch_setup_sweep tests at 2 and 5 fF.
      - fixed
+   * - L2
+     - igls_tbuf_1's Z capacitance was taken with A low only, and with A high ZP also loads Z, 15 to 19 % more.
+     - Every floating state is characterised, and each edge takes the larger.
+     - tests/test_tbuf_zcap.py, a deck of its own.
+     - fixed
 
 Pad heights review
 ------------------

@@ -791,6 +791,68 @@ def test_capacitance_fails_on_an_index_too_short_for_its_slew():
         tables.capacitance(read, instances)
 
 
+
+def test_larger_takes_each_edge_from_its_own_state_in_either_order():
+    first = {"rise_capacitance": 0.002, "fall_capacitance": 0.003}
+    second = {"rise_capacitance": 0.0025, "fall_capacitance": 0.0028}
+    for order in ([first, second], [second, first]):
+        assert tables.larger(order) == {"rise_capacitance": 0.0025, "fall_capacitance": 0.003}
+
+
+def test_larger_of_no_state_fails():
+    with pytest.raises(CharacteriseError, match="no state"):
+        tables.larger([])
+
+
+def zcap_case(charges):
+    """The tbuf's plan with the Z charges (rise, fall) of each floating state, in C."""
+    tbuf = dataclasses.replace(cells()["igls_tbuf_1"], slew=tuple(SLEWS[:4]))
+    instances = plan.plan(tbuf)
+    values = {}
+    for copy in instances:
+        charge = charges.get(copy.when, (-1e-15, 1e-15)) if copy.purpose == "zcap" else (-1e-15, 1e-15)
+        values[deck.name(deck.CAPACITANCE_SLEW, copy.tag, "first_input")] = charge[0]
+        values[deck.name(deck.CAPACITANCE_SLEW, copy.tag, "second_input")] = charge[1]
+    return reader(values, tbuf), instances
+
+
+@pytest.mark.parametrize("low, high", [((-3.6e-15, 5.4e-15), (-4.5e-15, 4.5e-15)),
+                                       ((-4.5e-15, 4.5e-15), (-3.6e-15, 5.4e-15))])
+def test_z_capacitance_takes_the_larger_floating_state_on_each_edge(low, high):
+    read, instances = zcap_case({"!A&!TE": low, "A&!TE": high})
+    result = tables.capacitance(read, instances)["Z"]
+    assert result == {"rise_capacitance": pytest.approx(0.0025), "fall_capacitance": pytest.approx(0.003)}
+
+
+@pytest.mark.parametrize("state", ["!A&!TE", "A&!TE"])
+def test_z_capacitance_fails_on_a_floating_state_without_charge(state):
+    read, instances = zcap_case({state: (0.0, 4.5e-15)})
+    with pytest.raises(CharacteriseError, match="pin Z draws no charge on an edge with %s" % re.escape(state)):
+        tables.capacitance(read, instances)
+
+
+def test_z_capacitance_fails_without_a_floating_state_copy():
+    read, instances = zcap_case({})
+    with pytest.raises(CharacteriseError, match="no instance toggles Z"):
+        tables.capacitance(read, [copy for copy in instances if copy.purpose != "zcap"])
+
+
+def test_every_floating_state_is_planned():
+    tbuf = cells()["igls_tbuf_1"]
+    zcap = [copy for copy in plan.plan(tbuf) if copy.purpose == "zcap"]
+    assert sorted(copy.when for copy in zcap) == ["!A&!TE", "A&!TE"]
+    wide = Cell("case_tbuf", ("A", "B", "TE"), (Output("Z", "A&B", "!TE"),), tuple(SLEWS), tuple(LOADS))
+    zcap = [copy for copy in plan.plan(wide) if copy.purpose == "zcap"]
+    assert sorted(copy.when for copy in zcap) == ["!A&!B&!TE", "!A&B&!TE", "A&!B&!TE", "A&B&!TE"]
+    for copy in zcap:
+        assert copy.pin == "Z" and copy.waves["Z"] == plan.toggle(0) and copy.waves["TE"] == plan.constant(0)
+
+
+def test_an_output_that_never_floats_fails():
+    cell = Cell("case_tbuf", ("A", "TE"), (Output("Z", "A", "TE&!TE"),), tuple(SLEWS), tuple(LOADS))
+    with pytest.raises(CharacteriseError, match="never floats"):
+        plan.plan(cell)
+
 def leakage_case(supply, input_current=0.0):
     cell = inverter()
     instances = plan.plan(cell)

@@ -127,7 +127,7 @@ def _combinational(cell):
         instances += _hidden(cell, pin)
     instances += _leakage_combinational(cell)
     if output.three_state:
-        instances.append(_zcap(cell))
+        instances += _zcap(cell)
     return instances
 
 
@@ -170,13 +170,18 @@ def _leakage_combinational(cell):
 
 
 def _zcap(cell):
+    """The output toggled in every state in which it floats. The data input decides which
+    pass device conducts, and so which inner node loads the pin."""
     output = cell.outputs[0]
+    instances = []
     for values in states(list(cell.inputs)):
         if logic(cell, values) is None:
             waves = {pin: constant(level) for pin, level in values.items()}
             waves[output.name] = toggle(0)
-            return Instance("", "zcap", waves, 0.0, pin=output.name, when=when(values))
-    raise CharacteriseError("the three-state output never floats", cell=cell.name, step="plan")
+            instances.append(Instance("", "zcap", waves, 0.0, pin=output.name, when=when(values)))
+    if not instances:
+        raise CharacteriseError("the three-state output never floats", cell=cell.name, step="plan")
+    return instances
 
 
 def _latch(cell):

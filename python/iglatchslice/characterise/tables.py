@@ -173,29 +173,49 @@ def capacitance(read, instances):
     if run >= len(cell.slew):
         raise CharacteriseError("pin capacitance is taken at slew %d, and the index has %d"
                                 % (run + 1, len(cell.slew)), cell=cell.name, corner=read.corner, step="capacitance")
+    edges = {"rise": "first", "fall": "second"}
     sources = {}
     for instance in instances:
         if instance.purpose == "arc" and instance.arc["load_index"] == 0:
             # only an input that rises on one measured edge and falls on the other gives both
             directions = {input_direction(instance, start): word for start, word in (("t1", "first"), ("t2", "second"))}
             if set(directions) == {"rise", "fall"}:
-                sources.setdefault(instance.arc["related"], (instance, directions))
+                sources.setdefault(instance.arc["related"], [(instance, directions)])
     for instance in instances:
-        if instance.purpose in ("hidden", "zcap"):
-            sources.setdefault(instance.pin, (instance, {"rise": "first", "fall": "second"}))
+        if instance.purpose == "hidden":
+            sources.setdefault(instance.pin, [(instance, edges)])
+
+    # floating output, every state in which it floats
+    for instance in instances:
+        if instance.purpose == "zcap":
+            sources.setdefault(instance.pin, []).append((instance, edges))
+
     result = {}
-    for pin, (instance, words) in sources.items():
-        rise = -read(run, instance.tag, words["rise"] + "_input") / read.vdd * PF
-        fall = read(run, instance.tag, words["fall"] + "_input") / read.vdd * PF
-        if not (rise > 0 and fall > 0):
-            raise CharacteriseError("pin %s draws no charge on an edge (%.4g and %.4g pF)" % (pin, rise, fall),
-                                    cell=cell.name, corner=read.corner, step="capacitance")
-        result[pin] = {"rise_capacitance": rise, "fall_capacitance": fall}
-    missing = [pin for pin in cell.inputs if pin not in result]
+    for pin, copies in sources.items():
+        figures = []
+        for instance, words in copies:
+            rise = -read(run, instance.tag, words["rise"] + "_input") / read.vdd * PF
+            fall = read(run, instance.tag, words["fall"] + "_input") / read.vdd * PF
+            if not (rise > 0 and fall > 0):
+                state = " with %s" % instance.when if instance.purpose == "zcap" else ""
+                raise CharacteriseError("pin %s draws no charge on an edge%s (%.4g and %.4g pF)"
+                                        % (pin, state, rise, fall), cell=cell.name, corner=read.corner,
+                                        step="capacitance")
+            figures.append({"rise_capacitance": rise, "fall_capacitance": fall})
+        result[pin] = larger(figures)
+    pins = list(cell.inputs) + [output.name for output in cell.outputs if output.three_state]
+    missing = [pin for pin in pins if pin not in result]
     if missing:
         raise CharacteriseError("no instance toggles %s" % ", ".join(missing), cell=cell.name,
                                 corner=read.corner, step="capacitance")
     return result
+
+
+def larger(figures):
+    """Rise and fall capacitance, each the larger over the states read."""
+    if not figures:
+        raise CharacteriseError("no state to take a capacitance from", step="capacitance")
+    return {key: max(figure[key] for figure in figures) for key in ("rise_capacitance", "fall_capacitance")}
 
 
 def hidden(read, instances):

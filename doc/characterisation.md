@@ -27,7 +27,7 @@ The loads of igls_tbuf_1 are external to Z. The kit's ebufn_1 timing tables add 
 
 - **Side states.** Where more than one state of the other inputs lets an input move the output, every such state is simulated and each table point takes the state with the largest delay, with that state's slew and energy. Only the clock gates have more than one (GATE and SCE in the three states that enable the gate).
 - **Energy.** The internal energy of an output edge is the charge drawn from the copy's supply over the edge's window times vdd, less the leakage of the state after the edge over the window, and less C·vdd² of the load on a rising output. Input pins get energy tables over slew in a state where their edges move no output (hidden power): D of the latch while GATE is low, GATE of the latch while D and Q are high, A of the read driver while TE is low, and CLK, GATE and SCE of the clock gates while the gate is off or CLK is low.
-- **Capacitance.** Rise and fall capacitance are the charge that the input source delivers on its edge over vdd, at a slew of 0.1224745 ns, on the copy with the smallest load. Z of the read driver is driven by a ramp while TE is low.
+- **Capacitance.** Rise and fall capacitance are the charge that the input source delivers on its edge over vdd, at a slew of 0.1224745 ns, on the copy with the smallest load. A three-state output is driven by a ramp in every state in which it floats, and each edge takes the larger. For igls_tbuf_1 these are TE low with A low and with A high. With A high, A_B is low and MPZA joins Z to ZP, so Z also carries the drain of the off MPZE. That state is the larger, at 2.78 fF rise and 2.70 fF fall against 2.29 fF with A low at tt_025C_1v80 (`python -m iglatchslice.characterise ... cell igls_tbuf_1` of 2026-12-21 on the working tree of the commit that characterises every floating state). tests/test_tbuf_zcap.py simulates both states in a deck of its own, with Z driven through 10 Ω, and holds the Liberty's rise, fall and rise less fall within 5 % of the larger state's figures, and no edge more than 5 % below either state.
 - **Leakage.** Leakage is the power of all sources at the operating point of the copies, before any edge. A transient reading was tried first and given up, because a node left floating between two off devices in a closed latch settles over microseconds, far longer than any window. At the operating point the latch is open and the clock gate's CLK is low, so the states listed are those, and the closed-latch states are not characterised.
 - **Three-state arcs.** The enable arcs of igls_tbuf_1 start with Z at the other rail. The disable delay is the time from TE's 50% crossing until Z, pulled towards the other rail by 100 kΩ with no load, has moved by 10% of vdd from the level that it held before TE moved, so it does not depend on the load. The pull itself lowers that level, by 12% of vdd for igls_tbuf_1 at ss_100C_1v60, so a fixed threshold at 90% of vdd would lie beyond it and is negative at the slowest TE edges, as in the kit's own tables. signoff does not simulate disable arcs.
 

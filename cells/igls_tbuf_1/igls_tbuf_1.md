@@ -23,7 +23,7 @@ Capacitance is the Liberty's mean of the rise and fall capacitance.
 |---|---|---|---|---|---|---|
 | A | input | 1.85 | 1.81 | A | 1.81 | 1.77 |
 | TE | input | 2.94 | 2.87 | TE_B | 3.13 | 3.15 |
-| Z | output | 2.29 | 2.39 | Z | 2.26 | 2.27 |
+| Z | output | 2.74 | 2.92 | Z | 2.26 | 2.27 |
 | VGND | ground | — | — | VGND | — | — |
 | VNB | p-well bias | — | — | VNB | — | — |
 | VPB | n-well bias | — | — | VPB | — | — |
@@ -46,7 +46,7 @@ Both sides are read from their Liberty tables at points of both indexes, so noth
 | A to Z | ss_100C_1v60 | 0.1224745 | 2.67 | 198.2 | 189.1 | — | — | — | 14.5 | — | — |
 | A to Z | ss_100C_1v60 | 0.1224745 | 14.24 | 424.0 | 337.2 | — | — | — | 15.0 | — | — |
 | A to Z | ss_100C_1v60 | 0.01 | 0.50 | 108.6 | 113.4 | 166.8 | 186.8 | 0.63 | 15.1 | 19.4 | 0.78 |
-| TE to Z (enable) | tt_025C_1v80 | 0.1224745 | 0.50 | 113.5 | 46.3 | 110.2 | 120.4 | 0.69 | — | — | — |
+| TE to Z (enable) | tt_025C_1v80 | 0.1224745 | 0.50 | 113.6 | 46.3 | 110.2 | 120.4 | 0.69 | — | — | — |
 | TE to Z (enable) | tt_025C_1v80 | 0.1224745 | 2.67 | 144.9 | 65.8 | 141.2 | 133.8 | 0.77 | — | — | — |
 | TE to Z (enable) | tt_025C_1v80 | 0.1224745 | 14.24 | 310.0 | 152.3 | 302.5 | 195.7 | 0.93 | — | — | — |
 | TE to Z (enable) | ss_100C_1v60 | 0.1224745 | 0.50 | 166.1 | 76.2 | — | — | — | — | — | — |
