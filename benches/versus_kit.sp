@@ -32,21 +32,24 @@ Xclkinv_4_kit a_clkinv_4_kit 0 0 pwr_clkinv_4_kit pwr_clkinv_4_kit y_clkinv_4_ki
 Cclkinv_4_kit y_clkinv_4_kit 0 {load}
 
 * CLOCK GATES, GATE HIGH AND SCE LOW
+* A CLK pulse before the measured edges leaves each gate as a running clock does.
+* From the operating point the NAND's stack node sits higher, and the first rise
+* is slower than every later one.
 Vpwr_icg_1_ours pwr_icg_1_ours 0 {vdd}
-Vin_icg_1_ours clk_icg_1_ours 0 PULSE(0 {vdd} {first} {ramp} {ramp} {gap-ramp} {8*gap})
+Vin_icg_1_ours clk_icg_1_ours 0 PWL(0 0 0.1n 0 0.15n {vdd} 0.3n {vdd} 0.35n 0 {first} 0 {first+ramp} {vdd} {first+gap} {vdd} {first+gap+ramp} 0)
 Xicg_1_ours clk_icg_1_ours pwr_icg_1_ours 0 0 0 pwr_icg_1_ours pwr_icg_1_ours gclk_icg_1_ours igls_icg_1
 Cicg_1_ours gclk_icg_1_ours 0 {load}
 Vpwr_icg_1_kit pwr_icg_1_kit 0 {vdd}
-Vin_icg_1_kit clk_icg_1_kit 0 PULSE(0 {vdd} {first} {ramp} {ramp} {gap-ramp} {8*gap})
+Vin_icg_1_kit clk_icg_1_kit 0 PWL(0 0 0.1n 0 0.15n {vdd} 0.3n {vdd} 0.35n 0 {first} 0 {first+ramp} {vdd} {first+gap} {vdd} {first+gap+ramp} 0)
 Xicg_1_kit clk_icg_1_kit pwr_icg_1_kit 0 0 0 pwr_icg_1_kit pwr_icg_1_kit gclk_icg_1_kit sky130_fd_sc_hd__sdlclkp_1
 Cicg_1_kit gclk_icg_1_kit 0 {load}
 
 Vpwr_icg_2_ours pwr_icg_2_ours 0 {vdd}
-Vin_icg_2_ours clk_icg_2_ours 0 PULSE(0 {vdd} {first} {ramp} {ramp} {gap-ramp} {8*gap})
+Vin_icg_2_ours clk_icg_2_ours 0 PWL(0 0 0.1n 0 0.15n {vdd} 0.3n {vdd} 0.35n 0 {first} 0 {first+ramp} {vdd} {first+gap} {vdd} {first+gap+ramp} 0)
 Xicg_2_ours clk_icg_2_ours pwr_icg_2_ours 0 0 0 pwr_icg_2_ours pwr_icg_2_ours gclk_icg_2_ours igls_icg_2
 Cicg_2_ours gclk_icg_2_ours 0 {load}
 Vpwr_icg_2_kit pwr_icg_2_kit 0 {vdd}
-Vin_icg_2_kit clk_icg_2_kit 0 PULSE(0 {vdd} {first} {ramp} {ramp} {gap-ramp} {8*gap})
+Vin_icg_2_kit clk_icg_2_kit 0 PWL(0 0 0.1n 0 0.15n {vdd} 0.3n {vdd} 0.35n 0 {first} 0 {first+ramp} {vdd} {first+gap} {vdd} {first+gap+ramp} 0)
 Xicg_2_kit clk_icg_2_kit pwr_icg_2_kit 0 0 0 pwr_icg_2_kit pwr_icg_2_kit gclk_icg_2_kit sky130_fd_sc_hd__sdlclkp_2
 Cicg_2_kit gclk_icg_2_kit 0 {load}
 
@@ -126,10 +129,10 @@ Clatp_1_kit q_latp_1_kit 0 {load}
 .meas tran clkinv_4_a_cap_ratio param='clkinv_4_ours_a_cap/clkinv_4_kit_a_cap'
 
 * ICG_1, CLK TO GCLK
-.meas tran icg_1_ours_rise_delay trig v(clk_icg_1_ours) val='vdd/2' rise=1 targ v(gclk_icg_1_ours) val='vdd/2' rise=1
-.meas tran icg_1_ours_fall_delay trig v(clk_icg_1_ours) val='vdd/2' fall=1 targ v(gclk_icg_1_ours) val='vdd/2' fall=1
-.meas tran icg_1_kit_rise_delay trig v(clk_icg_1_kit) val='vdd/2' rise=1 targ v(gclk_icg_1_kit) val='vdd/2' rise=1
-.meas tran icg_1_kit_fall_delay trig v(clk_icg_1_kit) val='vdd/2' fall=1 targ v(gclk_icg_1_kit) val='vdd/2' fall=1
+.meas tran icg_1_ours_rise_delay trig v(clk_icg_1_ours) val='vdd/2' td=0.9n rise=1 targ v(gclk_icg_1_ours) val='vdd/2' td=0.9n rise=1
+.meas tran icg_1_ours_fall_delay trig v(clk_icg_1_ours) val='vdd/2' td=0.9n fall=1 targ v(gclk_icg_1_ours) val='vdd/2' td=0.9n fall=1
+.meas tran icg_1_kit_rise_delay trig v(clk_icg_1_kit) val='vdd/2' td=0.9n rise=1 targ v(gclk_icg_1_kit) val='vdd/2' td=0.9n rise=1
+.meas tran icg_1_kit_fall_delay trig v(clk_icg_1_kit) val='vdd/2' td=0.9n fall=1 targ v(gclk_icg_1_kit) val='vdd/2' td=0.9n fall=1
 .meas tran icg_1_ours_supply_charge integ i(vpwr_icg_1_ours) from={first} to={first+2*gap}
 .meas tran icg_1_kit_supply_charge integ i(vpwr_icg_1_kit) from={first} to={first+2*gap}
 .meas tran icg_1_ours_clk_rise_charge integ i(vin_icg_1_ours) from={first} to={first+gap}
@@ -145,10 +148,10 @@ Clatp_1_kit q_latp_1_kit 0 {load}
 .meas tran icg_1_clk_cap_ratio param='icg_1_ours_clk_cap/icg_1_kit_clk_cap'
 
 * ICG_2, CLK TO GCLK
-.meas tran icg_2_ours_rise_delay trig v(clk_icg_2_ours) val='vdd/2' rise=1 targ v(gclk_icg_2_ours) val='vdd/2' rise=1
-.meas tran icg_2_ours_fall_delay trig v(clk_icg_2_ours) val='vdd/2' fall=1 targ v(gclk_icg_2_ours) val='vdd/2' fall=1
-.meas tran icg_2_kit_rise_delay trig v(clk_icg_2_kit) val='vdd/2' rise=1 targ v(gclk_icg_2_kit) val='vdd/2' rise=1
-.meas tran icg_2_kit_fall_delay trig v(clk_icg_2_kit) val='vdd/2' fall=1 targ v(gclk_icg_2_kit) val='vdd/2' fall=1
+.meas tran icg_2_ours_rise_delay trig v(clk_icg_2_ours) val='vdd/2' td=0.9n rise=1 targ v(gclk_icg_2_ours) val='vdd/2' td=0.9n rise=1
+.meas tran icg_2_ours_fall_delay trig v(clk_icg_2_ours) val='vdd/2' td=0.9n fall=1 targ v(gclk_icg_2_ours) val='vdd/2' td=0.9n fall=1
+.meas tran icg_2_kit_rise_delay trig v(clk_icg_2_kit) val='vdd/2' td=0.9n rise=1 targ v(gclk_icg_2_kit) val='vdd/2' td=0.9n rise=1
+.meas tran icg_2_kit_fall_delay trig v(clk_icg_2_kit) val='vdd/2' td=0.9n fall=1 targ v(gclk_icg_2_kit) val='vdd/2' td=0.9n fall=1
 .meas tran icg_2_ours_supply_charge integ i(vpwr_icg_2_ours) from={first} to={first+2*gap}
 .meas tran icg_2_kit_supply_charge integ i(vpwr_icg_2_kit) from={first} to={first+2*gap}
 .meas tran icg_2_ours_clk_rise_charge integ i(vin_icg_2_ours) from={first} to={first+gap}

@@ -44,7 +44,7 @@ First review
      - A single inverter balanced at tt mismatches by about 14% at ss_100C_1v60.
      - high
      - Single-stage rows bound at 5% at tt and 20% at every corner; the inverter pair bound at 3% at every corner.
-     - The clock_balance bench in ``signoff run`` (rows clkinv_2_balance, clkinv_4_balance, their _corners rows and clkinv_pair_balance); the drift at ss is recorded in benches/clock_balance.md. The ICG rows icg_1_balance and icg_2_balance hold at every corner on the extracted cells: 0.24% and 2.51% for igls_icg_1, 3.16% and 4.24% for igls_icg_2 at tt_025C_1v80 and ss_100C_1v60, against 5% (``signoff run`` of the ICG commit, benches/clock_balance.md). Two stages drift less than one, but igls_icg_2 keeps 0.76 points at ss, and on the schematic it misses (7.62% at ss).
+     - The clock_balance bench in ``signoff run`` (rows clkinv_2_balance, clkinv_4_balance, their _corners rows and clkinv_pair_balance); the drift at ss is recorded in benches/clock_balance.md. The ICG rows read the third cycle of a running clock, as the first CLK rise is up to 11.5 ps slower: 0.05% and 1.46% for igls_icg_1, 1.02% and 1.51% for igls_icg_2 at tt_025C_1v80 and ss_100C_1v60, against 5% (``signoff run`` of 2026-12-21; clock_balance, section Clock gates).
      - closed
    * - R6
      - Swapping D and GATE in the layout intent leaves LVS clean.

@@ -885,3 +885,19 @@ def test_leakage_fails_on_a_missing_pin_current():
     del read.values[deck.name(0, [copy for copy in instances if copy.rest][0].tag, "leak_a_current")]
     with pytest.raises(CharacteriseError, match="no value for r0_i"):
         tables.leakage(read, instances)
+
+
+def test_clock_gate_arcs_follow_a_clock_pulse():
+    cell = cells()["igls_icg_1"]
+    instances = plan.plan(cell)
+    arcs = [instance for instance in instances if instance.purpose == "arc"]
+    assert arcs and all(instance.arc["related"] == "CLK" for instance in arcs)
+    for instance in arcs:
+        points = instance.waves["CLK"]
+        assert [level for _, level in points[:5]] == [0, 0, 1, 1, 0]
+        assert [time for time, _ in points[1:5]] == ["0.4n", "0.4n+fast", "0.6n", "0.6n+fast"]
+        assert points[5:] == plan.toggle(0)[1:]
+        assert deck.input_direction(instance, "t1") == "rise" and deck.input_direction(instance, "t2") == "fall"
+    hidden = [instance for instance in instances if instance.purpose == "hidden" and instance.pin == "CLK"]
+    assert hidden and all(instance.waves["CLK"] == plan.toggle(0) for instance in hidden)
+    assert plan.PRECONDITION[1] + plan.FAST < plan.T1

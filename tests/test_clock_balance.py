@@ -119,6 +119,71 @@ def test_non_positive_supply_fails():
         waveform.balance(*inverter_waves(), 0.0)
 
 
+def clock_waves(rise_delays, fall_delays, slews=None):
+    """A 4 ns clock with its 50% points at 1.05 + 4k and 3.05 + 4k ns, and a buffered copy whose
+    delay and 20 to 80% time in each cycle are set by the caller."""
+    time = np.arange(0, 1e-9 + 4e-9 * len(rise_delays) + PS / 2, PS)
+    times, levels = [0.0], [0.0]
+    for cycle in range(len(rise_delays)):
+        start = 1e-9 + 4e-9 * cycle
+        times += [start, start + 100 * PS, start + 2e-9, start + 2e-9 + 100 * PS]
+        levels += [0.0, VDD, VDD, 0.0]
+    clock = np.interp(time, times, levels)
+    slews = slews or [100 * PS] * len(rise_delays)
+    times, levels = [0.0], [0.0]
+    for cycle, (rise, fall, slew) in enumerate(zip(rise_delays, fall_delays, slews)):
+        ramp = slew / 0.6
+        rise_at = 1.05e-9 + 4e-9 * cycle + rise
+        fall_at = 3.05e-9 + 4e-9 * cycle + fall
+        times += [rise_at - ramp / 2, rise_at + ramp / 2, fall_at - ramp / 2, fall_at + ramp / 2]
+        levels += [0.0, VDD, VDD, 0.0]
+    return time, clock, np.interp(time, times, levels)
+
+
+def test_a_later_edge_is_read_from_its_own_cycle():
+    time, clock, gated = clock_waves([240 * PS, 230 * PS, 231 * PS], [250 * PS, 250 * PS, 252 * PS],
+                                     [100 * PS, 100 * PS, 120 * PS])
+    first = waveform.balance(time, clock, gated, VDD, inverting=False)
+    third = waveform.balance(time, clock, gated, VDD, inverting=False, edge=3)
+    assert first.rise_delay == pytest.approx(240 * PS, abs=1e-15)
+    assert third.rise_delay == pytest.approx(231 * PS, abs=1e-15)
+    assert third.fall_delay == pytest.approx(252 * PS, abs=1e-15)
+    assert first.rise_slew == pytest.approx(100 * PS, abs=1e-15)
+    assert third.rise_slew == pytest.approx(120 * PS, abs=1e-15)
+    assert third.fall_slew == pytest.approx(120 * PS, abs=1e-15)
+
+
+def test_a_later_rise_faster_or_slower_than_the_fall_keeps_its_sign():
+    faster = waveform.balance(*clock_waves([250 * PS, 240 * PS], [260 * PS, 260 * PS]), VDD, False, edge=2)
+    slower = waveform.balance(*clock_waves([260 * PS, 270 * PS], [250 * PS, 250 * PS]), VDD, False, edge=2)
+    assert faster.rise_minus_fall == pytest.approx(-20 * PS, abs=1e-15)
+    assert slower.rise_minus_fall == pytest.approx(20 * PS, abs=1e-15)
+    assert faster.delay_mismatch_pct == pytest.approx(200 * 20 / 500, abs=1e-9)
+    assert slower.delay_mismatch_pct == pytest.approx(200 * 20 / 520, abs=1e-9)
+
+
+@pytest.mark.parametrize("edge", [0, 4])
+def test_an_edge_the_clock_does_not_have_fails(edge):
+    time, clock, gated = clock_waves([240 * PS] * 3, [250 * PS] * 3)
+    with pytest.raises(WaveformError, match="3 times, not 4" if edge else "counted from 1"):
+        waveform.balance(time, clock, gated, VDD, inverting=False, edge=edge)
+
+
+def test_a_slew_is_that_of_the_edge_through_the_delay_crossing():
+    time, source, target = inverter_waves(rise_start=3.08e-9, rise_width=200 * PS)
+    assert waveform.edge_slew(time, target, VDD, 1, through=3.2e-9) == pytest.approx(120 * PS, abs=1e-15)
+    with pytest.raises(WaveformError, match="before its edge"):
+        waveform.edge_slew(time, target, VDD, 1, through=3.0e-9)
+
+
+def test_an_output_that_misses_its_last_cycle_fails():
+    time, clock, gated = clock_waves([240 * PS] * 3, [250 * PS] * 3)
+    gated[time > 9e-9] = 0.0
+    assert waveform.balance(time, clock, gated, VDD, inverting=False, edge=2).rise_delay > 0
+    with pytest.raises(WaveformError, match="never crosses"):
+        waveform.balance(time, clock, gated, VDD, inverting=False, edge=3)
+
+
 # FILE READING
 
 def write_wrdata(path, time, vectors, single_scale):
@@ -230,12 +295,16 @@ def test_truncated_raw_fails(tmp_path):
 CORNER = "tt_025C_1v80"
 BENCH = ROOT / "benches" / "clock_balance.sp"
 CELLS = ["igls_clkinv_2", "igls_clkinv_4", "igls_icg_1", "igls_icg_2"]
-PAIRS = {
-    "clkinv_2": ("v(y2)", True),
-    "clkinv_4": ("v(y4)", True),
-    "clkinv_pair": ("v(yp)", False),
-    "icg_1": ("v(gclk_1)", False),
-    "icg_2": ("v(gclk_2)", False),
+PERIOD = 4e-9            # the bench's CLK of the clock gates
+ICG_EDGE = 3             # the clock gates' figures are taken in the third CLK cycle
+PAIRS = {                # source, output, inverting, edge
+    "clkinv_2": ("v(a)", "v(y2)", True, 1),
+    "clkinv_4": ("v(a)", "v(y4)", True, 1),
+    "clkinv_pair": ("v(a)", "v(yp)", False, 1),
+    "icg_1": ("v(clk)", "v(gclk_1)", False, ICG_EDGE),
+    "icg_2": ("v(clk)", "v(gclk_2)", False, ICG_EDGE),
+    "icg_1_first": ("v(clk)", "v(gclk_1)", False, 1),
+    "icg_2_first": ("v(clk)", "v(gclk_2)", False, 1),
 }
 
 
@@ -284,7 +353,7 @@ def bench_run(tmp_path_factory):
         ".control",
         "run",
         "write clock_balance.raw",
-        "wrdata clock_balance.dat v(a) v(y2) v(y4) v(yp) v(gclk_1) v(gclk_2)",
+        "wrdata clock_balance.dat v(a) v(clk) v(y2) v(y4) v(yp) v(gclk_1) v(gclk_2)",
         "quit",
         ".endc",
         ".end"]
@@ -311,8 +380,7 @@ def bench_figure(figures, name):
 @pytest.mark.parametrize("stage", sorted(PAIRS))
 def test_bench_mismatch_matches_the_waveform(bench_run, stage, file):
     folder, figures, vdd = bench_run
-    output, inverting = PAIRS[stage]
-    measured = waveform.measure(folder / file, "v(a)", output, vdd, inverting)
+    measured = waveform.measure(folder / file, *PAIRS[stage][:2], vdd, *PAIRS[stage][2:])
 
     for edge in ("rise", "fall"):
         name = "%s_%s_delay" % (stage, edge)
@@ -323,8 +391,7 @@ def test_bench_mismatch_matches_the_waveform(bench_run, stage, file):
 @pytest.mark.parametrize("stage", ["clkinv_2", "clkinv_4", "icg_1", "icg_2"])
 def test_bench_slew_mismatch_matches_the_waveform(bench_run, stage):
     folder, figures, vdd = bench_run
-    output, inverting = PAIRS[stage]
-    measured = waveform.measure(folder / "clock_balance.raw", "v(a)", output, vdd, inverting)
+    measured = waveform.measure(folder / "clock_balance.raw", *PAIRS[stage][:2], vdd, *PAIRS[stage][2:])
     for edge in ("rise", "fall"):
         name = "%s_%s_slew" % (stage, edge)
         assert getattr(measured, edge + "_slew") == pytest.approx(bench_figure(figures, name), abs=0.5 * PS), name
@@ -334,11 +401,22 @@ def test_bench_slew_mismatch_matches_the_waveform(bench_run, stage):
 # CLOCK GATES IN A DECK OF THEIR OWN
 
 ICG_LOADS = {"icg_1": ("igls_icg_1", "20f"), "icg_2": ("igls_icg_2", "40f")}   # the balance rows' loads
+ALONE_TOLERANCE = 0.1 * PS
+
+
+def clock_pwl(cycles):
+    """PWL points of the bench's CLK: rising at 1 ns, 50% duty, every edge 0.1 ns from 20 to 80%."""
+    points = ["0 0"]
+    for cycle in range(cycles):
+        start = "%gn" % (1 + PERIOD * 1e9 * cycle)
+        middle = "%gn" % (1 + PERIOD * 1e9 * (cycle + 0.5))
+        points += ["%s 0" % start, "{%s+ramp} {vdd}" % start, "%s {vdd}" % middle, "{%s+ramp} 0" % middle]
+    return "PWL(%s)" % " ".join(points)
 
 
 @pytest.fixture(scope="module")
 def icg_alone(tmp_path_factory):
-    """Each clock gate enabled by a GATE source and driven by a PWL copy of the bench's input."""
+    """Each clock gate enabled by a GATE source and driven by a PWL copy of the bench's CLK."""
     corner = corner_conditions(CORNER)
     folder = tmp_path_factory.mktemp("icg_alone")
     deck = deck_head("clock gates alone", corner) + [
@@ -346,11 +424,12 @@ def icg_alone(tmp_path_factory):
         "Vpwr vpwr 0 {vdd}",
         "Vgate gate 0 {vdd}",
         "Vsce sce 0 0",
-        "Vclk clk 0 PWL(0 0 1n 0 {1n+ramp} {vdd} {3n+ramp} {vdd} {3n+2*ramp} 0)"]
+        "Vclk clk 0 %s" % clock_pwl(ICG_EDGE)]
     for stage, (cell, load) in ICG_LOADS.items():
         deck += ["X%s clk gate sce 0 0 vpwr vpwr out_%s %s" % (stage, stage, cell),
                  "C%s out_%s 0 %s" % (stage, stage, load)]
-    deck += [".tran 1p 5n", ".control", "run", "write icg_alone.raw", "quit", ".endc", ".end"]
+    deck += [".tran 1p %gn" % (1 + PERIOD * 1e9 * ICG_EDGE), ".control", "run", "write icg_alone.raw", "quit",
+             ".endc", ".end"]
     run_deck(folder, "icg_alone.sp", deck,
              "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset filetype=ascii\n")
     return folder, corner["vdd"]
@@ -360,10 +439,29 @@ def icg_alone(tmp_path_factory):
 def test_icg_figures_match_a_deck_of_their_own(bench_run, icg_alone, stage):
     _, figures, _ = bench_run
     folder, vdd = icg_alone
-    alone = waveform.measure(folder / "icg_alone.raw", "v(clk)", "v(out_%s)" % stage, vdd, inverting=False)
+    path = folder / "icg_alone.raw"
+    alone = waveform.measure(path, "v(clk)", "v(out_%s)" % stage, vdd, inverting=False, edge=ICG_EDGE)
     for edge in ("rise", "fall"):
         for kind in ("delay", "slew"):
             name = "%s_%s_%s" % (stage, edge, kind)
-            assert getattr(alone, edge + "_" + kind) == pytest.approx(bench_figure(figures, name), abs=0.5 * PS), name
+            assert getattr(alone, edge + "_" + kind) == pytest.approx(bench_figure(figures, name),
+                                                                       abs=ALONE_TOLERANCE), name
     assert alone.delay_mismatch_pct == pytest.approx(bench_figure(figures, stage + "_delay_mismatch_pct"), abs=0.1)
     assert alone.slew_mismatch_pct == pytest.approx(bench_figure(figures, stage + "_slew_mismatch_pct"), abs=0.1)
+
+    first = waveform.measure(path, "v(clk)", "v(out_%s)" % stage, vdd, inverting=False)
+    for edge in ("rise", "fall"):
+        name = "%s_first_%s_delay" % (stage, edge)
+        assert getattr(first, edge + "_delay") == pytest.approx(bench_figure(figures, name), abs=ALONE_TOLERANCE), name
+    assert first.delay_mismatch_pct == pytest.approx(bench_figure(figures, stage + "_first_delay_mismatch_pct"),
+                                                     abs=0.1)
+
+
+@pytest.mark.parametrize("stage", sorted(ICG_LOADS))
+def test_the_first_and_a_later_clk_rise_differ_by_more_than_the_tolerance(icg_alone, stage):
+    """Otherwise the comparison above could not tell which cycle the bench reads."""
+    folder, vdd = icg_alone
+    path = folder / "icg_alone.raw"
+    first = waveform.measure(path, "v(clk)", "v(out_%s)" % stage, vdd, inverting=False)
+    later = waveform.measure(path, "v(clk)", "v(out_%s)" % stage, vdd, inverting=False, edge=ICG_EDGE)
+    assert abs(first.rise_delay - later.rise_delay) > 2 * ALONE_TOLERANCE

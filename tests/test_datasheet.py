@@ -118,9 +118,9 @@ def test_a_point_outside_the_kit_index_is_not_read(sources):
 
 def test_constraint_takes_the_larger_table_in_both_orders(sources):
     library = sources.liberty["tt_025C_1v80"]
-    # GATE to CLK at 0.01 ns: setup rise 0.240267 over fall 0.23877, hold rise -0.158659 under fall -0.12347
-    assert datasheet.constraint_value(library, "igls_icg_1", "GATE", "CLK", "setup_rising", 0.01) == 0.240267
-    assert datasheet.constraint_value(library, "igls_icg_1", "GATE", "CLK", "hold_rising", 0.01) == -0.12347
+    # GATE to CLK at 0.01 ns: setup rise 0.243262 over fall 0.23877, hold rise -0.158659 under fall -0.122721
+    assert datasheet.constraint_value(library, "igls_icg_1", "GATE", "CLK", "setup_rising", 0.01) == 0.243262
+    assert datasheet.constraint_value(library, "igls_icg_1", "GATE", "CLK", "hold_rising", 0.01) == -0.122721
     assert datasheet.constraint_value(library, "igls_icg_1", "GATE", "CLK", "setup_rising", 0.1224745) is None
 
 

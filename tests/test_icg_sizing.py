@@ -56,6 +56,44 @@ def test_the_cdls_hold_sizes_from_the_study():
         assert any(widths == sized for label, sized in icg.CANDIDATES[name].items() if label != "first"), name
 
 
+# EXTRACTED NETLISTS
+
+PINS = ["CLK", "GATE", "SCE", "VGND", "VNB", "VPB", "VPWR", "GCLK"]
+EXTRACTED = """* igls_icg_1, extracted by Magic
+.subckt igls_icg_1 CLK GATE SCE VGND VNB VPB VPWR GCLK
+X0 GCLK gclk_b VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15
+Cw0 CLK VGND 1e-16
+.ends igls_icg_1
+"""
+
+
+def test_an_extracted_netlist_is_renamed():
+    text = icg.renamed(EXTRACTED, "igls_icg_1", "x1_n42", PINS)
+    assert icg.pins_of(text, "x1_n42") == PINS
+    assert text.count("x1_n42") == 2 and "igls_icg_1 CLK" not in text
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("VPWR GCLK", "GCLK VPWR"),
+    lambda text: text.replace(" SCE VGND", " VGND"),
+    lambda text: text.replace("igls_icg_1 CLK", "igls_icg_2 CLK"),
+    lambda text: text + text.split("\n", 1)[1],
+])
+def test_an_extracted_netlist_with_other_pins_or_two_subcircuits_fails(change):
+    with pytest.raises(ValueError, match="igls_icg_1"):
+        icg.renamed(change(EXTRACTED), "igls_icg_1", "x1_n42", PINS)
+
+
+def test_the_cdls_give_the_pins_that_the_decks_use():
+    for cell in icg.CELLS.values():
+        assert icg.pins_of(cell.cdl.read_text(), cell.name) == PINS
+
+
+def test_a_kit_cell_that_cannot_be_extracted_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="sky130_fd_sc_hd__nocell"):
+        icg.extract_kit(tmp_path, [dataclasses.replace(X1, kit="sky130_fd_sc_hd__nocell")])
+
+
 # GLITCHES
 
 def clock_and_gated(pulses, shape=None, step=1e-12):
@@ -129,16 +167,18 @@ def test_setup_boundary_is_the_least_offset_past_the_last_failure():
 
 def rows_for(figures, capture=None):
     """figures: name -> (tt mismatch, ss mismatch, tt energy), with the kit at 100 ps and
-    20 fJ, every delay at 85 ps and every energy at 15 fJ unless changed afterwards."""
+    20 fJ, every delay at 85 ps, every energy at 15 fJ and every first-edge mismatch equal to
+    the running one unless changed afterwards."""
     rows = {}
     for corner, column in ((TT, 0), (SS, 1)):
         for job in icg.TIMELINE_JOBS:
             key = "x1 %s" % job
             rows[(corner, key, "kit")] = {"mean_ps": 100.0, "e_cycle_fj": 20.0, "glitches": 0,
-                                         "delay_mismatch_pct": 20.0}
+                                         "delay_mismatch_pct": 20.0, "first_mismatch_pct": 20.0}
             for name, values in figures.items():
                 rows[(corner, key, name)] = {"mean_ps": 85.0, "e_cycle_fj": values[2] if corner == TT else 15.0,
-                                             "glitches": 0, "delay_mismatch_pct": values[column]}
+                                             "glitches": 0, "delay_mismatch_pct": values[column],
+                                             "first_mismatch_pct": values[column]}
         for name in figures:
             rows[(corner, "x1 capture", name)] = dict({"setup_ps": 150, "hold_ps": -100}, **(capture or {}))
     return rows
@@ -154,11 +194,18 @@ def test_least_energy_is_chosen_in_either_order():
     assert choose(rows, ["two", "one"])[0] == "two"
 
 
-def test_energies_within_a_step_go_to_the_better_balance_in_either_order():
-    rows = rows_for({"one": (2.0, 0.5, 15.01), "two": (0.5, 1.5, 14.99)})
+def test_the_better_balance_goes_before_less_energy_in_either_order():
+    rows = rows_for({"one": (2.0, 0.5, 14.0), "two": (0.5, 1.5, 15.0)})
     assert choose(rows, ["one", "two"])[0] == "two"
-    rows = rows_for({"one": (0.5, 1.5, 15.01), "two": (2.0, 0.5, 14.99)})
+    rows = rows_for({"one": (0.5, 1.5, 15.0), "two": (2.0, 0.5, 14.0)})
     assert choose(rows, ["two", "one"])[0] == "one"
+
+
+def test_mismatches_within_a_step_go_to_less_energy_in_either_order():
+    rows = rows_for({"one": (1.6, 0.5, 14.0), "two": (1.4, 0.5, 15.0)})
+    assert choose(rows, ["one", "two"])[0] == "one"
+    rows = rows_for({"one": (1.4, 0.5, 15.0), "two": (1.6, 0.5, 14.0)})
+    assert choose(rows, ["one", "two"])[0] == "two"
 
 
 def test_worst_corner_mismatch_counts_in_either_order():
@@ -167,22 +214,51 @@ def test_worst_corner_mismatch_counts_in_either_order():
     assert icg.worst_mismatch(rows, X1, "two") == pytest.approx(2.4)
 
 
+@pytest.mark.parametrize("running, first", [(0.5, 2.4), (2.4, 0.5)])
+def test_the_first_edge_counts_as_much_as_the_running_clock(running, first):
+    rows = rows_for({"one": (0.1, 0.1, 15.0)})
+    rows[(SS, "x1 balance_load", "one")].update(delay_mismatch_pct=running, first_mismatch_pct=first)
+    assert icg.worst_mismatch(rows, X1, "one") == pytest.approx(2.4)
+
+
 def test_mismatch_just_past_the_limit_is_refused():
     rows = rows_for({"one": (2.5, 2.5, 16.0), "two": (2.5, 2.51, 15.0)})
+    for key, row in rows.items():
+        row["first_mismatch_pct"] = 1.0
     chosen, reasons = choose(rows, ["two", "one"])
     assert chosen == "one" and reasons["one"] == []
     assert reasons["two"] == ["mismatch 2.51% at ss_100C_1v60"]
 
 
-@pytest.mark.parametrize("figure, label", [("mean_ps", "delay"), ("e_cycle_fj", "energy")])
-def test_a_ratio_just_past_the_limit_is_refused(figure, label):
+def test_a_first_edge_mismatch_just_past_the_limit_is_refused():
     rows = rows_for({"one": (1.0, 1.0, 16.0), "two": (1.0, 1.0, 15.0)})
-    kit = rows[(SS, "x1 kit_load", "kit")][figure]
-    rows[(SS, "x1 kit_load", "one")][figure] = kit * icg.RATIO_LIMIT
-    rows[(SS, "x1 kit_load", "two")][figure] = kit * (icg.RATIO_LIMIT + 0.001)
+    rows[(TT, "x1 balance_load", "one")]["first_mismatch_pct"] = 2.5
+    rows[(TT, "x1 balance_load", "two")]["first_mismatch_pct"] = 2.51
     chosen, reasons = choose(rows, ["two", "one"])
     assert chosen == "one"
-    assert reasons["two"] == ["%s 0.901 of kit at ss_100C_1v60" % label]
+    assert reasons["two"] == ["first-edge mismatch 2.51% at tt_025C_1v80"]
+
+
+@pytest.mark.parametrize("limit", [icg.RATIO_LIMIT, icg.EXTRACTED_RATIO_LIMIT])
+@pytest.mark.parametrize("figure, label", [("mean_ps", "delay"), ("e_cycle_fj", "energy")])
+def test_a_ratio_just_past_the_limit_is_refused(figure, label, limit):
+    rows = rows_for({"one": (1.0, 1.0, 16.0), "two": (1.0, 1.0, 15.0)})
+    kit = rows[(SS, "x1 kit_load", "kit")][figure]
+    rows[(SS, "x1 kit_load", "one")][figure] = kit * limit
+    rows[(SS, "x1 kit_load", "two")][figure] = kit * (limit + 0.001)
+    chosen, reasons = icg.chooser(X1, limit)(rows, ["two", "one"])
+    assert chosen == "one"
+    assert reasons["two"] == ["%s %.3f of kit at ss_100C_1v60" % (label, limit + 0.001)]
+
+
+def test_a_candidate_wider_than_the_cell_is_refused():
+    rows = rows_for({"one": (1.0, 1.0, 16.0), "two": (1.0, 1.0, 15.0)})
+    for corner in (TT, SS):
+        rows[(corner, "x1 balance_load", "one")]["sites"] = X1.sites
+        rows[(corner, "x1 balance_load", "two")]["sites"] = X1.sites + 1
+    chosen, reasons = choose(rows, ["two", "one"])
+    assert chosen == "one"
+    assert reasons["two"] == ["%d sites" % (X1.sites + 1)]
 
 
 def test_a_glitch_or_a_missing_capture_is_refused():
@@ -238,13 +314,18 @@ def test_schematic_delays_match_the_waveform_and_a_wrong_phase_latch_glitches(tm
     values, vectors, cells = icg.run(tmp_path / "right", TT, X1, "balance_load", {"cdl": widths})
     row = icg.summarize(TT, X1, "balance_load", values, vectors, cells)["cdl"]
 
-    # A second measure from the waveform file, at the first CLK rise and fall
+    # A second measure from the waveform file, in the running cycle and at the first CLK edges
     time, clock, gated = vectors["time"], vectors["v(c_t_cdl)"], vectors["v(y_t_cdl)"]
-    balance = waveform.balance(time, clock, gated, VDD, inverting=False)
+    balance = waveform.balance(time, clock, gated, VDD, inverting=False, edge=icg.RUNNING_CYCLE)
     assert row["rise_ps"] == pytest.approx(balance.rise_delay * 1e12, abs=1.0)
     assert row["fall_ps"] == pytest.approx(balance.fall_delay * 1e12, abs=1.0)
     assert row["slew_rise_ps"] == pytest.approx(balance.rise_slew * 1e12, abs=1.0)
+    assert row["slew_fall_ps"] == pytest.approx(balance.fall_slew * 1e12, abs=1.0)
     assert row["delay_mismatch_pct"] == pytest.approx(balance.delay_mismatch_pct, abs=0.5)
+    first = waveform.balance(time, clock, gated, VDD, inverting=False)
+    assert row["first_rise_ps"] == pytest.approx(first.rise_delay * 1e12, abs=1.0)
+    assert row["first_fall_ps"] == pytest.approx(first.fall_delay * 1e12, abs=1.0)
+    assert row["mean_ps"] == pytest.approx((first.rise_delay + first.fall_delay) / 2 * 1e12, abs=1.0)
     assert 50 < row["rise_ps"] < 400 and 50 < row["fall_ps"] < 400
     assert row["glitches"] == 0
 

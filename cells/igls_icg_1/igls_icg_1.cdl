@@ -24,10 +24,10 @@ MNFC M CLK FN VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 MNF FN M_B VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * NAND OF THE LATCHED ENABLE AND CLK
 MPA GCLK_B M VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-MPB GCLK_B CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.55 L=0.15
+MPB GCLK_B CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.64 L=0.15
 MNA GCLK_B M X VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 MNB X CLK VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * OUTPUT INVERTER
-MNO GCLK GCLK_B VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-MPO GCLK GCLK_B VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+MNO GCLK GCLK_B VGND VNB sky130_fd_pr__nfet_01v8 W=0.46 L=0.15
+MPO GCLK GCLK_B VPWR VPB sky130_fd_pr__pfet_01v8 W=1.00 L=0.15
 .ENDS igls_icg_1

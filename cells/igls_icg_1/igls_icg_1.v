@@ -19,14 +19,14 @@ module igls_icg_1 (
 
   specify
     // Delays in ns at input slew 0.122475 ns and load 0.00338201 pF
-    (CLK +=> GCLK) = (0.1374, 0.1584);
+    (CLK +=> GCLK) = (0.1337, 0.1481);
 
     // Limits in ns at related and constrained pin slew 0.122475 ns
     // $setuphold, since $setup and $hold take no negative limit (IEEE 1364-2005 Verilog standard, section 15.3)
-    $setuphold(posedge CLK, posedge GATE, 0.2933, -0.2168);
-    $setuphold(posedge CLK, negedge GATE, 0.2557, -0.1477);
-    $setuphold(posedge CLK, posedge SCE, 0.2825, -0.2078);
-    $setuphold(posedge CLK, negedge SCE, 0.2491, -0.1415);
+    $setuphold(posedge CLK, posedge GATE, 0.2957, -0.2168);
+    $setuphold(posedge CLK, negedge GATE, 0.2557, -0.1472);
+    $setuphold(posedge CLK, posedge SCE, 0.2853, -0.2078);
+    $setuphold(posedge CLK, negedge SCE, 0.2491, -0.1400);
     $width(negedge CLK, 0.3327);
   endspecify
 endmodule

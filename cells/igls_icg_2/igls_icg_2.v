@@ -19,15 +19,15 @@ module igls_icg_2 (
 
   specify
     // Delays in ns at input slew 0.122475 ns and load 0.00422286 pF
-    (CLK +=> GCLK) = (0.1456, 0.1856);
+    (CLK +=> GCLK) = (0.1429, 0.1685);
 
     // Limits in ns at related and constrained pin slew 0.122475 ns
     // $setuphold, since $setup and $hold take no negative limit (IEEE 1364-2005 Verilog standard, section 15.3)
-    $setuphold(posedge CLK, posedge GATE, 0.3007, -0.2168);
-    $setuphold(posedge CLK, negedge GATE, 0.2557, -0.1451);
-    $setuphold(posedge CLK, posedge SCE, 0.2901, -0.2078);
-    $setuphold(posedge CLK, negedge SCE, 0.2489, -0.1378);
-    $width(negedge CLK, 0.3368);
+    $setuphold(posedge CLK, posedge GATE, 0.3022, -0.2168);
+    $setuphold(posedge CLK, negedge GATE, 0.2557, -0.1442);
+    $setuphold(posedge CLK, posedge SCE, 0.2921, -0.2078);
+    $setuphold(posedge CLK, negedge SCE, 0.2491, -0.1372);
+    $width(negedge CLK, 0.3395);
   endspecify
 endmodule
 `default_nettype wire

@@ -166,6 +166,17 @@ def crossing(time, value, level, direction, after=None, what="signal"):
     return float(times[0])
 
 
+def nth_crossing(time, value, level, direction, count, what="signal"):
+    """The count-th crossing in one direction, counting from 1."""
+    if count < 1:
+        raise WaveformError("edge %r of %s: edges are counted from 1" % (count, what))
+    times = crossings(time, value, level, direction)
+    if len(times) < count:
+        edge = "rising" if direction > 0 else "falling"
+        raise WaveformError("%s crosses %.6g V %s %d times, not %d" % (what, level, edge, len(times), count))
+    return float(times[count - 1])
+
+
 def mismatch_pct(first, second):
     """|first - second| over their mean, in percent. Both must be positive."""
     if not (first > 0 and second > 0):
@@ -193,37 +204,54 @@ class Balance:
         return mismatch_pct(self.rise_slew, self.fall_slew)
 
 
-def edge_delay(time, source, target, vdd, source_direction, target_direction, names=("input", "output")):
-    """From the source's first 50% crossing to the target's first one after it."""
+def edge_times(time, source, target, vdd, source_direction, target_direction, names=("input", "output"), edge=1):
+    """The source's edge-th 50% crossing in its direction and the target's first one after it."""
     level = DELAY_LEVEL * vdd
-    start = crossing(time, source, level, source_direction, what=names[0])
-    return crossing(time, target, level, target_direction, after=start, what=names[1]) - start
+    start = nth_crossing(time, source, level, source_direction, edge, what=names[0])
+    return start, crossing(time, target, level, target_direction, after=start, what=names[1])
 
 
-def edge_slew(time, value, vdd, direction, what="output"):
-    """20 to 80% time of the first edge in one direction."""
+def edge_delay(time, source, target, vdd, source_direction, target_direction, names=("input", "output"), edge=1):
+    """From the source's edge-th 50% crossing to the target's first one after it."""
+    start, stop = edge_times(time, source, target, vdd, source_direction, target_direction, names, edge)
+    return stop - start
+
+
+def edge_slew(time, value, vdd, direction, what="output", through=None):
+    """20 to 80% time of the first edge in one direction, or of the edge that passes vdd/2 at
+    the time through."""
     first, last = (SLEW_LOW, SLEW_HIGH) if direction > 0 else (SLEW_HIGH, SLEW_LOW)
-    start = crossing(time, value, first * vdd, direction, what=what)
+    if through is None:
+        start = crossing(time, value, first * vdd, direction, what=what)
+    else:
+        starts = crossings(time, value, first * vdd, direction)
+        starts = starts[starts <= through]
+        if not len(starts):
+            raise WaveformError("%s does not cross %.6g V before its edge at %.6g s" % (what, first * vdd, through))
+        start = float(starts[-1])
     return crossing(time, value, last * vdd, direction, after=start, what=what) - start
 
 
-def balance(time, source, target, vdd, inverting=True, names=("input", "output")):
-    """Rise and fall delay and slew of the target, for one rising and one falling source edge."""
+def balance(time, source, target, vdd, inverting=True, names=("input", "output"), edge=1):
+    """Rise and fall delay of the target after the source's edge-th rising and falling edge,
+    and the slews of those target edges."""
     if not vdd > 0:
         raise WaveformError("vdd %.6g V is not positive" % vdd)
     sense = -1 if inverting else 1
+    rise_start, rise_stop = edge_times(time, source, target, vdd, sense, 1, names, edge)
+    fall_start, fall_stop = edge_times(time, source, target, vdd, -sense, -1, names, edge)
     return Balance(
-        rise_delay=edge_delay(time, source, target, vdd, sense, 1, names),
-        fall_delay=edge_delay(time, source, target, vdd, -sense, -1, names),
-        rise_slew=edge_slew(time, target, vdd, 1, names[1]),
-        fall_slew=edge_slew(time, target, vdd, -1, names[1]),
+        rise_delay=rise_stop - rise_start,
+        fall_delay=fall_stop - fall_start,
+        rise_slew=edge_slew(time, target, vdd, 1, names[1], through=rise_stop),
+        fall_slew=edge_slew(time, target, vdd, -1, names[1], through=fall_stop),
     )
 
 
-def measure(path, source, target, vdd, inverting=True):
+def measure(path, source, target, vdd, inverting=True, edge=1):
     """balance() of two named vectors of a waveform file."""
     vectors = read(path)
     for name in (source, target):
         if name not in vectors:
             raise WaveformError("%s has no vector %s (it has %s)" % (path, name, ", ".join(sorted(vectors))))
-    return balance(vectors["time"], vectors[source], vectors[target], vdd, inverting, (source, target))
+    return balance(vectors["time"], vectors[source], vectors[target], vdd, inverting, (source, target), edge)

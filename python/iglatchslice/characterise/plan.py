@@ -11,6 +11,11 @@ from iglatchslice.characterise.errors import CharacteriseError
 T1 = 2e-9                # s
 FAST = 50e-12            # s, whole ramp of a set-up edge
 SETUP_EDGES = (0.4e-9, 0.8e-9)
+# The operating point leaves a clock gate's NAND stack node high, and a running
+# clock pulls it low in every high phase, so the first CLK rise from the operating
+# point is slower than every later one. The CLK arcs follow a CLK pulse between
+# these times, which leaves GCLK within 1 % of vdd of ground at T1 under 0.3 pF.
+PRECONDITION = (0.4e-9, 0.6e-9)
 SETTLE = 10e-9           # s
 SLEW_SHARE = 0.6         # of the swing between the 20 % and 80 % points
 SETTLE_SHARE = 0.1       # of vdd
@@ -61,6 +66,12 @@ def toggle(start=0):
     """Measured edges at t1 and t2, starting at a level."""
     other = 1 - start
     return [("0", start), ("t1", start), ("t1+ramp", other), ("t2", other), ("t2+ramp", start)]
+
+
+def preconditioned():
+    """A clock's measured edges at t1 and t2, starting low, after a pulse at PRECONDITION."""
+    high, low = ("%.4gn" % (time * 1e9) for time in PRECONDITION)
+    return [("0", 0), (high, 0), (high + "+fast", 1), (low, 1), (low + "+fast", 0)] + toggle(0)[1:]
 
 
 def stepped(levels):
@@ -226,12 +237,12 @@ def _clock_gate(cell):
     output = cell.outputs[0].name
     instances = []
 
-    # CLK to GCLK in each enabling state, latched while CLK is low
+    # CLK to GCLK in each enabling state, latched while CLK is low, on a running clock
     for side in states([enable, test]):
         if not (side[enable] or side[test]):
             continue
         waves = {pin: constant(level) for pin, level in side.items()}
-        waves[clock] = toggle(0)
+        waves[clock] = preconditioned()
         instances += _arc_instances(cell, {"kind": "combinational", "related": clock, "side": side,
                                            "sense": "positive_unate"}, waves, (("t1", "rise"), ("t2", "fall")))
 

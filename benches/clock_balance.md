@@ -1,6 +1,8 @@
 # clock_balance
 
-One ideal ramp drives five circuits side by side: igls_clkinv_2 into 10 fF, igls_clkinv_4 into 20 fF, the pair (igls_clkinv_2 driving igls_clkinv_4 driving 20 fF), and the clock gates igls_icg_1 into 20 fF and igls_icg_2 into 40 fF. The ramp is CLK of both clock gates, with GATE tied to VPWR and SCE to ground. The ramp rises at 1 ns and falls at 3 ns, and its 20 to 80% time is 0.1 ns, so it runs from 0 to vdd in 0.1/0.6 ns. Delays are taken from the input's 50% crossing to the output's 50% crossing, and slews are the output's 20 to 80% time, as in the kit's Liberty. Mismatch is the difference of the rise and fall figures over their mean, in percent. A rise delay is the delay to the output's rising edge, so for a single inverter it follows the falling input, and for the pair and the clock gates the rising one.
+One ideal ramp drives three circuits side by side: igls_clkinv_2 into 10 fF, igls_clkinv_4 into 20 fF and the pair (igls_clkinv_2 driving igls_clkinv_4 driving 20 fF). The ramp rises at 1 ns and falls at 3 ns, and its 20 to 80% time is 0.1 ns, so it runs from 0 to vdd in 0.1/0.6 ns. A clock of the same edges drives CLK of the clock gates, igls_icg_1 into 20 fF and igls_icg_2 into 40 fF, with GATE tied to VPWR and SCE to ground. It first rises at 1 ns and has a 50% duty and a 4 ns period (parameter period). Delays are taken from the input's 50% crossing to the output's 50% crossing, and slews are the output's 20 to 80% time, as in the kit's Liberty. Mismatch is the difference of the rise and fall figures over their mean, in percent. A rise delay is the delay to the output's rising edge, so for a single inverter it follows the falling input, and for the pair and the clock gates the rising one.
+
+The inverters are measured at the first edges. The clock gates' figures are taken in the third CLK cycle, after two whole cycles with GATE high, because the first CLK rise after the operating point is slower than every later one. While CLK is low, the stack node between MNA (gate M) and MNB (gate CLK) of the NAND charges through MNA towards vdd less a threshold. A long low time, as at the operating point, leaves it higher than the low phase of a running clock does, and the extra charge must be drawn off before GCLK_B falls. The bench also prints the delays of the first cycle, which no row reads.
 
 | printed figure | meaning |
 |---|---|
@@ -13,15 +15,17 @@ One ideal ramp drives five circuits side by side: igls_clkinv_2 into 10 fF, igls
 | icg_1_rise_delay, icg_1_fall_delay | s, CLK to GCLK, 20 fF |
 | icg_1_rise_slew, icg_1_fall_slew | s, GCLK, 20 fF |
 | icg_1_delay_mismatch_pct, icg_1_slew_mismatch_pct | % |
+| icg_1_first_rise_delay, icg_1_first_fall_delay | s, CLK to GCLK in the first CLK cycle, 20 fF |
+| icg_1_first_delay_mismatch_pct | % |
 | icg_2_... | the same at 40 fF |
 
 `signoff run` runs the bench on the extracted netlists at both corners. While designing, `signoff sim signoff/iglatchslice.toml clock_balance` prints the same figures. Note that with `--corner ss_100C_1v60` alone, signoff also judges the tt-only rows (clkinv_2_balance, clkinv_4_balance) at ss and prints them as missed; a run of both corners judges them at tt only.
 
 ## Second measurement
 
-python/iglatchslice/waveform.py reads an ngspice waveform (ascii raw file, or wrdata written with wr_vecnames) and measures the same delays and slews with linear interpolation. tests/test_clock_balance.py runs the bench once on the schematic at tt_025C_1v80, with a control block that writes both file types, and requires each delay and slew to agree with the bench's .meas value within 0.5 ps and each mismatch within 0.1 percentage points. It does this for clkinv_2, clkinv_4, the pair and both clock gates. The same file holds unit tests on synthetic waveforms.
+python/iglatchslice/waveform.py reads an ngspice waveform (ascii raw file, or wrdata written with wr_vecnames) and measures the same delays and slews with linear interpolation. It counts the input's edges from the start of the run, takes the output's first crossing after the chosen input edge, and takes the slew of that output edge. tests/test_clock_balance.py runs the bench once on the schematic at tt_025C_1v80, with a control block that writes both file types, and requires each delay and slew to agree with the bench's .meas value within 0.5 ps and each mismatch within 0.1 percentage points. It does this for clkinv_2, clkinv_4 and the pair at the first edges, and for both clock gates in the third CLK cycle and in the first. The same file holds unit tests on synthetic waveforms.
 
-The clock gates are also simulated in a deck of the test's own, which drives CLK with a PWL copy of the bench's ramp, gives GATE and SCE their own sources and writes each cell's load out again. Its delays and slews, read from the waveform, must agree with the bench's within 0.5 ps and its mismatches within 0.1 percentage points. A wrong load or a swapped edge in the bench would move a figure by far more than that.
+The clock gates are also simulated in a deck of the test's own, which drives CLK with a PWL copy of three cycles of the bench's clock, gives GATE and SCE their own sources and writes each cell's load out again. Its delays and slews, read from the waveform in the third cycle and its first delays, must agree with the bench's within 0.1 ps and its mismatches within 0.1 percentage points. A wrong load or a swapped edge in the bench would move a figure by far more than that. A bench that read the clock gates' first cycle would move their rise delays by 0.98 ps (igls_icg_1) and 1.36 ps (igls_icg_2), on the schematic with the chosen sizes (igls_icg_1 and igls_icg_2 sizing, section Chosen sizes; test run of 2026-12-21). The test requires the first and the third rise in its own deck to differ by more than twice the tolerance, so that it can tell the cycles apart.
 
 ## P/N ratio
 
@@ -70,30 +74,31 @@ Every binding row holds: clkinv_2_balance 3.51 (5), clkinv_4_balance 3.37 (5), c
 
 ## Clock gates
 
-From `signoff sim signoff/iglatchslice.toml clock_balance --schematic` on 2026-12-20, both corners, on the schematic with the CDL sizes of that day (igls_icg_1 output stage MNO 0.42 um and MPO 0.84 um, igls_icg_2 MNO 0.84 um and MPO 1.46 um). These are not the extracted netlists. Delays and slews in ps.
+The clock gates' sizes were chosen on their extracted netlists with benches/icg_sizing.py, as igls_icg_1 and igls_icg_2 sizing describes. The figures below are from `signoff run signoff/iglatchslice.toml --only drc,lvs,pex,spec` of 2026-12-21, on a working tree of commit 9217ee2 holding those sizes, with the layouts that the generator had built from them. Delays and slews in ps.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| icg_1 rise / fall delay | 203.60 / 199.04 | 287.54 / 293.97 |
-| icg_1 delay mismatch | 2.26% | 2.21% |
-| icg_1 rise / fall slew | 197.00 / 139.81 | 256.20 / 234.94 |
-| icg_1 slew mismatch | 33.96% | 8.65% |
-| icg_2 rise / fall delay | 245.19 / 230.20 | 345.93 / 320.52 |
-| icg_2 delay mismatch | 6.31% | 7.62% |
-| icg_2 rise / fall slew | 227.15 / 133.73 | 290.79 / 202.81 |
-| icg_2 slew mismatch | 51.77% | 35.65% |
+| icg_1 rise / fall delay | 222.48 / 222.37 | 319.27 / 323.98 |
+| icg_1 delay mismatch | 0.05% | 1.46% |
+| icg_1 rise / fall slew | 178.29 / 136.58 | 231.47 / 222.16 |
+| icg_1 slew mismatch | 26.49% | 4.11% |
+| icg_1 first rise / fall delay | 225.59 / 222.36 | 328.70 / 323.97 |
+| icg_1 first delay mismatch | 1.44% | 1.45% |
+| icg_2 rise / fall delay | 259.62 / 262.30 | 379.21 / 385.00 |
+| icg_2 delay mismatch | 1.02% | 1.51% |
+| icg_2 rise / fall slew | 205.04 / 144.49 | 270.87 / 235.63 |
+| icg_2 slew mismatch | 34.65% | 13.92% |
+| icg_2 first rise / fall delay | 263.79 / 262.29 | 390.71 / 384.99 |
+| icg_2 first delay mismatch | 0.57% | 1.48% |
 
-icg_1_balance holds at both corners (2.26 and 2.21, limit 5). icg_2_balance misses at both corners (6.31 and 7.62 against 5). Every ICG stretch row misses at tt: delay mismatch 2.26 and 6.31 against 2, slew mismatch 33.96 and 51.77 against 5. GCLK rises more slowly than it falls in both cells at both corners. The rise delay is also the longer one, except for igls_icg_1 at ss_100C_1v60.
+icg_1_balance and icg_2_balance hold at both corners with at least 3.4 points to spare, and the first cycle would hold them as well. The delay stretch rows are met at tt (0.05 and 1.02 against 2), and both slew stretch rows miss (26.49 and 34.65 against 5), because GCLK rises more slowly than it falls. The first CLK rise is 3.1 ps (igls_icg_1) and 4.2 ps (igls_icg_2) slower than the later ones at tt_025C_1v80, and 9.4 and 11.5 ps slower at ss_100C_1v60. The fall does not change from cycle to cycle.
 
-For comparison, `signoff sim signoff/iglatchslice.toml clock_balance` on the same day, on the extracted netlists of the layouts that `make cells` had built from those CDLs, gave the figures below. On them both balance rows hold at both corners, icg_1_balance_stretch holds, and the other three ICG stretch rows miss.
+The clock period moves the running figures by less than 0.4 points. `signoff sim signoff/iglatchslice.toml clock_balance --at period=4n,10n,40n` on the same tree gave the delay mismatches below, in %.
 
-| figure | tt_025C_1v80 | ss_100C_1v60 |
-|---|---|---|
-| icg_1 rise / fall delay | 241.24 / 240.67 | 350.15 / 359.06 |
-| icg_1 delay mismatch | 0.24% | 2.51% |
-| icg_1 rise / fall slew | 207.37 / 149.30 | 272.17 / 250.49 |
-| icg_1 slew mismatch | 32.56% | 8.30% |
-| icg_2 rise / fall delay | 277.99 / 286.93 | 409.92 / 427.67 |
-| icg_2 delay mismatch | 3.16% | 4.24% |
-| icg_2 rise / fall slew | 233.09 / 153.49 | 310.37 / 253.91 |
-| icg_2 slew mismatch | 41.18% | 20.01% |
+| period | icg_1, tt | icg_1, ss | icg_2, tt | icg_2, ss |
+|---|---|---|---|---|
+| 4 ns, the bench's | 0.05 | 1.46 | 1.02 | 1.51 |
+| 10 ns | 0.13 | 1.33 | 0.96 | 1.40 |
+| 40 ns | 0.23 | 1.14 | 0.88 | 1.25 |
+
+The shortest period is the worst at ss_100C_1v60, where the margin is least, because the stack node then has the least time to charge.

@@ -11,7 +11,7 @@ Each central cell sits beside its sky130_fd_sc_hd counterpart in one deck, and b
 | igls_tbuf_1 | sky130_fd_sc_hd__ebufn_1 | A to Z | TE high (ours), TE_B low (kit) |
 | igls_latp_1 | sky130_fd_sc_hd__dlxtp_1 | D to Q with GATE high, and GATE to Q | |
 
-Every input edge is a straight ramp of 0.1 ns from 20 to 80%, so it runs from 0 to vdd in 0.1/0.6 ns. The switched input rises at 1 ns and falls at 3 ns. The latch then runs a second sequence with its own D and GATE. GATE falls at 5 ns, D rises at 6 ns and GATE rises at 7 ns (Q rises), then GATE falls at 9 ns, D falls at 10 ns and GATE rises at 11 ns (Q falls). The run ends at 13 ns.
+Every input edge is a straight ramp of 0.1 ns from 20 to 80%, so it runs from 0 to vdd in 0.1/0.6 ns. The switched input rises at 1 ns and falls at 3 ns. Before that, each clock gate's CLK is high from 0.1 to 0.35 ns with 50 ps edges, so that both sides start from the state that a running clock leaves (clock_balance, section Clock gates), and the clock gates' delays are measured from 0.9 ns on. The latch then runs a second sequence with its own D and GATE. GATE falls at 5 ns, D rises at 6 ns and GATE rises at 7 ns (Q rises), then GATE falls at 9 ns, D falls at 10 ns and GATE rises at 11 ns (Q falls). The run ends at 13 ns.
 
 ## Figures
 
@@ -37,16 +37,16 @@ CELL is clkinv_2, clkinv_4, icg_1, icg_2, tbuf_1 or latp_1. PIN is a for the inv
 
 ## Results
 
-From `taskset -c 2-7 signoff sim signoff/iglatchslice.toml versus_kit --corner tt_025C_1v80` and the same with `--corner ss_100C_1v60`, run at 02:41 UTC on 2026-12-21 on the working tree of commit cdf8145, with the layouts in build/cells of 2026-12-20. Each run took about 43 s of CPU time (41 s user and 2 s system), of which ngspice reported 29 s of analysis and the rest went to extraction and signoff itself. The read driver's figures are from the bench in the whole `taskset -c 2-7 signoff run signoff/iglatchslice.toml` of 05:24 UTC on 2026-12-21, on the working tree that became the commit adding this bench, after igls_tbuf_1 took its present sizes and stack order (igls_tbuf_1 sizing, section Energy on the extracted netlists). The figures of the other five cells were the same in that run to the digits shown.
+From `taskset -c 2-7 signoff sim signoff/iglatchslice.toml versus_kit --corner tt_025C_1v80` and the same with `--corner ss_100C_1v60`, run at 02:41 UTC on 2026-12-21 on the working tree of commit cdf8145, with the layouts in build/cells of 2026-12-20. Each run took about 43 s of CPU time (41 s user and 2 s system), of which ngspice reported 29 s of analysis and the rest went to extraction and signoff itself. The read driver's figures are from the bench in the whole `taskset -c 2-7 signoff run signoff/iglatchslice.toml` of 05:24 UTC on 2026-12-21, on the working tree that became the commit adding this bench, after igls_tbuf_1 took its present sizes and stack order (igls_tbuf_1 sizing, section Energy on the extracted netlists). The figures of the other five cells were the same in that run to the digits shown. The clock gates' figures are from the whole `taskset -c 0-5 signoff run signoff/iglatchslice.toml` of 19:08 UTC on 2026-12-21, on the working tree that became the commit sizing them on a running clock, with the CLK pulse before the measured edges.
 
 | row figure | tt_025C_1v80 | ss_100C_1v60 | at most | stretch |
 |---|---|---|---|---|
 | latp_1_delay_ratio | 0.576 | 0.523 | 1.0 | 0.7 |
 | latp_1_energy_ratio | 0.762 | 0.780 | 1.0 | 0.8 |
-| icg_1_delay_ratio | 0.956 | 0.943 | 1.0 | 0.7 |
-| icg_1_energy_ratio | 0.672 | 0.685 | 1.0 | 0.8 |
-| icg_2_delay_ratio | 0.959 | 0.942 | 1.0 | 0.7 |
-| icg_2_energy_ratio | 0.669 | 0.678 | 1.0 | 0.8 |
+| icg_1_delay_ratio | 0.907 | 0.879 | 1.0 | 0.7 |
+| icg_1_energy_ratio | 0.683 | 0.695 | 1.0 | 0.8 |
+| icg_2_delay_ratio | 0.899 | 0.869 | 1.0 | 0.7 |
+| icg_2_energy_ratio | 0.682 | 0.691 | 1.0 | 0.8 |
 | clkinv_2_delay_ratio | 0.823 | 0.816 | 1.0 | 0.7 |
 | clkinv_2_energy_ratio | **1.002** | 0.971 | 1.0 | 0.8 |
 | clkinv_4_delay_ratio | 0.789 | 0.783 | 1.0 | 0.7 |
@@ -70,12 +70,12 @@ Delays in ps, energies in fJ, capacitances in fF.
 | clkinv_4 | rise / fall delay | 42.3 / 40.9 | 57.3 / 48.2 | 52.4 / 61.7 | 72.2 / 73.5 |
 | clkinv_4 | energy | 17.39 | 19.48 | 14.15 | 16.62 |
 | clkinv_4 | A capacitance | 10.16 | 11.08 | 10.01 | 10.88 |
-| icg_1 | rise / fall delay | 142.6 / 159.4 | 156.9 / 159.1 | 219.7 / 225.9 | 250.6 / 222.1 |
-| icg_1 | energy | 33.30 | 49.54 | 27.46 | 40.10 |
-| icg_1 | CLK capacitance | 6.72 | 4.06 | 6.66 | 3.97 |
-| icg_2 | rise / fall delay | 142.7 / 179.7 | 160.2 / 176.0 | 224.8 / 256.0 | 263.0 / 247.6 |
-| icg_2 | energy | 39.78 | 59.47 | 32.40 | 47.78 |
-| icg_2 | CLK capacitance | 6.61 | 4.06 | 6.53 | 3.97 |
+| icg_1 | rise / fall delay | 137.2 / 148.3 | 155.8 / 159.1 | 207.4 / 205.9 | 248.0 / 222.1 |
+| icg_1 | energy | 33.46 | 48.99 | 27.60 | 39.70 |
+| icg_1 | CLK capacitance | 6.83 | 4.05 | 6.75 | 3.96 |
+| icg_2 | rise / fall delay | 139.1 / 162.5 | 159.4 / 176.0 | 215.1 / 226.9 | 261.0 / 247.6 |
+| icg_2 | energy | 40.18 | 58.93 | 32.73 | 47.38 |
+| icg_2 | CLK capacitance | 6.74 | 4.05 | 6.66 | 3.96 |
 | tbuf_1 | rise / fall delay | 167.2 / 144.5 | 192.6 / 170.6 | 235.7 / 210.8 | 285.6 / 245.6 |
 | tbuf_1 | energy | 18.12 | 23.07 | 14.82 | 18.88 |
 | tbuf_1 | A capacitance | 1.85 | 1.96 | 1.81 | 1.92 |
@@ -88,10 +88,10 @@ The input capacitance ratios at tt are 1.00 (clkinv_2), 0.92 (clkinv_4), 1.66 an
 
 ### Against the earlier side-by-side deck
 
-An earlier side-by-side deck of the landed cells at tt, whose figures came with the request for this bench, gave latch 0.54 (D to Q), 0.58 (GATE to Q) and 0.76, clock gates 0.95 and 0.65, clock inverters 0.82 and 1.00 (X2) and 0.79 and 0.94 (X4), and read driver 0.85 and 1.26, as delay and energy ratios. Every ratio of this bench agrees with these within 1.1% (the read driver as first drawn), except two energy ratios.
+An earlier side-by-side deck of the landed cells at tt, whose figures came with the request for this bench, gave latch 0.54 (D to Q), 0.58 (GATE to Q) and 0.76, clock gates 0.95 and 0.65, clock inverters 0.82 and 1.00 (X2) and 0.79 and 0.94 (X4), and read driver 0.85 and 1.26, as delay and energy ratios. Every ratio of this bench agreed with these within 1.1% (the read driver as first drawn), except two energy ratios, with the clock gates at their first sizes and measured from the operating point.
 
 - clkinv_4_energy_ratio is 0.893 against 0.94. Adding the load's C·vdd² (16.2 fJ at tt) back to both sides' energies of this run gives 0.941 for clkinv_4 and 1.001 for clkinv_2, which are the earlier deck's two inverter figures. The same change puts the clock gates at 0.75 and 0.74, the first drawing of the read driver at 1.15 and the latch at 0.82, far from the earlier deck's. So that deck's inverter energies most likely kept the load's C·V², and its other energies did not. The earlier deck was not available to check this.
-- The clock gates' energy ratios are 0.672 and 0.669 against 0.65, 3% apart. We did not find the cause. Copies of the tt deck run by hand in ngspice (not kept) gave 0.669 to 0.680 with an input ramp of 0.1 or 0.125 ns from 0 to 100%, with VPB on a source of its own that the energy leaves out, and with a 3 ns gap between input edges. On the schematic (`--schematic`) they are 0.586 and 0.596.
+- The clock gates' energy ratios were 0.672 and 0.669 against 0.65, 3% apart. We did not find the cause. Copies of the tt deck run by hand in ngspice (not kept) gave 0.669 to 0.680 with an input ramp of 0.1 or 0.125 ns from 0 to 100%, with VPB on a source of its own that the energy leaves out, and with a 3 ns gap between input edges. On the schematic (`--schematic`) they are 0.586 and 0.596.
 
 On the schematic at tt, the first drawing of tbuf_1 was at 0.895 in delay and 1.54 in energy, the figures of its sizes in the note igls_tbuf_1 sizing (Chosen sizes, Limits of the study).
 

@@ -26,6 +26,7 @@ The loads of igls_tbuf_1 are external to Z. The kit's ebufn_1 timing tables add 
 ## Figures
 
 - **Side states.** Where more than one state of the other inputs lets an input move the output, every such state is simulated and each table point takes the state with the largest delay, with that state's slew and energy. Only the clock gates have more than one (GATE and SCE in the three states that enable the gate).
+- **Clock gates on a running clock.** The operating point leaves the stack node between a clock gate's NAND transistors MNA and MNB high, and a running clock pulls it low in every high phase, so the first CLK rise from the operating point is slower than every later one (by 9.3 ps for igls_icg_2 at ss_100C_1v60 and 0.5 fF). Each copy that measures a CLK arc therefore gets a CLK pulse from 0.4 to 0.6 ns, before its first measured edge at 2 ns. On the extracted igls_icg_2 the rise after this pulse came within 0.4 % of the rise on a 10 ns clock at tt_025C_1v80 and 0.5 fF and at ss_100C_1v60 with 0.5 fF and 0.3 pF, where GCLK is back within 7 mV of ground by 2 ns (ngspice decks of 2026-12-21 outside the repository, on the sizes of the running-clock change).
 - **Energy.** The internal energy of an output edge is the charge drawn from the copy's supply over the edge's window times vdd, less the leakage of the state after the edge over the window, and less C·vdd² of the load on a rising output. Input pins get energy tables over slew in a state where their edges move no output (hidden power): D of the latch while GATE is low, GATE of the latch while D and Q are high, A of the read driver while TE is low, and CLK, GATE and SCE of the clock gates while the gate is off or CLK is low.
 - **Capacitance.** Rise and fall capacitance are the charge that the input source delivers on its edge over vdd, at a slew of 0.1224745 ns, on the copy with the smallest load. A three-state output is driven by a ramp in every state in which it floats, and each edge takes the larger. For igls_tbuf_1 these are TE low with A low and with A high. With A high, A_B is low and MPZA joins Z to ZP, so Z also carries the drain of the off MPZE. That state is the larger, at 2.78 fF rise and 2.70 fF fall against 2.29 fF with A low at tt_025C_1v80 (`python -m iglatchslice.characterise ... cell igls_tbuf_1` of 2026-12-21 on the working tree of the commit that characterises every floating state). tests/test_tbuf_zcap.py simulates both states in a deck of its own, with Z driven through 10 Ω, and holds the Liberty's rise, fall and rise less fall within 5 % of the larger state's figures, and no edge more than 5 % below either state.
 - **Leakage.** Leakage is the power of all sources at the operating point of the copies, before any edge. A transient reading was tried first and given up, because a node left floating between two off devices in a closed latch settles over microseconds, far longer than any window. At the operating point the latch is open and the clock gate's CLK is low, so the states listed are those, and the closed-latch states are not characterised.
@@ -54,16 +55,16 @@ A constraint table has no load index, so STA applies each entry at whatever load
 
 Each search therefore runs at the load of the delay table at which it needs the largest offset, and the tables hold by the criterion above at all seven loads of each cell's delay table, from 0.5 fF to 0.16 pF (0.30 pF for igls_icg_2). Between two loads of the table no search was run. `make constraint-loads` runs every search at each of the seven loads, one ngspice process a load, and writes the load of the largest offset for each search into liberty/constraint_loads.toml, and into liberty/kitref_constraint_loads.toml for the kit's cells. Equal offsets keep the lesser load. The file also holds a digest of each cell's transistors (model, width and length), and the characteriser stops on a netlist whose transistors differ, so a resized cell must be studied again before it is characterised.
 
-An offset is known only to the width of its last bracket (Constraints, above), so of the loads whose offsets lie within that width of the largest the least is kept. In the study of 2026-12-21 (`make constraint-loads` on the working tree of the commit that added it, 129 CPU-minutes), the searches ran at these loads, counted by the load's place in the delay table, and the last column gives the most that any entry grew over its value at the least load:
+An offset is known only to the width of its last bracket (Constraints, above), so of the loads whose offsets lie within that width of the largest the least is kept. In the studies of 2026-12-21 (`make constraint-loads` on the working tree of the commit that added it, 129 CPU-minutes, and the clock gates' 28 runs again on the sizes of the running-clock change, 87 CPU-minutes), the searches ran at these loads, counted by the load's place in the delay table, and the last column gives the most that any entry grew over its value at the least load:
 
 | cell | corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | most over the least load |
 |---|---|---|---|---|---|---|---|---|---|
 | igls_latp_1 | tt_025C_1v80 | 23 | 0 | 3 | 0 | 4 | 12 | 0 | 108 ps |
 | igls_latp_1 | ss_100C_1v60 | 22 | 1 | 1 | 1 | 5 | 12 | 0 | 168 ps |
-| igls_icg_1 | tt_025C_1v80 | 69 | 5 | 3 | 0 | 0 | 1 | 0 | 4 ps |
+| igls_icg_1 | tt_025C_1v80 | 68 | 2 | 7 | 0 | 0 | 1 | 0 | 3 ps |
 | igls_icg_1 | ss_100C_1v60 | 71 | 0 | 0 | 0 | 0 | 4 | 3 | 2 ps |
-| igls_icg_2 | tt_025C_1v80 | 69 | 8 | 0 | 0 | 0 | 0 | 1 | 3 ps |
-| igls_icg_2 | ss_100C_1v60 | 68 | 0 | 0 | 2 | 0 | 3 | 5 | 3 ps |
+| igls_icg_2 | tt_025C_1v80 | 72 | 4 | 1 | 0 | 1 | 0 | 0 | 2 ps |
+| igls_icg_2 | ss_100C_1v60 | 69 | 0 | 0 | 1 | 0 | 3 | 5 | 3 ps |
 | sky130_fd_sc_hd__dlxtp_1 | tt_025C_1v80 | 31 | 1 | 3 | 7 | 0 | 0 | 0 | 8 ps |
 | sky130_fd_sc_hd__sdlclkp_1 | tt_025C_1v80 | 75 | 1 | 0 | 0 | 1 | 1 | 0 | 14 ps |
 
