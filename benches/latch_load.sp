@@ -3,16 +3,21 @@
 .param vdd=1.8
 .param slew=0.1n                      $ input 20 to 80%
 .param ramp='slew/0.6'                $ input 0 to 100%
-.param tgate=1n                       $ start of the GATE fall
+.param tclose=0.2n                    $ start of the GATE fall that stores the old D
+.param topen=1.2n                     $ start of the GATE rise
+.param tgate=5.2n                     $ start of the GATE fall that captures
 .param small_rise_ps=0 small_fall_ps=0 large_rise_ps=0 large_fall_ps=0
 
 * SUPPLY AND GATE
 Vpwr vpwr 0 {vdd}
-Vgate gate 0 PWL(0 {vdd} {tgate} {vdd} {tgate+ramp} 0)
+Vgate gate 0 PWL(0 {vdd} {tclose} {vdd} {tclose+ramp} 0 {topen} 0 {topen+ramp} {vdd} {tgate} {vdd} {tgate+ramp} 0)
 
 * LATCHES
-* Each copy is transparent on the old D from the start, and its D moves to the new
-* value the named offset (50% to 50%) before GATE falls.
+* Every copy holds the old D for 1 ns before it is written, as a register file's
+* latch is. A copy left transparent from the operating point would start its
+* feedback stacks' middle nodes at levels that a written latch never has.
+* Each D moves to the new value the named offset (50% to 50%) before GATE falls
+* at tgate.
 Vsmall_rise d_small_rise 0 PWL(0 0 {tgate-small_rise_ps*1p} 0 {tgate-small_rise_ps*1p+ramp} {vdd})
 Xsmall_rise d_small_rise gate 0 0 vpwr vpwr q_small_rise igls_latp_1
 Csmall_rise q_small_rise 0 0.5f
@@ -30,7 +35,7 @@ Xlarge_fall d_large_fall gate 0 0 vpwr vpwr q_large_fall igls_latp_1
 Clarge_fall q_large_fall 0 160f
 
 * Q of the 160 fF copies needs about 2.5 ns at ss_100C_1v60 to settle.
-.tran 1p 5n 0 1p
+.tran 1p 9.2n 0 1p
 
 .control
 * BRACKET

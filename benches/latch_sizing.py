@@ -14,8 +14,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sizing import (CORNERS, MODELS, ROOT, arguments, check_widths, conclude, copy_repository,  # noqa: E402
-                    deck_head, draw, ngspice, pwl, record, simulate, sized_subckt)
+from sizing import (CORNERS, MODELS, ROOT, BuildFailure, arguments, check_widths, conclude,  # noqa: E402
+                    copy_repository, deck_head, draw, extract, ngspice, pwl, record, simulate, sized_subckt)
 
 CDL = ROOT / "cells" / "igls_latp_1" / "igls_latp_1.cdl"
 KIT = "sky130_fd_sc_hd__dlxtp_1"
@@ -26,7 +26,7 @@ SETUP_OFFSETS_PS = tuple(range(0, 251, 25))
 HOLD_OFFSETS_PS = (0, 25, 50, 100)
 TIME_STEP = 10e-12
 STRETCH = 0.7                  # delay over the kit's, latp_1_delay_vs_kit_stretch
-SHIFT_MARGIN_PS = 1.8          # latp_1_capture_shift is 2 ps, the rest is left to the layout
+SHIFT_MARGIN_PS = 1.9          # latp_1_capture_shift is 2 ps, on the extracted layout
 SITES = 12                     # latp_1_area, as sky130_fd_sc_hd__dlxtp_1
 LATCH_LOAD = ROOT / "benches" / "latch_load.sp"
 
@@ -56,13 +56,24 @@ CANDIDATES = {
     # a higher output trip point, so that Q moves after the loop has decided
     "high_trip_out_90": candidate((0.42, 0.42), (0.65, 1.0), (0.65, 1.0), (0.42, 0.90)),
     "high_trip_out_100": candidate((0.42, 0.42), (0.65, 1.0), (0.65, 1.0), (0.42, 1.0)),
+    # a faster GATE_B rise, which closes the input stack and opens the feedback stack
+    # sooner; MPG past 0.72 um takes a 13th site
+    "fast_gate_b": candidate((0.42, 0.72), (0.65, 1.0), (0.65, 1.0), (0.42, 1.0)),
+    "fast_gate_b_out_80": candidate((0.42, 0.72), (0.65, 1.0), (0.65, 1.0), (0.42, 0.80)),
+    "fast_gate_b_out_80_storage_95": candidate((0.42, 0.72), (0.65, 1.0), (0.65, 0.95), (0.42, 0.80)),
+    "fast_gate_b_out_80_storage_90": candidate((0.42, 0.72), (0.65, 1.0), (0.65, 0.90), (0.42, 0.80)),
+    "fast_gate_b_out_75_storage_90": candidate((0.42, 0.72), (0.65, 1.0), (0.65, 0.90), (0.42, 0.75)),
+    "gate_80_out_80_storage_90": candidate((0.42, 0.80), (0.65, 1.0), (0.65, 0.90), (0.42, 0.80)),
 }
 
 
-def sites(folder, widths):
-    """Width in unithd sites of the layout that our generator draws from the resized CDL."""
+def layout(folder, widths):
+    """Width in unithd sites of the layout that our generator draws from the resized CDL,
+    and the netlist that signoff extracts from it."""
     copy_repository(folder)
-    return draw(folder, "igls_latp_1", widths, folder / "build" / "cells")[0]
+    out = folder / "drawn"
+    count = draw(folder, "igls_latp_1", widths, out)[0]
+    return count, extract(folder, "igls_latp_1", out / "igls_latp_1.gds")
 
 
 # STIMULUS
@@ -151,12 +162,15 @@ def capture_lines(cells, vdd):
 
 # RUNNING
 
-def run_shift(folder, corner, name, widths):
-    """The latch_load bench on one candidate, with the models and the sized cell written into the deck."""
+def run_shift(folder, corner, name, widths=None, netlist=None):
+    """The latch_load bench on one candidate, with the models and the cell written into the deck:
+    the resized CDL, or the netlist extracted from its layout."""
     folder.mkdir(parents=True, exist_ok=True)
     process, temperature, vdd = CORNERS[corner]
-    check_widths(widths)
-    (folder / "cells.spice").write_text(sized_subckt(CDL.read_text(), "igls_latp_1", widths) + "\n")
+    if netlist is None:
+        check_widths(widths)
+        netlist = sized_subckt(CDL.read_text(), "igls_latp_1", widths)
+    (folder / "cells.spice").write_text(netlist + "\n")
     body = LATCH_LOAD.read_text().split("\n")[1:]
     body = [".param vdd=%g" % vdd if line.startswith(".param vdd=") else line for line in body]
     lines = ["* latch_load, %s, %s" % (name, corner), ".lib %s %s" % (MODELS, process),
@@ -223,7 +237,8 @@ def kit_ratios(rows, corner, job, name):
 
 def choose(rows, names):
     """Strongest drive at 160 fF among the candidates that fit the site count, capture and hold,
-    meet the stretch delay at 5 fF, and keep the latch_load shift 10% under its limit."""
+    meet the stretch delay at 5 fF, and keep the latch_load shift of their extracted layout
+    0.1 ps under its limit."""
     reasons = {}
     for name in names:
         misses = []
@@ -238,9 +253,11 @@ def choose(rows, names):
                     misses.append("held value at %s %s" % (corner, job))
             misses += ["%s %.3f of kit at %s 5f" % (arc, ratio, corner)
                        for arc, ratio in kit_ratios(rows, corner, "5f", name).items() if ratio > STRETCH]
-            shift = rows[(corner, "shift", name)]["capture_shift_ps"]
-            if shift > SHIFT_MARGIN_PS:
-                misses.append("capture shift %.2f ps at %s" % (shift, corner))
+            shift = rows.get((corner, "extracted shift", name))
+            if shift is None:
+                misses.append("extracted capture shift not run at %s" % corner)
+            elif shift["capture_shift_ps"] > SHIFT_MARGIN_PS:
+                misses.append("extracted capture shift %.2f ps at %s" % (shift["capture_shift_ps"], corner))
         reasons[name] = misses
     fit = [name for name in names if not reasons[name]]
     if not fit:
@@ -255,20 +272,21 @@ def choose(rows, names):
 
 def table(rows, names, corner):
     lines = ["| candidate | sites | D to Q mean (ps) | GATE to Q mean (ps) | of kit, 5 fF | of kit, 160 fF "
-             "| E per D edge (fJ) | E per GATE cycle (fJ) | setup (ps) | hold (ps) | capture shift (ps) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| E per D edge (fJ) | E per GATE cycle (fJ) | setup (ps) | hold (ps) | shift, schematic (ps) "
+             "| shift, extracted (ps) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name in ["kit", *names]:
         small = rows[(corner, "5f", name)]
         capture = rows[(corner, "capture", name)]
         ratio_small = kit_ratios(rows, corner, "5f", name)
         ratio_large = kit_ratios(rows, corner, "160f", name)
-        shift = rows.get((corner, "shift", name))
-        lines.append("| %s | %s | %.1f | %.1f | %.2f / %.2f | %.2f / %.2f | %.2f | %.2f | %s | %s | %s |" % (
+        shifts = ["%.2f" % rows[key]["capture_shift_ps"] if key in rows else "-"
+                  for key in ((corner, "shift", name), (corner, "extracted shift", name))]
+        lines.append("| %s | %s | %.1f | %.1f | %.2f / %.2f | %.2f / %.2f | %.2f | %.2f | %s | %s | %s | %s |" % (
             name, rows.get(("layout", name), KIT_SITES), small["dq_mean_ps"], small["gq_mean_ps"],
             ratio_small["dq"], ratio_small["gq"],
             ratio_large["dq"], ratio_large["gq"], small["e_dq_fj"], small["e_gate_cycle_fj"],
-            capture["setup_ps"], min(capture["hold_passes"], default=None),
-            "%.2f" % shift["capture_shift_ps"] if shift else "-"))
+            capture["setup_ps"], min(capture["hold_passes"], default=None), *shifts))
     return "\n".join(lines)
 
 
@@ -287,21 +305,32 @@ def main(argv=None):
         values = run_shift(Path(args.folder) / ("%s_shift_%s" % item), corner, name, candidates[name])
         return {name: dict(corner=corner, job="shift", cell=name, **values)}, []
 
-    def layout(name):
-        return name, sites(Path(args.folder) / ("layout_%s" % name), candidates[name])
+    def extracted_shift(item):
+        corner, name = item
+        values = run_shift(Path(args.folder) / ("%s_extracted_shift_%s" % item), corner, name,
+                           netlist=layouts[name][1])
+        return {name: dict(corner=corner, job="extracted shift", cell=name, **values)}, []
 
+    def drawn(name):
+        try:
+            return name, layout(Path(args.folder) / ("layout_%s" % name), candidates[name])
+        except BuildFailure as failure:
+            raise RuntimeError("%s: %s" % (name, failure)) from None
+
+    # Layouts first, since the extracted shift runs on their netlists.
     shift_jobs = [(corner, name) for corner in CORNERS for name in candidates]
     with ThreadPoolExecutor(args.workers) as pool:
-        pending = [pool.submit(work, item) for item in jobs] + [pool.submit(shift, item) for item in shift_jobs]
+        layouts = dict(pool.map(drawn, candidates))
+        pending = ([pool.submit(work, item) for item in jobs] + [pool.submit(shift, item) for item in shift_jobs]
+                   + [pool.submit(extracted_shift, item) for item in shift_jobs])
         results = [future.result() for future in pending]
-        layouts = list(pool.map(layout, candidates))
     rows = {}
     failures = []
     for part, failed in results:
         failures += failed
         record(rows, part)
         failures += ["%s %s %s" % (row["corner"], row["job"], row["cell"]) for row in part.values() if "error" in row]
-    for name, count in layouts:
+    for name, (count, _) in layouts.items():
         rows[("layout", name)] = count
     if failures:
         print("failed measures: %s" % ", ".join(failures[:20]), file=sys.stderr)

@@ -38,8 +38,8 @@ First review
      - A latch that feeds its loop from Q has a load-dependent setup.
      - high
      - 14-transistor latch with its own Q inverter.
-     - The latch_load bench, row latp_1_capture_shift of signoff/iglatchslice.toml, on the extracted latch in ``signoff run``: 1.77 ps at tt_025C_1v80 and 1.93 ps at ss_100C_1v60 against 2 ps (benches/latch_load.md). The Q load still reaches STORE through the output inverter's gate-drain capacitance and the wiring between them. The first sizes missed at 2.92 ps, and an output inverter with a high trip point brought the shift under the limit (benches/latch_sizing.md).
-     - closed, with 0.07 ps to spare at ss
+     - The latch_load bench, row latp_1_capture_shift of signoff/iglatchslice.toml, on the extracted latch in ``signoff run``, with every copy closed on the old D before it is written: 1.80 ps at tt_025C_1v80 and 1.86 ps at ss_100C_1v60 against 2 ps (benches/latch_load.md). The Q load still reaches STORE through the output inverter's gate-drain capacitance and the wiring between them. A faster GATE_B rise and smaller output and storage pfets keep the shift under the limit (benches/latch_sizing.md).
+     - closed, with 0.14 ps to spare at ss
    * - R5
      - A single inverter balanced at tt mismatches by about 14% at ss_100C_1v60.
      - high
@@ -200,7 +200,7 @@ The plan in Pad heights was read against the generator at commit 32ef5ef by a re
      - None for the model's ranking. The measured ranking error is in Pad heights, section Track model.
      - open: the coarse x model is not built
    * - P8
-     - The tie rule keeps the candidate of fewer sites, then the one with every pad at middle, but the candidates come from a new objective. Today's kept routing (igls_latp_1 first of 12, igls_tbuf_1 first of 10, igls_icg_1 sixth of 16) need not be among them. igls_latp_1 has no slack (5.520 um is exactly 12 sites), so a candidate 0.005 um wider makes it 13 sites. igls_tbuf_1 has 0.06 um (3.620 against 3.680 um), so an all-middle candidate of the new model at 3.680 um ties and changes the layout with nothing gained. The latch's capture shift keeps 0.07 ps at ss (R4).
+     - The tie rule keeps the candidate of fewer sites, then the one with every pad at middle, but the candidates come from a new objective. Today's kept routing (igls_latp_1 first of 12, igls_tbuf_1 first of 10, igls_icg_1 sixth of 16) need not be among them. igls_latp_1 has no slack (5.520 um is exactly 12 sites), so a candidate 0.005 um wider makes it 13 sites. igls_tbuf_1 has 0.06 um (3.620 against 3.680 um), so an all-middle candidate of the new model at 3.680 um ties and changes the layout with nothing gained. The latch's capture shift keeps 0.14 ps at ss (R4).
      - high
      - The single-row search runs unchanged first and its narrowest is the incumbent. Moved pads are kept only with fewer sites, and with the middle row alone ``tracks.routings`` builds the model it built before.
      - tests/test_pad_rows.py test_a_cell_that_gains_nothing_keeps_its_middle_row_layout on igls_clkinv_2, igls_clkinv_4, igls_latp_1 and igls_tbuf_1 with pad_moves 400 against 0 (.mag equal past its first line). Every .mag of the six cells built from this working tree equals the one built from commit 32ef5ef, their GDS holds the same shapes, the rebuilt LEF equals the committed one, and ``make prove`` proves all six against the 64 rules of the table.

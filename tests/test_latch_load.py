@@ -182,12 +182,18 @@ def bench_figures(tmp_path_factory):
     return capture.read_figures(log)
 
 
-@pytest.fixture(scope="module")
-def sweep(tmp_path_factory, bench_figures):
-    """Copies of the latch at fixed offsets around each boundary of the bench, in one run."""
-    lines = [".param tgate=1n ramp='0.1n/0.6'",
+# A written latch holds the old D from 0.2 to 1.2 ns and is open again when its D moves.
+WRITTEN = "PWL(0 {vdd} {tclose} {vdd} {tclose+ramp} 0 {topen} 0 {topen+ramp} {vdd} {tgate} {vdd} {tgate+ramp} 0)"
+LEFT_OPEN = "PWL(0 {vdd} {tgate} {vdd} {tgate+ramp} 0)"
+
+
+def sweep_around(folder, bench_figures, gate):
+    """Copies of the latch at fixed offsets around each boundary of the bench, in one run,
+    with the given GATE waveform. Returns the (stores, keeps) step of each copy, or the
+    CaptureError of a copy whose sweep holds no single step."""
+    lines = [".param tclose=0.2n topen=1.2n tgate=5.2n ramp='0.1n/0.6'",
              "Vpwr vpwr 0 {vdd}",
-             "Vgate gate 0 PWL(0 {vdd} {tgate} {vdd} {tgate+ramp} 0)"]
+             "Vgate gate 0 %s" % gate]
     offsets = {}
     for (load, edge), capacitance in COPIES.items():
         middle = bench_figures["%s_%s_boundary_ps" % (load, edge)]
@@ -199,9 +205,8 @@ def sweep(tmp_path_factory, bench_figures):
             lines += ["Vd_%s d_%s 0 PWL(0 %s %s %s {tgate-%.4fp+ramp} %s)" % (tag, tag, old, start, old, offset, new),
                       "X%s d_%s gate 0 0 vpwr vpwr q_%s igls_latp_1" % (tag, tag, tag),
                       "C%s q_%s 0 %s" % (tag, tag, capacitance)]
-    lines += [".tran 1p 5n 0 1p",
+    lines += [".tran 1p 9.2n 0 1p",
               ".control", "run", "write sweep.raw", "quit", ".endc"]
-    folder = tmp_path_factory.mktemp("latch_sweep")
     _, vdd = run_ngspice(folder, "sweep", lines, schematic_cell())
     vectors = waveform.read(folder / "sweep.raw")
     found = {}
@@ -212,7 +217,19 @@ def sweep(tmp_path_factory, bench_figures):
             if name not in vectors:
                 pytest.fail("the sweep wrote no %s" % name)
             finals.append(vectors[name][-1])
-        found[(load, edge)] = capture.boundary(values, finals, vdd, edge)
+        try:
+            found[(load, edge)] = capture.boundary(values, finals, vdd, edge)
+        except CaptureError as error:
+            found[(load, edge)] = error
+    return found
+
+
+@pytest.fixture(scope="module")
+def sweep(tmp_path_factory, bench_figures):
+    found = sweep_around(tmp_path_factory.mktemp("latch_sweep"), bench_figures, WRITTEN)
+    for copy, step in found.items():
+        if isinstance(step, CaptureError):
+            pytest.fail("%s %s: %s" % (*copy, step))
     return found
 
 
@@ -232,6 +249,15 @@ def test_bench_shift_matches_the_sweep(bench_figures, sweep):
         bench_figures["large_rise_boundary_ps"] - bench_figures["small_rise_boundary_ps"], abs=1e-3)
     assert bench_figures["fall_shift_ps"] == pytest.approx(
         bench_figures["large_fall_boundary_ps"] - bench_figures["small_fall_boundary_ps"], abs=1e-3)
+
+
+def test_sweep_tells_a_latch_left_open_from_a_written_one(tmp_path, bench_figures):
+    # Left open from the operating point, the feedback stacks' middle nodes start elsewhere,
+    # and the bench's boundaries fall outside the steps of that sweep.
+    found = sweep_around(tmp_path, bench_figures, LEFT_OPEN)
+    outside = [copy for copy, step in found.items() if isinstance(step, CaptureError)
+               or not step[1] < bench_figures["%s_%s_boundary_ps" % copy] < step[0]]
+    assert outside, found
 
 
 def test_latch_that_never_holds_prints_no_figure(tmp_path):

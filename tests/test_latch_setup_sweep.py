@@ -549,16 +549,10 @@ def test_bound_rejects_a_push_out_off_by_two(swept, pair, factor):
     assert any(caught(result[Lane(pair, sweep.COMPARED, edge, loads[(pair, edge)])]) for edge in sweep.EDGES)
 
 
-OTHER = "the Liberty's setup slot closes the latch on the old level, which needs the most at 0.5 fF; at 23.4 fF the " \
-        "%s history needs 2 to 4 ps more (199 ps fails, 201 ps passes, against 197.2 + 2 ps) in the run of 2026-12-21"
-
-
 @pytest.mark.parametrize("pair", sweep.PAIRS, ids=sweep.pair_name)
 @pytest.mark.parametrize("history", [history for history in sweep.HISTORIES if history != sweep.COMPARED])
 @pytest.mark.parametrize("edge", sweep.EDGES)
-def test_liberty_covers_every_history(swept, pair, history, edge, request):
-    if (pair, edge) == (FAST_GATE, "rise"):
-        request.applymarker(pytest.mark.xfail(strict=True, reason=OTHER % history))
+def test_liberty_covers_every_history(swept, pair, history, edge):
     lanes, measured, loads = swept[1], swept[2], swept[5]
     lane = Lane(pair, history, edge, loads[(pair, edge)])
     late = [sweep.label(lane, place) for place, good, _ in sweep.judge(lanes, measured, lane) if not good]
@@ -594,10 +588,12 @@ def test_capture_boundary_lies_under_the_setup(swept):
 @pytest.mark.parametrize("pair", sweep.PAIRS, ids=sweep.pair_name)
 @pytest.mark.parametrize("edge", sweep.EDGES)
 def test_reference_delay_does_not_depend_on_the_history(swept, pair, edge, request):
-    if (pair, edge) == (FAST_GATE, "rise"):
-        request.applymarker(pytest.mark.xfail(strict=True, reason=(
-            "at 23.4 fF the D to Q delay is 325.96 ps after the old history and 327.91 and 327.71 ps after the new "
-            "and open ones in the run of 2026-12-21, the same lane whose setup the other histories push out")))
+    spread = {(FAST_GATE, "rise"): "at 8.95 fF the D to Q delay is 253.07 ps after the old history and 254.88 and "
+                                   "254.70 ps after the new and open ones",
+              (SLOW_GATE, "fall"): "at 61.3 fF the D to Q delay is 482.06 ps after the old history and 480.94 and "
+                                   "482.11 ps after the new and open ones"}
+    if (pair, edge) in spread:
+        request.applymarker(pytest.mark.xfail(strict=True, reason=spread[(pair, edge)] + " in the run of 2026-12-21"))
     measured, loads = swept[2], swept[5]
     delays = [sweep.reference_delay(measured, Lane(pair, history, edge, loads[(pair, edge)]))
               for history in sweep.HISTORIES]

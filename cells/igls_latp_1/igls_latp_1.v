@@ -14,14 +14,14 @@ module igls_latp_1 (
 
   specify
     // Delays in ns at input slew 0.122475 ns and load 0.00342157 pF
-    (D +=> Q) = (0.1366, 0.2006);
-    (posedge GATE => (Q +: D)) = (0.1315, 0.2404);
+    (D +=> Q) = (0.1411, 0.1947);
+    (posedge GATE => (Q +: D)) = (0.1360, 0.2370);
 
     // Limits in ns at related and constrained pin slew 0.122475 ns
     // $setuphold, since $setup and $hold take no negative limit (IEEE 1364-2005 Verilog standard, section 15.3)
-    $setuphold(negedge GATE, posedge D, 0.1604, -0.0777);
-    $setuphold(negedge GATE, negedge D, 0.1308, -0.0366);
-    $width(posedge GATE, 0.3109);
+    $setuphold(negedge GATE, posedge D, 0.1524, -0.0777);
+    $setuphold(negedge GATE, negedge D, 0.1560, -0.0579);
+    $width(posedge GATE, 0.3237);
   endspecify
 endmodule
 `default_nettype wire

@@ -28,48 +28,47 @@ At GATE 0.01 ns and D 0.5 ns the pass gate turns off abruptly, and Q goes from m
 
 ## Result
 
-From the run of 2026-12-21, `.venv/bin/python benches/latch_setup_sweep.py --folder /tmp/latch_setup_sweep`, on the extracted netlist and the Liberty of the commit that searches each constraint at its own load. It ran 1206 transients in 110 s of ngspice CPU. Times in ps.
+From the run of 2026-12-21, `.venv/bin/python benches/latch_setup_sweep.py --folder /tmp/latch_setup_sweep`, on the extracted netlist and the Liberty of the commit that resizes the latch for its capture shift, with each constraint searched at its own load. It ran 1206 transients in 110 s of ngspice CPU. Times in ps.
 
 | GATE, D slew (ns) | Q load (fF) | history | D edge | D to Q delay | setup at 5 % | setup at 10 % | setup at 20 % | Liberty setup | sweep less Liberty at 10 % | Q first misses its new rail at |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.01, 0.5 | 23.4 | old | rise | 325.96 | over 213 | 197 | under 185 | 197.217 | −0.217 | under 185 |
-| 0.01, 0.5 | 61.3 | old | fall | 639.87 | over 273 | 256 | under 245 | 256.885 | −0.885 | under 245 |
-| 0.01, 0.5 | 23.4 | new | rise | 327.91 | over 213 | 201 | under 185 | 197.217 | +3.783 | under 185 |
-| 0.01, 0.5 | 61.3 | new | fall | 639.86 | over 273 | under 245 | under 245 | 256.885 | under −11.885 | under 245 |
-| 0.01, 0.5 | 23.4 | open | rise | 327.71 | over 213 | 201 | under 185 | 197.217 | +3.783 | under 185 |
-| 0.01, 0.5 | 61.3 | open | fall | 639.93 | over 273 | 249 | under 245 | 256.885 | −7.885 | under 245 |
-| 0.5, 0.01 | 3.42 | old | rise | 98.84 | 363 | 318 | 269 | 317.700 | +0.300 | under 258 |
-| 0.5, 0.01 | 61.3 | old | fall | 488.53 | 67 | 29 | −10 | 29.688 | −0.688 | under −30 |
-| 0.5, 0.01 | 3.42 | new | rise | 99.04 | 364 | 318 | 269 | 317.700 | +0.300 | under 258 |
-| 0.5, 0.01 | 61.3 | new | fall | 488.38 | 61 | 25 | −14 | 29.688 | −4.688 | under −30 |
-| 0.5, 0.01 | 3.42 | open | rise | 98.99 | 364 | 318 | 269 | 317.700 | +0.300 | under 258 |
-| 0.5, 0.01 | 61.3 | open | fall | 488.58 | 64 | 27 | −13 | 29.688 | −2.688 | under −30 |
-| 0.01, 0.01 | 0.5 | old | rise | 76.32 | 57 | 56 | 56 | 88.281 | −32.281 | 55 |
-| 0.01, 0.01 | 2 | old | rise | 88.77 | 66 | 63 | 59 | 88.281 | −25.281 | 54 |
-| 0.01, 0.01 | 5 | old | rise | 108.99 | 77 | 72 | 68 | 88.281 | −16.281 | 54 |
+| 0.01, 0.5 | 8.95 | old | rise | 253.07 | 195 | 181 | under 169 | 181.152 | −0.152 | under 169 |
+| 0.01, 0.5 | 61.3 | old | fall | 632.30 | over 286 | 269 | under 258 | 269.507 | −0.507 | under 258 |
+| 0.01, 0.5 | 8.95 | new | rise | 254.88 | over 197 | 183 | under 169 | 181.152 | +1.848 | under 169 |
+| 0.01, 0.5 | 61.3 | new | fall | 632.10 | over 286 | under 258 | under 258 | 269.507 | −11.507 | under 258 |
+| 0.01, 0.5 | 8.95 | open | rise | 254.70 | over 197 | 183 | under 169 | 181.152 | +1.848 | under 169 |
+| 0.01, 0.5 | 61.3 | open | fall | 632.36 | over 286 | 263 | under 258 | 269.507 | −6.507 | under 258 |
+| 0.5, 0.01 | 3.42 | old | rise | 103.39 | 361 | 315 | 266 | 315.405 | −0.405 | under 255 |
+| 0.5, 0.01 | 61.3 | old | fall | 482.06 | 124 | 88 | 53 | 88.208 | −0.208 | under 28 |
+| 0.5, 0.01 | 3.42 | new | rise | 103.67 | 362 | 315 | 266 | 315.405 | −0.405 | under 255 |
+| 0.5, 0.01 | 61.3 | new | fall | 480.94 | 122 | 86 | 51 | 88.208 | −2.208 | under 28 |
+| 0.5, 0.01 | 3.42 | open | rise | 103.61 | 362 | 315 | 266 | 315.405 | −0.405 | under 255 |
+| 0.5, 0.01 | 61.3 | open | fall | 482.11 | 123 | 87 | 51 | 88.208 | −1.208 | under 28 |
+| 0.01, 0.01 | 0.5 | old | rise | 77.50 | 58 | 55 | 55 | 80.794 | −25.794 | 54 |
+| 0.01, 0.01 | 2 | old | rise | 91.73 | 67 | 64 | 61 | 80.794 | −16.794 | 54 |
+| 0.01, 0.01 | 5 | old | rise | 115.28 | 79 | 74 | 69 | 80.794 | −6.794 | 54 |
 
-- The "old" history, which the characteriser's setup slot uses, agrees with the Liberty within 0.89 ps at both pairs and on both edges, each at its own load.
-- At GATE 0.01 ns, D 0.5 ns and D rising, at 23.4 fF, the other two histories need 201 ps against the Liberty's 197.217, and the D to Q delay after them is 2 ps longer. They are the only lanes that the Liberty does not cover within 2 ps. At 0.5 fF the old history needed the most.
-- At GATE and D 0.01 ns the Liberty's entry, searched at 23.4 fF, holds at 0.5, 2 and 5 fF with 16 to 32 ps to spare. Searched at 0.5 fF alone, as before, it was 55.3 ps, and the same sweep on that Liberty with 2 ps steps put the least passing setup at 63 ps with 2 fF and at 73 ps with 5 fF.
+- The "old" history, which the characteriser's setup slot uses, agrees with the Liberty within 0.51 ps at both pairs and on both edges, each at its own load.
+- At GATE 0.01 ns, D 0.5 ns and D rising, at 8.95 fF, the other two histories need 183 ps against the Liberty's 181.152, and the D to Q delay after them is 1.8 ps longer. At 0.5 fF the old history needed the most.
+- At GATE and D 0.01 ns the Liberty's entry holds at 0.5, 2 and 5 fF with 7 to 26 ps to spare. Searched at 0.5 fF alone, with the latch's earlier sizes, it was 55.3 ps, and the same sweep on that Liberty with 2 ps steps put the least passing setup at 63 ps with 2 fF and at 73 ps with 5 fF.
 - Under these loads the push-out sets the setup at both pairs, GATE 0.01 ns included, and a 5 % or 20 % push-out moves every setup past the sweep's end or far from the Liberty.
 
 ## Agreement
 
 tests/test_latch_setup_sweep.py runs a shorter sweep of its own and judges only what it simulates. Every lane runs at the load of its Liberty entry. The "old" history runs over the bench's ranges in 1 ps steps within 3 ps of each entry and 4 ps steps beyond. The "new" and "open" histories run only from the Liberty value plus 2 ps to 16 ps above it, where every offset must pass, and so does the entry at GATE and D 0.01 ns with D rising at 2 and 5 fF, from the Liberty value plus 5 % or 2 ps, whichever is more. That is 166 transients.
 
-The test requires the "old" history to agree with the Liberty within 2 ps on both D edges at both pairs, with the least passing offset found to 1 ps. The sweep's value lies up to 1 ps above its own boundary on the grid. The characteriser's bracket starts at half the two ramps plus 1 ns on the passing side and plus 0.5 ns on the failing side, so after 11 halvings it is (0.85 ns + 1.5 ns) / 2048 = 1.15 ps wide at both pairs, and the Liberty's value lies up to 1.15 ps above the characteriser's boundary. That leaves 0.85 ps for the differences between the two decks. The four differences are −0.217, −0.885, +0.300 and −0.688 ps. The second is 0.035 ps more than that estimate leaves, and still 1.1 ps inside the bound.
+The test requires the "old" history to agree with the Liberty within 2 ps on both D edges at both pairs, with the least passing offset found to 1 ps. The sweep's value lies up to 1 ps above its own boundary on the grid. The characteriser's bracket starts at half the two ramps plus 1 ns on the passing side and plus 0.5 ns on the failing side, so after 11 halvings it is (0.85 ns + 1.5 ns) / 2048 = 1.15 ps wide at both pairs, and the Liberty's value lies up to 1.15 ps above the characteriser's boundary. That leaves 0.85 ps for the differences between the two decks. The four differences are −0.152, −0.507, −0.405 and −0.208 ps.
 
 The bound is tight enough to catch each of these faults.
 
-- Swapped rise and fall entries miss by 58.8 and 59.9 ps at GATE 0.01 ns and by 288.3 and 288.7 ps at GATE 0.5 ns.
-- A wrong sign misses by at least 58.7 ps (the fall at GATE 0.5 ns, −29 against +29.688).
-- A push-out off by a factor of 2 is caught at both pairs. At 5 % the setups at GATE 0.5 ns move to 363 and 67 ps (45.3 and 37.3 ps over the Liberty), and at 20 % to 269 and −10 ps, and at GATE 0.01 ns they move past the sweep's ends, which lie 16 ps over and 12 ps under the Liberty.
+- Swapped rise and fall entries miss by 87.8 and 88.5 ps at GATE 0.01 ns and by 226.8 and 227.4 ps at GATE 0.5 ns.
+- A wrong sign misses by at least 176.2 ps (the fall at GATE 0.5 ns, −88 against +88.208).
+- A push-out off by a factor of 2 is caught at both pairs. At 5 % the setups at GATE 0.5 ns move to 361 and 124 ps (45.6 and 35.8 ps over the Liberty), and at 20 % to 266 and 53 ps, and at GATE 0.01 ns they move past the sweep's ends, which lie 16 ps over and 12 ps under the Liberty.
 
-The new and open histories at GATE 0.01 ns with D rising, and the spread of the reference delay over the three histories on that lane (1.95 ps against 0.5 ps), stay in the test file as strict expected failures.
+The spread of the reference delay over the three histories on two lanes, 1.81 ps at GATE 0.01 ns with D rising and 1.17 ps at GATE 0.5 ns with D falling, against 0.5 ps, stays in the test file as strict expected failures.
 
 ## Limits
 
 - Only one corner and two of the nine slew pairs are swept, and the loads off the table only at one entry.
 - On the rise at GATE 0.5 ns the delay grows by only 0.14 ps per ps of x at 0.5 fF, so a small difference between the two decks' delays moves the setup by the 0.85 ps left in the bound.
 - The bench takes its history times and its reference offset from the characteriser's setup slot. A change to the slot's settling, its conditioning steps or its LEAD needs the same change here, or the two will disagree. Under a heavy load the bench delays its reference ramp by the characteriser's 25 ns per pF, but from the load over 0.5 fF, where the characteriser adds it to every slot.
-- The fall at GATE 0.01 ns differs from the Liberty by more than the 0.85 ps that the estimate above leaves for the two decks, so part of the bound now covers differences between them that are not explained.

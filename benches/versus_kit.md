@@ -37,12 +37,12 @@ CELL is clkinv_2, clkinv_4, icg_1, icg_2, tbuf_1 or latp_1. PIN is a for the inv
 
 ## Results
 
-From `taskset -c 2-7 signoff sim signoff/iglatchslice.toml versus_kit --corner tt_025C_1v80` and the same with `--corner ss_100C_1v60`, run at 02:41 UTC on 2026-12-21 on the working tree of commit cdf8145, with the layouts in build/cells of 2026-12-20. Each run took about 43 s of CPU time (41 s user and 2 s system), of which ngspice reported 29 s of analysis and the rest went to extraction and signoff itself. The read driver's figures are from the bench in the whole `taskset -c 2-7 signoff run signoff/iglatchslice.toml` of 05:24 UTC on 2026-12-21, on the working tree that became the commit adding this bench, after igls_tbuf_1 took its present sizes and stack order (igls_tbuf_1 sizing, section Energy on the extracted netlists). The figures of the other five cells were the same in that run to the digits shown. The clock gates' figures are from the whole `taskset -c 0-5 signoff run signoff/iglatchslice.toml` of 19:08 UTC on 2026-12-21, on the working tree that became the commit sizing them on a running clock, with the CLK pulse before the measured edges.
+From `taskset -c 2-7 signoff sim signoff/iglatchslice.toml versus_kit --corner tt_025C_1v80` and the same with `--corner ss_100C_1v60`, run at 02:41 UTC on 2026-12-21 on the working tree of commit cdf8145, with the layouts in build/cells of 2026-12-20. Each run took about 43 s of CPU time (41 s user and 2 s system), of which ngspice reported 29 s of analysis and the rest went to extraction and signoff itself. The read driver's figures are from the bench in the whole `taskset -c 2-7 signoff run signoff/iglatchslice.toml` of 05:24 UTC on 2026-12-21, on the working tree that became the commit adding this bench, after igls_tbuf_1 took its present sizes and stack order (igls_tbuf_1 sizing, section Energy on the extracted netlists). The figures of the other five cells were the same in that run to the digits shown. The clock gates' figures are from the whole `taskset -c 0-5 signoff run signoff/iglatchslice.toml` of 19:08 UTC on 2026-12-21, on the working tree that became the commit sizing them on a running clock, with the CLK pulse before the measured edges. The latch's figures are from the same kind of run of 2026-12-21 on the working tree that became the commit resizing the latch for its capture shift (benches/latch_sizing.md).
 
 | row figure | tt_025C_1v80 | ss_100C_1v60 | at most | stretch |
 |---|---|---|---|---|
-| latp_1_delay_ratio | 0.576 | 0.523 | 1.0 | 0.7 |
-| latp_1_energy_ratio | 0.762 | 0.780 | 1.0 | 0.8 |
+| latp_1_delay_ratio | 0.580 | 0.527 | 1.0 | 0.7 |
+| latp_1_energy_ratio | 0.741 | 0.758 | 1.0 | 0.8 |
 | icg_1_delay_ratio | 0.907 | 0.879 | 1.0 | 0.7 |
 | icg_1_energy_ratio | 0.683 | 0.695 | 1.0 | 0.8 |
 | icg_2_delay_ratio | 0.899 | 0.869 | 1.0 | 0.7 |
@@ -56,7 +56,7 @@ From `taskset -c 2-7 signoff sim signoff/iglatchslice.toml versus_kit --corner t
 
 Eleven of the twelve locked rows are met at both corners. clkinv_2_energy_vs_kit misses at tt by 0.2%. The read driver met its energy row only after its stack was put in the kit's order. With the sizes of the first drawing its ratios were 0.850 and 0.807 in delay and 1.253 and 1.255 in energy, for the reason that igls_tbuf_1 sizing gives. Of the stretch rows only those of the latch's, the clock gates' and the read driver's energy are met.
 
-The latch's GATE to Q ratio is the larger at both corners, so it sets latp_1_delay_ratio. The D to Q ratio is 0.534 at tt and 0.483 at ss.
+The latch's GATE to Q ratio is the larger at both corners, so it sets latp_1_delay_ratio. The D to Q ratio is 0.534 at tt and 0.484 at ss.
 
 ### Each side
 
@@ -79,12 +79,12 @@ Delays in ps, energies in fJ, capacitances in fF.
 | tbuf_1 | rise / fall delay | 167.2 / 144.5 | 192.6 / 170.6 | 235.7 / 210.8 | 285.6 / 245.6 |
 | tbuf_1 | energy | 18.12 | 23.07 | 14.82 | 18.88 |
 | tbuf_1 | A capacitance | 1.85 | 1.96 | 1.81 | 1.92 |
-| latp_1 | D to Q rise / fall | 139.7 / 206.3 | 375.2 / 273.2 | 199.9 / 296.8 | 594.2 / 434.8 |
-| latp_1 | GATE to Q rise / fall | 135.4 / 247.6 | 350.8 / 314.1 | 196.9 / 370.0 | 562.6 / 520.9 |
-| latp_1 | energy | 39.67 | 52.07 | 32.26 | 41.38 |
-| latp_1 | D / GATE capacitance | 2.73 / 3.95 | 2.04 / 1.98 | 2.69 / 3.86 | 2.00 / 1.94 |
+| latp_1 | D to Q rise / fall | 146.0 / 200.4 | 375.2 / 273.2 | 209.7 / 288.1 | 594.2 / 434.8 |
+| latp_1 | GATE to Q rise / fall | 141.7 / 244.1 | 350.8 / 314.1 | 206.6 / 364.6 | 562.6 / 520.9 |
+| latp_1 | energy | 38.57 | 52.07 | 31.35 | 41.38 |
+| latp_1 | D / GATE capacitance | 2.73 / 4.27 | 2.04 / 1.98 | 2.69 / 4.19 | 2.00 / 1.94 |
 
-The input capacitance ratios at tt are 1.00 (clkinv_2), 0.92 (clkinv_4), 1.66 and 1.63 (clock gates, CLK), 0.94 (read driver, A), and 1.33 (D) and 1.99 (GATE) for the latch, with ss within 0.02 of these. An ideal source hides this load from our delays, and a real driver would see it. The kit's figures lie 6 to 15% above the `capacitance` of the same pins in the kit's tt Liberty (5.17 fF for clkinv_2's A, 1.77 fF for dlxtp_1's D, 3.65 fF for sdlclkp_1's CLK). The charge over a full swing includes the Miller charge of the switching output, which is one likely reason.
+The input capacitance ratios at tt are 1.00 (clkinv_2), 0.92 (clkinv_4), 1.69 and 1.66 (clock gates, CLK), 0.94 (read driver, A), and 1.34 (D) and 2.16 (GATE) for the latch, with ss within 0.02 of these. An ideal source hides this load from our delays, and a real driver would see it. The kit's figures lie 6 to 15% above the `capacitance` of the same pins in the kit's tt Liberty (5.17 fF for clkinv_2's A, 1.77 fF for dlxtp_1's D, 3.65 fF for sdlclkp_1's CLK). The charge over a full swing includes the Miller charge of the switching output, which is one likely reason.
 
 ### Against the earlier side-by-side deck
 

@@ -45,7 +45,7 @@ The latch's setup, the clock gates' setup of a rising enable, their hold of a fa
 
 Each cell and corner takes one ngspice process on the extracted netlist for each load at which its searches run (Loads, below), with the same integration settings as the delay tables. Without chgtol = 1e-16 the latch's setups moved by up to 9 ps, and with ngspice's default tolerances and a long step one came out at 1.70 ns instead of 0.15 ns. A single copy of the cell runs every search in a time slot of its own: its inputs step to the starting levels, the cell settles for 1.5 ns, the search's edges follow, and the output has 2 ns after the last of them. A heavy load slows the output's own edges (at 0.16 pF and ss_100C_1v60 the latch's Q takes about 3.7 ns from GATE's edge to come within 10 % of vdd of its rail), so every wait in which the output settles is lengthened by 25 ns per pF of load, twice in the settling and once after the last edge. One copy is much cheaper than one copy per search, because each time point of a transient evaluates every copy, and every copy's edges add time points.
 
-The middle nodes of the feedback stacks float while a latch is open and keep what they held when it last closed. With the latch closed on the old level the setup of a D fall at GATE 0.01 ns and D 0.5 ns came out 10 ps later than with it closed on the new one (benches/latch_setup_sweep.md), and without care each slot would inherit that state from the search before it, at whatever offset that search had reached. So each setup and hold slot closes the latch and opens it again during its settling, a setup slot on the old level and a hold slot on the new one, which is the harder case for each at 0.5 fF. At 23.4 fF, with GATE at 0.01 ns and D at 0.5 ns rising, latch_setup_sweep found the other two histories 2 to 4 ps harder than the old one, and the Liberty short of them by up to 2 ps over its bound, which stands as a listed miss.
+The middle nodes of the feedback stacks float while a latch is open and keep what they held when it last closed. With the latch closed on the old level the setup of a D fall at GATE 0.01 ns and D 0.5 ns comes out more than 11 ps later than with it closed on the new one, at 61.3 fF (benches/latch_setup_sweep.md), and without care each slot would inherit that state from the search before it, at whatever offset that search had reached. So each setup and hold slot closes the latch and opens it again during its settling, a setup slot on the old level and a hold slot on the new one, which is the harder case for each at 0.5 fF. At 8.95 fF, with GATE at 0.01 ns and D at 0.5 ns rising, latch_setup_sweep found the other two histories up to 2 ps harder than the old one, inside the 2 ps that it allows the Liberty.
 
 Each search's offset is a parameter. The process simulates the far end of every bracket, which must pass, and the near end, which must fail, then halves every bracket 11 times with `alterparam`, one transient a step. The brackets reach 1 ns past both ramps on the side where the constrained edge comes first and 0.5 ns on the other, at most 6.5 ns in all, so the last bracket is under 3.2 ps wide (under 1.2 ps where one slew is 0.01 ns and the other at most 0.5 ns), and its passing end is the table entry. A bracket whose ends do not pass and fail stops the run with an error that names the cell, pin, corner and slews, and so does a result line that is missing, repeated, not a number or still wider than 11 halvings leave. A pulse may already pass at its floor, the width of its own ramps (a narrower pulse would not reach the other rail), and then the floor is the entry, as in the kit's own tables. PWL breakpoints are rounded to 0.1 ps, because two edges that meet in exact arithmetic but not in the last bit of their sums made ngspice stop with a timestep too small.
 
@@ -55,12 +55,12 @@ A constraint table has no load index, so STA applies each entry at whatever load
 
 Each search therefore runs at the load of the delay table at which it needs the largest offset, and the tables hold by the criterion above at all seven loads of each cell's delay table, from 0.5 fF to 0.16 pF (0.30 pF for igls_icg_2). Between two loads of the table no search was run. `make constraint-loads` runs every search at each of the seven loads, one ngspice process a load, and writes the load of the largest offset for each search into liberty/constraint_loads.toml, and into liberty/kitref_constraint_loads.toml for the kit's cells. Equal offsets keep the lesser load. The file also holds a digest of each cell's transistors (model, width and length), and the characteriser stops on a netlist whose transistors differ, so a resized cell must be studied again before it is characterised.
 
-An offset is known only to the width of its last bracket (Constraints, above), so of the loads whose offsets lie within that width of the largest the least is kept. In the studies of 2026-12-21 (`make constraint-loads` on the working tree of the commit that added it, 129 CPU-minutes, and the clock gates' 28 runs again on the sizes of the running-clock change, 87 CPU-minutes), the searches ran at these loads, counted by the load's place in the delay table, and the last column gives the most that any entry grew over its value at the least load:
+An offset is known only to the width of its last bracket (Constraints, above), so of the loads whose offsets lie within that width of the largest the least is kept. In the studies of 2026-12-21 (`make constraint-loads` on the working tree of the commit that added it, 129 CPU-minutes, the clock gates' 28 runs again on the sizes of the running-clock change, 87 CPU-minutes, and the latch's 14 runs again on the sizes of its capture-shift change, 10 CPU-minutes), the searches ran at these loads, counted by the load's place in the delay table, and the last column gives the most that any entry grew over its value at the least load:
 
 | cell | corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | most over the least load |
 |---|---|---|---|---|---|---|---|---|---|
-| igls_latp_1 | tt_025C_1v80 | 23 | 0 | 3 | 0 | 4 | 12 | 0 | 108 ps |
-| igls_latp_1 | ss_100C_1v60 | 22 | 1 | 1 | 1 | 5 | 12 | 0 | 168 ps |
+| igls_latp_1 | tt_025C_1v80 | 23 | 0 | 3 | 4 | 2 | 10 | 0 | 130 ps |
+| igls_latp_1 | ss_100C_1v60 | 22 | 2 | 0 | 2 | 5 | 11 | 0 | 187 ps |
 | igls_icg_1 | tt_025C_1v80 | 68 | 2 | 7 | 0 | 0 | 1 | 0 | 3 ps |
 | igls_icg_1 | ss_100C_1v60 | 71 | 0 | 0 | 0 | 0 | 4 | 3 | 2 ps |
 | igls_icg_2 | tt_025C_1v80 | 72 | 4 | 1 | 0 | 1 | 0 | 0 | 2 ps |
@@ -68,7 +68,7 @@ An offset is known only to the width of its last bracket (Constraints, above), s
 | sky130_fd_sc_hd__dlxtp_1 | tt_025C_1v80 | 31 | 1 | 3 | 7 | 0 | 0 | 0 | 8 ps |
 | sky130_fd_sc_hd__sdlclkp_1 | tt_025C_1v80 | 75 | 1 | 0 | 0 | 1 | 1 | 0 | 14 ps |
 
-Every hold of the latch needed the most at the least load, and most of its setups and pulses at 23.4 or 61.3 fF. In the clock gates the latch drives only an input of the NAND, so the GCLK load does not reach it, and no entry moved by more than 4 ps between loads, about two widths of the last bracket. The kit's latch moved by at most 8 ps, and its clock gate's pulse of a stored 0 by 14 ps, so our latch is far more sensitive to its load than the kit's.
+Every hold of the latch needed the most at the least load, and most of its setups and pulses at 8.95 to 61.3 fF. In the clock gates the latch drives only an input of the NAND, so the GCLK load does not reach it, and no entry moved by more than 4 ps between loads, about two widths of the last bracket. The kit's latch moved by at most 8 ps, and its clock gate's pulse of a stored 0 by 14 ps, so our latch is far more sensitive to its load than the kit's.
 
 The same code characterises the kit's sky130_fd_sc_hd__dlxtp_1 and sky130_fd_sc_hd__sdlclkp_1 for the kit reference. In the `signoff run signoff/kitref.toml` of 2026-12-21 on the working tree of the constraints commit, the reference check put their constraints at a median of 19 % from the kit's own tables at tt_025C_1v80 (114 entries), against the goal of 25 % in signoff/kitref.toml. The latch's tables lie at medians of 11 to 18 % and its pulse at 0 %, and the clock gate's holds at 6 to 16 %. The clock gate's setups lie 29 to 47 % above the kit's and its pulse 76 % above (233 against 132 ps), so our criterion is the more cautious for a clock gate.
 
