@@ -41,7 +41,7 @@ The latch's D meets the write-data strap (WD, met1 at y = 0.51 um) through a met
 | spec/template.toml | the cell template: height, rails, wells, rows, tracks, P/N ratios |
 | rules/sky130A.toml | the design-rule table, with the Magic tech rule and SKY130 rule ID of each entry |
 | cells/CELL/ | CELL.cdl (schematic), CELL.toml (layout intent: fingers, pin straps, nets kept apart, the bank row of a control cell and a column order where one is given), CELL.lef, CELL.v (generated from the Liberty) |
-| liberty/ | the Liberty of both corners (generated), cells.toml (each cell's logic and table loads for the characteriser), kitref.toml (the same for the kit's cells) and the load of each constraint search for both (constraint_loads.toml and kitref_constraint_loads.toml, generated) |
+| liberty/ | the Liberty of both corners (generated), cells.toml (each cell's logic and table loads for the characteriser), kitref.toml (the same for the kit's cells) and the load of each constraint search for both (constraint_loads.toml and kitref_constraint_loads.toml, generated). Each Liberty file holds at its own corner only. Neither bounds other supplies or temperatures, and slow devices at 1.6 V below 100 C are not characterised. |
 | python/iglatchslice/ | the generator, the characteriser (characterise/) and the Verilog writer (views.py) |
 | benches/ | ngspice benches of the specification rows |
 | signoff/ | the sign-off configurations (the library and the kit reference), the locked limits and the pending list |

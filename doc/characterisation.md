@@ -2,6 +2,8 @@
 
 The Liberty files liberty/iglatchslice__tt_025C_1v80.lib and liberty/iglatchslice__ss_100C_1v60.lib are written by `python -m iglatchslice.characterise` from ngspice runs on the netlists that `signoff extract` writes (build/extracted/CELL.spice), with the kit's combined models at the corner's process, voltage and temperature. `make liberty` runs one ngspice process for each cell and corner as a parallel job, and one more for the constraints of each latch and clock gate. `make verilog` writes each cell's model from the typical file, with its specify delays and, for the latch and the clock gates, `$setuphold` and `$width` at 0.122475 ns on both pins, interpolated in the constraint tables. `$setuphold` is used rather than `$setup` and `$hold`, because only it takes the negative holds. `make views` copies both over the committed files.
 
+Each file holds at its own corner only. Neither bounds other supplies or temperatures, and slow devices at 1.6 V below 100 C are not characterised.
+
 ## Deck
 
 A cell's deck holds one copy of the cell for each table load of each arc and side state, each with its own supply source, input sources and load capacitor, so that the supply charge and the input charge of every copy can be read apart. The models are loaded once, and the process runs one transient for each input slew, changing the slew with `alterparam` and `reset`. Every input edge that is measured starts at t1 = 2 ns or t2 = t1 + 10 ns + two ramps, so each output has about 10 ns to settle before the next edge. An output that is not within 10% of vdd of its rail at the end of its window stops the run, naming the cell, corner and point.
