@@ -165,6 +165,22 @@ Commit dccf19b (the pad rows in the generator, off in the template, with their t
 
 That is 48.3 minutes of the 60 on two cores and 88 CPU-minutes of the 110. In the same run the characteriser's processes for the six cells took 852 s for the delay, energy, leakage and capacitance tables at both corners and 1294 s for the constraints, 35.8 CPU-minutes of the 40 that design review R7 allows.
 
+Commit c303d08 (each constraint search at its own load, the clock gates and the latch resized, Z capacitance in every floating state) was run on two clean clones at once, one pinned to two cores with `taskset -c 0,1` and one to the other six, with nothing else on the machine. Both ended green, with SIGNOFF OPEN for the library, SIGNOFF PASS for the kit reference and 1253 tests passed.
+
+| stage | wall, 2 cores | CPU, 2 cores | wall, 6 cores | CPU, 6 cores |
+|---|---|---|---|---|
+| setup | 29.7 s | 28.6 s | 34.0 s | 32.4 s |
+| cells | 33.8 s | 64.2 s | 29.4 s | 66.8 s |
+| views (Liberty, Verilog, kit reference, block) | 1102.7 s | 2038.2 s | 509.4 s | 2217.8 s |
+| check | 345.3 s | 627.5 s | 196.2 s | 644.8 s |
+| datasheets | 15.1 s | 15.1 s | 17.4 s | 17.9 s |
+| signoff | 425.5 s | 744.8 s | 286.2 s | 725.7 s |
+| figures | 0.7 s | 0.8 s | 0.8 s | 1.3 s |
+| reference | 10.6 s | 19.1 s | 7.4 s | 21.7 s |
+| total | 1963.4 s | 3538.3 s | 1080.8 s | 3728.4 s |
+
+On two cores CI took 32.7 minutes of the 60 and 59 CPU-minutes of the 110. The characteriser's processes for the six cells took 1483 s (24.7 CPU-minutes of R7's 40), of which 917 s were the constraints in 26 processes. The resized clock gates build in about 21 to 31 s of CPU against 51 s before, which shortens the cells stage and the five fault builds in the signoff stage.
+
 ### Constraints
 
 Setup, hold and pulse width of the latch and the clock gates come from one more ngspice process for each cell and corner, in which one copy of the cell runs every search in a slot of its own (doc/characterisation.md). Each process runs 14 transients: both ends of every bracket and 12 halvings. The figures below are from `taskset -c 6,7 make -j2 liberty kitref` on a copy of the working tree that became the commit adding the constraints, with the cells and the extraction already built, run of 2026-12-20. Each figure is the CPU time that the characteriser prints for its process.
