@@ -323,3 +323,62 @@ def test_study_at_a_load_number_off_the_table_fails(tmp_path, at):
     with pytest.raises(CharacteriseError, match="no load number"):
         command.constrain(case_cell(), command.corner_of(CORNERS, CORNER), str(NETLIST), tmp_path,
                           command.kit_root("sky130A"), at=at)
+
+
+# COMMAND LINE
+
+def command_line(tmp_path, *extra, corners=(CORNER,), step="constraints"):
+    arguments = ["--description", str(DESCRIPTION), "--corners", str(CORNERS)]
+    for corner in corners:
+        arguments += ["--corner", corner]
+    if step == "constraints":
+        arguments += ["constraints", "case_latch", "--netlist", str(NETLIST), "--work", str(tmp_path / "run"),
+                      "--out", str(tmp_path / "part.json")]
+    else:
+        arguments += ["worst-loads", "case_latch", "--parts", str(tmp_path / "{corner}.{cell}.{index}.json"),
+                      "--out", str(tmp_path / "loads.toml")]
+    return arguments + list(extra)
+
+
+def test_constraints_at_two_corners_fail(tmp_path, capsys):
+    path, _ = loads_file(tmp_path)
+    assert command.main(command_line(tmp_path, "--loads", str(path), corners=(CORNER, "ss_100C_1v60"))) == 1
+    assert "takes one corner, and 2 are given" in capsys.readouterr().err
+    assert not (tmp_path / "part.json").exists()
+
+
+@pytest.mark.parametrize("extra", [(), ("--loads", "loads.toml", "--at", "1")], ids=["neither", "both"])
+def test_constraints_take_either_a_loads_file_or_a_load_number(tmp_path, extra):
+    with pytest.raises(SystemExit):
+        command.main(command_line(tmp_path, *extra))
+
+
+def test_study_at_a_corner_that_the_file_lacks_fails(tmp_path, capsys):
+    study_parts(tmp_path, set())
+    assert command.main(command_line(tmp_path, corners=(CORNER, "nokit_corner"), step="worst-loads")) == 1
+    assert "no corner nokit_corner" in capsys.readouterr().err
+    assert not (tmp_path / "loads.toml").exists()
+
+
+def test_study_from_the_command_line(tmp_path, capsys):
+    study_parts(tmp_path, set(labels()[:2]))
+    assert command.main(command_line(tmp_path, step="worst-loads")) == 0
+    chosen = constraints.assigned(tmp_path / "loads.toml", case_cell(), CORNER, "0123456789abcdef")
+    assert {label for label, load in chosen.items() if load == HEAVY} == set(labels()[:2])
+
+
+# A standing output that never comes within half the band at the passing end has no
+# point to be judged from, and that run fails, where a missing nominal edge does not.
+
+@pytest.mark.parametrize("name, fails", [("k1_c", False), ("k1_s", True)])
+def test_a_missing_settle_point_fails(name, fails):
+    searches = constraints.plan(case_cell())
+    setup = searches[0]
+    text = "Error: measure  %s  when(WHEN) : out of interval\n" % name
+    text += "constraint %s %g %g 1.2E-09 1 0\n" % (setup.tag, setup.passing / 2 ** constraints.STEPS,
+                                                    setup.passing / 2 ** constraints.STEPS - 1e-13)
+    if fails:
+        with pytest.raises(CharacteriseError, match="ngspice reported an error"):
+            constraints.parse(text, [setup], "case_latch", CORNER)
+    else:
+        assert set(constraints.parse(text, [setup], "case_latch", CORNER)) == {setup.tag}

@@ -68,7 +68,7 @@ def constrain(cell, corner, netlist, work, root, loads=None, at=None):
         else:
             groups = constraints.grouped(cell, constraints.assigned(loads, cell, corner["name"], digest))
         searches, offsets, cpu = [], {}, 0.0
-        for number, (load, group) in enumerate(groups.items()):
+        for load, group in groups.items():
             text = constraints.write(cell, corner, group, netlist, root)
             found, spent = constraints.run(Path(work) / ("load%d" % cell.load.index(load)), text, group,
                                            cell.name, corner["name"])
@@ -281,8 +281,9 @@ def main(argv=None):
     limits.add_argument("--netlist", required=True, help="extracted netlist, {cell} is replaced")
     limits.add_argument("--work", required=True, help="run folder of this cell and corner")
     limits.add_argument("--out", required=True, help="JSON part")
-    limits.add_argument("--loads", help="worst-loads file that gives each search its load")
-    limits.add_argument("--at", type=int, help="run every search at this load number of the delay table")
+    where = limits.add_mutually_exclusive_group(required=True)
+    where.add_argument("--loads", help="worst-loads file that gives each search its load")
+    where.add_argument("--at", type=int, help="run every search at this load number of the delay table")
     study = sub.add_parser("worst-loads", help="the load of each constraint search, from the study's parts")
     study.add_argument("cells", nargs="+")
     study.add_argument("--parts", required=True, help="JSON parts, {cell}, {corner} and {index} are replaced")
